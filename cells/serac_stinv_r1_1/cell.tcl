@@ -1,0 +1,30 @@
+# serac_stinv_r1_1: the cell's definition (architecture, section 5). Read by layout/draw.tcl.
+# Six-transistor Schmitt inverter, feedback ratio I1/I2 = 1.
+set cell [dict create \
+    name      serac_stinv_r1_1 \
+    function  {Y = !A} \
+    ports     {A Y VDD VSS} \
+    pins      {A input Y output VDD power VSS ground} \
+    arcs      {{A Y negative_unate}} \
+    thresholds schmitt \
+    ratio     1.0 \
+    layout    stinv \
+    sites     6 \
+    sizes     {wn0 0.74 wn1 0.74 wn2 0.74 fn2 1 wp0 0.96 wp1 0.96 wp2 0.96 fp2 1}]
+# thresholds schmitt: A switches Y at VIH+ on a rising edge and at VIH- on a falling one; both are
+# measured on the extracted netlist at each corner and are the Liberty file's input thresholds.
+#
+# Sizes, um, L = 0.13 um for every device (sg13_lv_nmos, sg13_lv_pmos):
+#   N0 = N1 = 0.74  I0 = I1 (architecture, section 2). W1 = 0.74 um is the NMOS of the kit's
+#                sg13g2_inv_1; with it the r4 cell's N2 (W1 / 4 = 0.185 um) stays above the
+#                0.15 um minimum width and on the 0.005 um grid. N1 is drawn as two fingers of 0.370 um.
+#   N2 = 0.74  the feedback NMOS, W1 / (I1/I2); one finger.
+#   P0 = P1 = 0.96  the P side mirrors the N side with Wp/Wn = 1.297: in the schematic sweep of
+#                tests/cases/stinv_loop.sp the r1 loop is centred 3.0 mV above VDD/2 at tt (limit
+#                20 mV). The centre barely follows Wp: -7.5 mV at 0.50 um to +5.9 mV at 1.16 um,
+#                since with equal ratios on both sides VIH+ + VIH- = VDD + VTN - abs(VTP)
+#                (dissertation, section 3.1). 0.96 um is the least of the 0.96 to 1.16 um range
+#                scanned; a narrower P slows the rising output (126 ps at 0.96 um, 156 ps at
+#                0.74 um, 10 fF, tt, schematic). It fits one P finger (at most 1.12 um here).
+#                P1 is drawn as two fingers of 0.480 um.
+#   P2 = 0.96  the feedback PMOS, Wp1 / (I1/I2); one finger.

@@ -1,0 +1,3 @@
+# Draws serac_stinv_r4_1.mag beside this file from cell.tcl: the six-transistor Schmitt inverter
+# of layout/stinv.tcl on the row template of layout/template.tcl. Run by 'make mag'.
+source [file join [file dirname [info script]] .. .. layout draw.tcl]

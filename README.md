@@ -1,0 +1,90 @@
+# SERAC
+
+SERAC is a cell library for the digital half of a photon-counting pixel column in IHP SG13G2. The
+column sits beside a charge amplifier, so its cells must not kick the analog supply. SERAC builds
+the column's critical cells at transistor level on sg13_lv_nmos and sg13_lv_pmos at 1.2 V, from
+hand-placed Magic layouts and hand-written CDL schematics, and proves them in the column.
+
+## Set-up
+
+Two commands do all the set-up, from the project's root:
+
+    make          # builds every view of every cell: GDS, LEF and Magic's extraction (build/)
+    make test     # the unit tests, the schematic loop case, then signoff run signoff/serac.toml
+
+`make test` builds what it needs first. The schematic loop case (tests/cases/stinv_loop.sp, run
+by tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up and down at tt, ss and ff and
+fails when the r1 loop's centre is off VDD/2 by more than 20 mV at tt. CI runs `bash .ci/run`, which installs what it uses and
+then runs these two commands.
+
+## Tools the project needs
+
+Magic, ngspice, KLayout, Netgen, OpenROAD and `signoff`, all on PATH, and the ihp-sg13g2 kit in
+`$PDK_ROOT`. Tcl 8.6 with tcltest runs the unit tests.
+
+`signoff` is the project's sign-off command (`signoff help`). It judges what the project builds:
+DRC and LVS in the kit's decks, abutment with the kit's cells, extraction, LEF, originality,
+Liberty against fresh ngspice runs, and the specification. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`; that list is what is not done yet, and CI prints it.
+
+## Row conventions
+
+| item | value |
+|---|---|
+| cell height | 3.78 um |
+| site | CoreSite, 0.48 um; every cell is a whole number of sites wide |
+| Metal1 rails | 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD), full width |
+| NWell edge | NWell from y = 1.75 um to y = 4.17 um, 0.24 um past both side edges |
+| ptap1 under VSS | P+ Activ from y = -0.15 um to 0.15 um, full width |
+| ntap1 under VDD | N+ Activ from y = 3.63 um to 3.93 um, full width |
+| tap contacts | Cont 0.16 um square, one on every site centre (x = 0.24 um + k x 0.48 um) |
+| column slice width | 96 sites, 46.08 um |
+
+Tap policy: every cell carries its own ntap1 under VDD and ptap1 under VSS, drawn with Magic's
+plain tap types (nsd/nsc and psd/psc). The types ntap/ptap of the kit's Magic tech write nBuLay
+(GDS 32/0), and extraction then sees a pnpMPA in place of the PMOS, so they are not used. One tap
+contact sits on each site centre, so a cell abuts any kit cell in every flip with the kit's
+contact spacing. `layout/template.tcl` draws all of this, and every cell uses it.
+
+The slice width of 96 sites is fixed now for the column block (architecture, section 8).
+
+## Polarity in the column
+
+The discriminator output DISC idles low and rises for each hit. The Schmitt front end inverts it:
+its output idles high and falls on a hit. That output drives the hit latch's HIT_N (active low)
+and the first counter bit's CLK, which counts on the rising edge at the end of the hit. Gated by
+the enable (Schmitt NAND2, A = DISC, B = EN), the front end stays high while EN = 0, so a masked
+pixel neither sets its latch nor counts.
+
+## Operating condition of the counter supply
+
+The counter cells take their switching current from VDDC and VSSC, on Metal3 straps, apart from the
+shared rails. VDDC may never exceed VDD by more than 0.3 V, at power-up too: VDDC above an
+unpowered VDD forward-biases the PMOS sources into the NWell and back-powers VDD.
+
+## Cells
+
+| cell | function | width | state |
+|---|---|---|---|
+| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction |
+| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction |
+| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction |
+
+The kit's sg13g2_inv_1 is 3 sites wide. The remaining cells of the plan are rows of
+`signoff/pending`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (hand-written schematic), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
+| layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), draw.tcl |
+| scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views |
+| lef/ | committed LEF, compared with the rebuilt one by signoff's rebuilt check |
+| signoff/ | serac.toml and pending |
+| tests/ | unit tests (tests/unit), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), fault patches (tests/faults) |
+| docs/review.md | each design finding and the test or run that covers it |
+
+`make mag` writes every cell's .mag again from its draw.tcl; a unit test fails when a committed
+.mag differs from a fresh drawing.

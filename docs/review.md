@@ -1,0 +1,32 @@
+# SERAC review table
+
+Each finding of the *SERAC design review, first plan* with the test or run that covers it in this
+repository, or the step of the plan (architecture, section 13) whose work will cover it. A finding
+whose cover is not built yet has a row in `signoff/pending`, which CI prints.
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| O1, L3 | The strong-inversion model conducts only in [VTN, VDD - abs(VTP)]; thresholds outside it cannot be placed. | Plan step 5: the all-region form as predictor, a test on r0p25 at ss, an undecided point failing the run. | open: `plan:study:thresholds` |
+| O2, B1 | Characterisation and CI did not fit 2 cores. | `.ci/run` prints each stage's wall and CPU time (user + sys) and the total. The characteriser's run-count table comes with plan step 2. | partly: timing printed; `plan:doc:characterisation` |
+| O3 | The block needed cells built last. | Plan step 3: the first routed block uses the Schmitt cells; EN is a block pin until the gate exists. | open: `serac:routed`, `plan:block:slice` |
+| O4, L4 | Fault 1 halves the loop rather than collapsing it; layout faults had no build step. | Plan step 2: `n2_source_cut` remakes GDS, LEF and extraction and fails `spec:loop_r1` (250 mV minimum); plan step 4: `clk_clr_swapped` remakes the GDS and fails `logic`. The schematic run of tests/cases/stinv_loop.sp gives the clean r1 loop: 340.4 mV at tt, 294.4 mV at ss. | open: `plan:fault:n2_source_cut`, `plan:fault:clk_clr_swapped`, `plan:spec:loop_r1` |
+| O5 | Liberty from a C-only extraction while users got an RC view. | `signoff/serac.toml` sets `parasitics = "rc"`; `scripts/magic/pex.tcl` writes Magic's extraction with resistance and capacitance. The test that compares both within 5% per net is not written yet. | partly: `plan:check:pex_vs_extract` |
+| L1 | Magic and ngspice exit 0 on failure. | Every Magic script here (layout/draw.tcl, scripts/magic/gds.tcl, lef.tcl, pex.tcl) runs its body in `catch` and exits 1; tests/unit/draw.test and tests/unit/magic_scripts.test plant a missing input, a broken .mag line and an unknown cell name, and each must exit non-zero naming the file. char/spice.tcl scans each ngspice log for errors and failed measures; tests/unit/spice.test plants each. | covered for the views of this step |
+| L2 | The hit latch was set with no photon. | The README states the polarity (DISC idles low, the front end idles high, HIT_N active low). The slice bench that releases RST at idle and toggles EN comes with plan step 4. | open: `plan:cell:serac_hitlatch_1` |
+| L5 | The threshold check for fault 3 had no working reference. | Plan step 2: `make check-thresholds` against the committed Liberty thresholds within 10 mV, tests at 9 and 11 mV and a missing lib. | open: `plan:check:thresholds`, `plan:fault:feedback_w_halved` |
+| B2 | The noise bench ran twice per corner. | Plan step 6: benches run once, inside signoff; reports read report.json. | open: `plan:bench:noise` |
+| B3 | The clean-edge bench on the whole slice had no bound. | Plan step 7: front ends alone, N = 20 ramps of 1 us, 3 amplitudes. | open: `plan:bench:edges` |
+| B4 | The toggle-bit area goal was denser than any kit sequential cell. | Plan step 4: a static bit; goal 0.6 of the 30-site pair (18 sites), 0.5 as a stretch row. | open: `plan:goal:tcnt_area` |
+| B5 | The disturbance goal compared an ideal VDDC/VSSC with a resistive rail. | Plan step 6: the same rail and pad impedance on every supply net of either counter. | open: `plan:goal:noise` |
+
+Figures above name their run: the loop widths come from the schematic sweep of
+tests/cases/stinv_loop.sp (two-direction DC sweep, tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V
+125 C), driven by tests/cases/run_loop.tcl.
+
+## Second review of the plan
+
+Cases found by reading the plan and the specification; nothing in them was simulated.
+
+| case | finding, in short | covered by | state |
+|---|---|---|---|
+| 1 | DISC enters serac_stnand2_1 in the slice, not a Schmitt inverter, yet no loop or clean-edge row names the NAND2. A small NAND2 loop at slow_1p08V_125C with noise on DISC would give several counts per hit while every inverter row passes. | The NAND2 is not drawn. Its pending row states that its feedback ratio and minimum loop come with it; a pending row puts it, with B high, into the hysteresis and exact-N clean-edge rows at every corner. | not built yet: `plan:cell:serac_stnand2_1`, `plan:spec:nand2_front_end` |
