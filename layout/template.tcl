@@ -1,4 +1,4 @@
-# SERAC row template (architecture, section 4), for Magic under -dnull -noconsole.
+# SERAC row template (SERAC architecture, section 4), for Magic under -dnull -noconsole.
 #
 # Every SERAC row cell is drawn through these procedures and none repeats them:
 #   serac::row_begin CELL NSITES PORTS  a new cell: Metal1 rails, taps, NWell, FIXED_BBOX, LEF

@@ -3,9 +3,11 @@
 * Cell Name:    serac_stinv_r0p25_1
 * View Name:    schematic
 *
-* Hand-written CDL, never extracted from the layout.
+* CDL written as source, never extracted from the layout.
 * Six-transistor CMOS Schmitt inverter, Y = !A, I1/I2 = 0.25, I0 = I1
-* (dissertation, chapter 2). vx is the middle of the N stack, vy the
+* (Analysis and modelling of the conventional CMOS Schmitt trigger in
+* strong inversion, title translated from Portuguese, chapter 2,
+* Figure 1). vx is the middle of the N stack, vy the
 * middle of the P stack. Sizes, L = 0.13 um on every device:
 *   MN0, MN1  W1  = 0.74 um
 *   MN2       W   = 2.96 um (4 x W1), feedback from VDD to vx, gate Y

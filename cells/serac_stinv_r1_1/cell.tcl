@@ -1,4 +1,4 @@
-# serac_stinv_r1_1: the cell's definition (architecture, section 5). Read by layout/draw.tcl.
+# serac_stinv_r1_1: the cell's definition (SERAC architecture, section 5). Read by layout/draw.tcl.
 # Six-transistor Schmitt inverter, feedback ratio I1/I2 = 1.
 set cell [dict create \
     name      serac_stinv_r1_1 \
@@ -15,15 +15,18 @@ set cell [dict create \
 # measured on the extracted netlist at each corner and are the Liberty file's input thresholds.
 #
 # Sizes, um, L = 0.13 um for every device (sg13_lv_nmos, sg13_lv_pmos):
-#   N0 = N1 = 0.74  I0 = I1 (architecture, section 2). W1 = 0.74 um is the NMOS of the kit's
+#   N0 = N1 = 0.74  I0 = I1 (SERAC architecture, section 2). W1 = 0.74 um is the NMOS of the kit's
 #                sg13g2_inv_1; with it the r4 cell's N2 (W1 / 4 = 0.185 um) stays above the
 #                0.15 um minimum width and on the 0.005 um grid. N1 is drawn as two fingers of 0.370 um.
 #   N2 = 0.74  the feedback NMOS, W1 / (I1/I2); one finger.
 #   P0 = P1 = 0.96  the P side mirrors the N side with Wp/Wn = 1.297: in the schematic sweep of
 #                tests/cases/stinv_loop.sp the r1 loop is centred 3.0 mV above VDD/2 at tt (limit
 #                20 mV). The centre barely follows Wp: -7.5 mV at 0.50 um to +5.9 mV at 1.16 um,
-#                since with equal ratios on both sides VIH+ + VIH- = VDD + VTN - abs(VTP)
-#                (dissertation, section 3.1). 0.96 um is the least of the 0.96 to 1.16 um range
+#                as the first-order square-law model has it: VIH+ = (VDD + r VTN) / (1 + r) with
+#                r = sqrt(W(N0) / W(N2)) and VIH- = r (VDD - abs(VTP)) / (1 + r) with
+#                r = sqrt(W(P0) / W(P2)); with equal width ratios on both sides the mobility
+#                cancels, so neither threshold depends on Wp/Wn to first order.
+#                0.96 um is the least of the 0.96 to 1.16 um range
 #                scanned; a narrower P slows the rising output (126 ps at 0.96 um, 156 ps at
 #                0.74 um, 10 fF, tt, schematic). It fits one P finger (at most 1.12 um here).
 #                P1 is drawn as two fingers of 0.480 um.

@@ -1,4 +1,4 @@
-# run_loop.tcl: hysteresis loop of each Schmitt inverter's hand-written schematic, per corner.
+# run_loop.tcl: hysteresis loop of each Schmitt inverter's CDL schematic, per corner.
 #
 #   tclsh tests/cases/run_loop.tcl ?CORNER ...?      (from any folder; default: tt ss ff)
 #

@@ -2,7 +2,7 @@
 *
 * Template: tests/cases/run_loop.tcl fills @CELL@, @NETLIST@, @SECTION@, @VDD@ and @TEMP@
 * (spice::fill in char/spice.tcl) and runs the copy in build/cases/stinv_loop/<cell>/<corner>/.
-* @NETLIST@ is the cell's hand-written CDL, cells/<cell>/<cell>.cdl, with each device line
+* @NETLIST@ is the cell's CDL schematic, cells/<cell>/<cell>.cdl, with each device line
 * written as a call of the kit's subcircuit model (spice::cdl_netlist); sizes are the CDL's.
 * The run folder's .spiceinit is the kit's (PDK=ihp-sg13g2): it loads the OSDI PSP model and
 * puts the kit's model folder on the source path, where cornerMOSlv.lib is found.

@@ -3,7 +3,8 @@
 SERAC is a cell library for the digital half of a photon-counting pixel column in IHP SG13G2. The
 column sits beside a charge amplifier, so its cells must not kick the analog supply. SERAC builds
 the column's critical cells at transistor level on sg13_lv_nmos and sg13_lv_pmos at 1.2 V, from
-hand-placed Magic layouts and hand-written CDL schematics, and proves them in the column.
+Magic layouts, one cell per file, each written by a draw.tcl beside it, and CDL schematics
+written as sources, never extracted; it proves them in the column.
 
 ## Set-up
 
@@ -47,7 +48,7 @@ plain tap types (nsd/nsc and psd/psc). The types ntap/ptap of the kit's Magic te
 contact sits on each site centre, so a cell abuts any kit cell in every flip with the kit's
 contact spacing. `layout/template.tcl` draws all of this, and every cell uses it.
 
-The slice width of 96 sites is fixed now for the column block (architecture, section 8).
+The slice width of 96 sites is fixed now for the column block (SERAC architecture, section 8).
 
 ## Polarity in the column
 
@@ -78,7 +79,7 @@ The kit's sg13g2_inv_1 is 3 sites wide. The remaining cells of the plan are rows
 
 | path | what |
 |---|---|
-| cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (hand-written schematic), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
+| cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (the schematic, written as source, never extracted), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), draw.tcl |
 | scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views |
 | lef/ | committed LEF, compared with the rebuilt one by signoff's rebuilt check |

@@ -1,7 +1,7 @@
 # SERAC review table
 
 Each finding of the *SERAC design review, first plan* with the test or run that covers it in this
-repository, or the step of the plan (architecture, section 13) whose work will cover it. A finding
+repository, or the step of the plan (SERAC architecture, section 13) whose work will cover it. A finding
 whose cover is not built yet has a row in `signoff/pending`, which CI prints.
 
 | id | finding, in short | covered by | state |
