@@ -1,8 +1,8 @@
 # SERAC six-transistor Schmitt inverter, drawn on the row template (SERAC architecture, sections 3 and 4).
 # Magic Tcl, for a batch session under -dnull -noconsole; coordinates in internal units (0.005 um).
 #
-# Circuit: the conventional CMOS Schmitt trigger of *Analysis and modelling of the conventional CMOS Schmitt trigger in strong inversion* (title translated from Portuguese),
-# chapter 2, Figure 1:
+# Circuit: the conventional CMOS Schmitt trigger of *Analysis and modelling of the conventional
+# CMOS Schmitt trigger in strong inversion* (title translated from Portuguese), chapter 2, Figure 1:
 #   N0 vx A VSS, N1 Y A vx, N2 VDD Y vx (feedback);  P0 vy A VDD, P1 Y A vy, P2 VSS Y vy (feedback).
 #
 # Floor plan. Each device row is one line of Activ; gates are vertical GatPoly columns on a

@@ -26,8 +26,8 @@ set cell [dict create \
 #                r = sqrt(W(N0) / W(N2)) and VIH- = r (VDD - abs(VTP)) / (1 + r) with
 #                r = sqrt(W(P0) / W(P2)); with equal width ratios on both sides the mobility
 #                cancels, so neither threshold depends on Wp/Wn to first order.
-#                0.96 um is the least of the 0.96 to 1.16 um range
-#                scanned; a narrower P slows the rising output (126 ps at 0.96 um, 156 ps at
-#                0.74 um, 10 fF, tt, schematic). It fits one P finger (at most 1.12 um here).
-#                P1 is drawn as two fingers of 0.480 um.
+#                Every Wp of that scan meets the 20 mV limit; 0.96 um was taken for the rising
+#                output (126 ps at 0.96 um, 156 ps at 0.74 um, 10 fF, tt, schematic). A P device
+#                of up to 1.12 um fits one finger here; P1 is drawn as two fingers of 0.480 um
+#                so that Y sits between them.
 #   P2 = 3.84  the feedback PMOS, Wp1 / (I1/I2); 4 fingers of 0.96 um.
