@@ -9,7 +9,6 @@ namespace eval serac {}
 proc serac::draw_cell {dir} {
     set cellname [file tail $dir]
     set def [file join $dir cell.tcl]
-    if {![file exists $def]} { error "serac: $def is missing" }
     set cell [serac::read_cell $def]
     if {[dict get $cell name] ne $cellname} {
         error "serac: $def defines [dict get $cell name], not $cellname"
@@ -29,28 +28,8 @@ proc serac::draw_cell {dir} {
     puts "serac: wrote $path, $n sites"
 }
 
-# A cell.tcl sets the dict 'cell'; read it in a child interpreter so that it can set nothing else.
-proc serac::read_cell {def} {
-    set i [interp create -safe]
-    set f [open $def]
-    set text [read $f]
-    close $f
-    if {[catch {$i eval $text} err]} {
-        interp delete $i
-        error "serac: $def: $err"
-    }
-    if {[catch {$i eval {set cell}} cell]} {
-        interp delete $i
-        error "serac: $def does not set 'cell'"
-    }
-    interp delete $i
-    foreach k {name layout sizes ports} {
-        if {![dict exists $cell $k]} { error "serac: $def: cell has no '$k'" }
-    }
-    return $cell
-}
-
 if {[catch {
+    source [file join $serac_root scripts cell.tcl]
     source [file join $serac_root layout template.tcl]
     source [file join $serac_root layout stinv.tcl]
     if {![info exists ::env(CELL)]} { error "serac: CELL is not set" }

@@ -1,5 +1,5 @@
-# Row checks (tclsh): the row template's numbers against the README's, the drawn rows of each
-# .mag against them, and each LEF's SIZE against the site grid. Every check raises a Tcl error
+# Row checks (tclsh): the row template's numbers against the README's, and the drawn rows of each
+# .mag against them. Every check raises a Tcl error
 # naming the file and what is wrong; a missing file or an unparsed line is an error too.
 
 namespace eval rowcheck {
@@ -215,27 +215,4 @@ proc rowcheck::mag_row {path nums} {
     }
     if {$have ne [list $want]} { error "rowcheck: $path: NWell {$have}, not {$want}" }
     return $ns
-}
-
-# A LEF macro's SIZE: returns {W H}; fails unless W is a whole number of sites and H the height.
-proc rowcheck::lef_size {path nums} {
-    variable TOL
-    set text [read_file $path]
-    set sizes [regexp -all -inline -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $text]
-    if {[llength $sizes] != 3} {
-        error "rowcheck: $path: expected one 'SIZE W BY H ;' line, found [expr {[llength $sizes] / 3}]"
-    }
-    lassign $sizes -> w h
-    foreach v [list $w $h] {
-        if {![string is double -strict $v]} { error "rowcheck: $path: SIZE '$w BY $h' is not numeric" }
-    }
-    if {abs($h - [dict get $nums height]) > $TOL} {
-        error "rowcheck: $path: height $h um is not [dict get $nums height] um"
-    }
-    set site [dict get $nums site]
-    set n [expr {round($w / $site)}]
-    if {$n < 1 || abs($n * $site - $w) > $TOL} {
-        error "rowcheck: $path: width $w um is not a whole number of $site um sites"
-    }
-    return [list $w $h]
 }

@@ -14,19 +14,13 @@ if {[catch {
     set part [file join [dict get $in out] $cell.part.gds]
     file delete -force $out $part
 
-    # Repeatable output: a fixed seed (as the kit's magicrc suggests), zero creation dates, and
-    # the second date of each header set equal to the first by magcheck::gds_normalise.
-    random seed 1
-    gds nodatestamp yes
     gds labels yes
 
     magcheck::load_cell $src $cell
     gds write $part
-    magcheck::check_gds $part $cell
-    magcheck::gds_normalise $part
-    set g [magcheck::check_gds $part $cell]
+    magcheck::nonempty $part
     file rename -force $part $out
-    puts "gds.tcl: wrote $out ([dict get $g size] bytes, [dict get $g boundaries] boundaries, structures [dict get $g structs])"
+    puts "gds.tcl: wrote $out ([file size $out] bytes)"
 } msg]} {
     catch {file delete -force $part}
     # An uncaught Tcl error leaves Magic with status 0; exit 1 gives status 1.

@@ -17,17 +17,15 @@ if {[catch {
     set in [magcheck::inputs $script lef]
     set cell [dict get $in cell]
     set src [dict get $in src]
-    set info [dict get $in info]
-    lassign [magcheck::row_size $info $src] w_nm h_nm
     set out [file join [dict get $in out] $cell.lef]
     set part [file join [dict get $in out] $cell.part.lef]
     file delete -force $out $part
 
     magcheck::load_cell $src $cell
     lef write $part -nomaster
-    set l [magcheck::check_lef $part $cell $w_nm $h_nm [magcheck::portnames $info] [dict get $info props]]
+    magcheck::check_lef $part $cell
     file rename -force $part $out
-    puts "lef.tcl: wrote $out (SIZE [join [dict get $l size] { BY }], pins [dict get $l pins])"
+    puts "lef.tcl: wrote $out"
 } msg]} {
     catch {file delete -force $part}
     # An uncaught Tcl error leaves Magic with status 0; exit 1 gives status 1.

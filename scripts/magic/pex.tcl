@@ -1,5 +1,5 @@
 # pex.tcl: writes build/pex/$CELL.spice, Magic's extraction of cells/$CELL/$CELL.mag with
-# resistance and capacitance: a flat subcircuit whose ports follow the .mag's port order.
+# resistance and capacitance: a flat subcircuit whose ports follow cell.tcl's port order.
 #   CELL=<cell> magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #       scripts/magic/pex.tcl </dev/null
 # Optional: SRC (the .mag, default cells/$CELL/$CELL.mag), OUT (output folder, default build/pex).
@@ -12,7 +12,7 @@ if {[catch {
     set in [magcheck::inputs $script pex]
     set cell [dict get $in cell]
     set src [dict get $in src]
-    set info [dict get $in info]
+    set ports [dict get $in def ports]
     set outdir [file normalize [dict get $in out]]
     set out [file join $outdir $cell.spice]
     set part [file join $outdir $cell.part.spice]
@@ -43,13 +43,13 @@ if {[catch {
     ext2spice subcircuits top on
     ext2spice subcircuits descend off
     ext2spice -o $part
-    set c [magcheck::check_spice $part $cell [magcheck::portnames $info] [dict get $info cells]]
+    set c [magcheck::check_spice $part $cell $ports]
     if {[dict get $c devices] > 0 && [dict get $c resistors] == 0} {
         error "$part: no resistor in a netlist with [dict get $c devices] devices (extresist did not run)"
     }
     file rename -force $part $out
     puts "pex.tcl: wrote [file join [dict get $in out] $cell.spice] ([dict get $c devices] devices, [dict get $c resistors] resistors,\
-        [dict get $c capacitors] capacitors; ports [magcheck::portnames $info])"
+        [dict get $c capacitors] capacitors; ports $ports)"
 } msg]} {
     catch {file delete -force $part}
     # An uncaught Tcl error leaves Magic with status 0; exit 1 gives status 1.

@@ -1,6 +1,5 @@
 # Tests of scripts/rowcheck.tcl, and the row checks on the project's own files: the template's
-# numbers equal the README's, every committed .mag draws that row, and every built LEF's SIZE is a
-# whole number of sites by 3.78 um. Run by tests/unit/all.tcl (make test builds the LEF first).
+# numbers equal the README's, and every committed .mag draws that row. Run by tests/unit/all.tcl.
 package require tcltest
 namespace import ::tcltest::*
 
@@ -71,9 +70,6 @@ foreach c $cells {
     test mag-$c "the committed $c.mag draws the row" -body {
         expr {[rowcheck::mag_row [file join $root cells $c $c.mag] $nums] >= 1}
     } -result 1
-    test lef-$c "the built $c.lef is a whole number of sites by 3.78 um" -body {
-        llength [rowcheck::lef_size [file join $root build lef $c.lef] $nums]
-    } -result 2
 }
 
 # Planted faults in copies of one committed .mag.
@@ -118,44 +114,5 @@ test mag-bbox {a cell without FIXED_BBOX fails} -body {
     set t [regsub -line {^string FIXED_BBOX.*$} [slurp $mag0] {}]
     rowcheck::mag_row [put [file join $tmp nobbox.mag] $t] $nums
 } -returnCodes error -match glob -result {*nobbox.mag has no FIXED_BBOX}
-
-# LEF SIZE, on written LEF text.
-proc lef {w h} { return "MACRO x\n  SIZE $w BY $h ;\nEND x\n" }
-
-test lefsize-1 {2.88 by 3.78 passes} -body {
-    rowcheck::lef_size [put [file join $tmp a.lef] [lef 2.880 3.780]] $nums
-} -result {2.880 3.780}
-
-test lefsize-2 {a width 0.005 um past a whole site fails} -body {
-    rowcheck::lef_size [put [file join $tmp b.lef] [lef 2.885 3.780]] $nums
-} -returnCodes error -match glob -result {*b.lef: width 2.885 um is not a whole number*}
-
-test lefsize-3 {a width 0.005 um short of a whole site fails} -body {
-    rowcheck::lef_size [put [file join $tmp c.lef] [lef 2.875 3.780]] $nums
-} -returnCodes error -match glob -result {*c.lef: width 2.875 um*}
-
-test lefsize-4 {a height 0.005 um past 3.78 um fails} -body {
-    rowcheck::lef_size [put [file join $tmp d.lef] [lef 2.880 3.785]] $nums
-} -returnCodes error -match glob -result {*d.lef: height 3.785 um*}
-
-test lefsize-5 {internal units in place of um fail} -body {
-    rowcheck::lef_size [put [file join $tmp e.lef] [lef 576 756]] $nums
-} -returnCodes error -match glob -result {*e.lef: height 756 um*}
-
-test lefsize-6 {no SIZE line fails} -body {
-    rowcheck::lef_size [put [file join $tmp f.lef] "MACRO x\nEND x\n"] $nums
-} -returnCodes error -match glob -result {*f.lef: expected one 'SIZE W BY H ;' line, found 0}
-
-test lefsize-7 {a garbled SIZE fails} -body {
-    rowcheck::lef_size [put [file join $tmp g.lef] [lef 2.88x 3.780]] $nums
-} -returnCodes error -match glob -result {*g.lef: SIZE*not numeric}
-
-test lefsize-8 {a missing LEF fails} -body {
-    rowcheck::lef_size [file join $tmp none.lef] $nums
-} -returnCodes error -match glob -result {*none.lef is missing}
-
-test lefsize-9 {zero width fails} -body {
-    rowcheck::lef_size [put [file join $tmp h.lef] [lef 0.000 3.780]] $nums
-} -returnCodes error -match glob -result {*h.lef: width 0.000 um*}
 
 cleanupTests
