@@ -1,6 +1,8 @@
 # SERAC: every view of every cell.
-#   make         all views (GDS, LEF, extraction) of every cell
-#   make test    unit tests, the schematic loop case, then signoff run signoff/serac.toml
+#   make         all views of every cell: GDS, LEF, Magic's extraction, Liberty and Verilog
+#   make lib     Liberty (and the extraction and characterisation it needs)
+#   make test    unit tests, the schematic loop case, the second-run case, then
+#                signoff run signoff/serac.toml
 # Each Magic step runs in batch mode with stdin from /dev/null; every script exits 1 on an error.
 
 SHELL     := /bin/bash
@@ -13,23 +15,34 @@ MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH     ?= tclsh
 
 CELLS     := serac_stinv_r0p25_1 serac_stinv_r1_1 serac_stinv_r4_1
+CORNERS   := typ_1p20V_25C slow_1p08V_125C
+ROWS      := 1 2 3 4 5 6 7
 LAYOUT    := $(wildcard layout/*.tcl)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 PEX       := $(CELLS:%=build/pex/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS      := $(foreach k,$(CORNERS),$(CELLS:%=build/lib/$k/%.lib))
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds lef pex mag test unit check-centre signoff clean
+.PHONY: all views gds lef pex extracted lib verilog char-runs mag test unit check-centre \
+        check-second signoff clean
 .DELETE_ON_ERROR:
+# Keep every built file, the characteriser's intermediate results too (dc.dict).
+.SECONDARY:
 .SECONDEXPANSION:
 
-all: views
+all: views lib verilog
 
 views: gds lef pex
 
 gds: $(GDS)
 lef: $(LEF)
 pex: $(PEX)
+extracted: $(EXTRACTED)
+lib: $(LIBS) char-runs
+verilog: $(VERILOG)
 
 build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl scripts/magic/magcheck.tcl
 	@mkdir -p $(@D)
@@ -42,6 +55,58 @@ build/lef/%.lef: cells/$$*/$$*.mag scripts/magic/lef.tcl scripts/magic/magcheck.
 build/pex/%.spice: cells/$$*/$$*.mag scripts/magic/pex.tcl scripts/magic/magcheck.tcl
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) scripts/magic/pex.tcl </dev/null >build/pex/$*.magic.log 2>&1 || { cat build/pex/$*.magic.log; exit 1; }
+
+# signoff extract writes every cell's netlist at once (build/extracted/CELL.spice), the netlist
+# that the characteriser simulates. One rule with all of them as its grouped targets, run once;
+# never once per job (a second extract at the same time stops on signoff's lock, and each extract
+# rewrites every netlist), and never from a phony target, so that a netlist changed after
+# extraction is characterised as it is (design review of plan steps 2 and 3, finding S4).
+$(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$c/$c.cdl)
+	@mkdir -p build/extracted
+	signoff extract signoff/serac.toml >build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
+
+# Characterisation (char/): one Magic job a run folder, one ngspice process a job, one thread a
+# run. A job's stem is CELL/CORNER; its log is the run folder's name + .log and its CPU time
+# (user and sys seconds, Magic and ngspice together) the run folder's name + .cpu.
+cellof   = $(word 1,$(subst /, ,$1))
+cornerof = $(word 2,$(subst /, ,$1))
+CHARSRC  := char/char.tcl char/jobs.tcl char/setup.tcl char/spice.tcl char/thresholds.tcl scripts/cell.tcl
+define charjob
+	@mkdir -p $(@D)
+	@echo "char: $1 $(call cellof,$*) $(call cornerof,$*) $2"
+	@TIMEFORMAT='%U %S'; { time JOB=$1 ROW=$2 CELL=$(call cellof,$*) CORNER=$(call cornerof,$*) \
+	    $(MAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
+endef
+
+build/char/%/dc/dc.dict: build/extracted/$$(call cellof,$$*).spice cells/$$(call cellof,$$*)/cell.tcl \
+                         char/dc.sp $(CHARSRC)
+	$(call charjob,dc,)
+
+# Row N of the 7 x 7 tables: input slew N of index_1, the seven loads of index_2 in one run.
+define rowrule
+build/char/%/row$1/row.dict: build/char/%/dc/dc.dict char/row.sp
+	$$(call charjob,row,$1)
+endef
+$(foreach r,$(ROWS),$(eval $(call rowrule,$r)))
+
+# Liberty of one cell at one corner (stem CORNER/CELL), from its dc and row results.
+libcell   = $(notdir $1)
+libcorner = $(patsubst %/,%,$(dir $1))
+build/lib/%.lib: $$(foreach r,$(ROWS),build/char/$$(call libcell,$$*)/$$(call libcorner,$$*)/row$$r/row.dict) \
+                 char/write_lib.tcl char/liberty.tcl
+	@mkdir -p $(@D)
+	CELL=$(call libcell,$*) CORNER=$(call libcorner,$*) OUT=$(@D) $(MAGIC) char/write_lib.tcl </dev/null \
+	    >$(@D)/$(notdir $*).log 2>&1 || { cat $(@D)/$(notdir $*).log; exit 1; }
+
+# Runs and CPU seconds of the characterisation, per cell and corner (docs/characterisation.md).
+char-runs: $(LIBS)
+	@$(TCLSH) char/runs.tcl $(CELLS) -- $(CORNERS)
+
+# Verilog from the typical Liberty, specify delays at the grid's middle point.
+build/verilog/%.v: build/lib/typ_1p20V_25C/%.lib char/write_verilog.tcl char/verilog.tcl
+	@mkdir -p $(@D)
+	CELL=$* LIB=$< OUT=$(@D) $(MAGIC) char/write_verilog.tcl </dev/null >$(@D)/$*.log 2>&1 \
+	    || { cat $(@D)/$*.log; exit 1; }
 
 # Layout sources: each cell's draw.tcl writes its .mag, which is committed.
 # Run after changing the template or a draw.tcl; a unit test compares the committed .mag with a fresh draw.

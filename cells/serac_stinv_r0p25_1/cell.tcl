@@ -7,12 +7,16 @@ set cell [dict create \
     pins      {A input Y output VDD power VSS ground} \
     arcs      {{A Y negative_unate}} \
     thresholds schmitt \
+    footprint serac_stinv_r0p25 \
     ratio     0.25 \
     layout    stinv \
     sites     12 \
     sizes     {wn0 0.74 wn1 0.74 wn2 2.96 fn2 4 wp0 0.96 wp1 0.96 wp2 3.84 fp2 4}]
 # thresholds schmitt: A switches Y at VIH+ on a rising edge and at VIH- on a falling one; both are
 # measured on the extracted netlist at each corner and are the Liberty file's input thresholds.
+# footprint: the Liberty cell_footprint, the cell's own, so that a resizer told to match footprints
+# never swaps it for the kit's inverter or another Schmitt cell (design review of plan steps 2
+# and 3, finding S1).
 #
 # Sizes, um, L = 0.13 um for every device (sg13_lv_nmos, sg13_lv_pmos):
 #   N0 = N1 = 0.74  I0 = I1 (SERAC architecture, section 2). W1 = 0.74 um is the NMOS of the kit's

@@ -1,0 +1,67 @@
+# runs.tcl: runs and CPU seconds of the characterisation, per cell and corner (SERAC architecture,
+# section 6; design review, findings O2 and B1).
+#   tclsh char/runs.tcl CELL ... -- CORNER ...
+# Reads the CPU time of each job, build/char/CELL/CORNER/JOB.cpu ("user sys", seconds, Magic and
+# its ngspice process together, as make's recipe writes it with bash's time), for the jobs dc and
+# row1 to row7. Prints a Markdown table and writes it to build/char/runs.md. A missing or garbled
+# file fails (exit 1).
+
+namespace eval runs {
+    variable jobs {dc row1 row2 row3 row4 row5 row6 row7}
+}
+
+# CPU seconds (user + sys) of one job's .cpu file.
+proc runs::cpu {path} {
+    if {![file readable $path]} {
+        error "runs: no CPU time $path"
+    }
+    set f [open $path]
+    set text [string trim [read $f]]
+    close $f
+    if {![regexp {^([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$} $text -> user sys]} {
+        error "runs: $path: not 'user sys' seconds: '$text'"
+    }
+    return [expr {$user + $sys}]
+}
+
+# Markdown table: cell, corner, runs, CPU s, CPU s per run; then the totals.
+proc runs::table {root cells corners} {
+    variable jobs
+    set lines {}
+    lappend lines "| cell | corner | ngspice runs | CPU s | CPU s per run |" "|---|---|---|---|---|"
+    set total 0.0
+    set n 0
+    foreach cell $cells {
+        foreach corner $corners {
+            set sum 0.0
+            foreach job $jobs {
+                set sum [expr {$sum + [cpu [file join $root build char $cell $corner $job.cpu]]}]
+            }
+            set k [llength $jobs]
+            lappend lines [format "| %s | %s | %d | %.1f | %.2f |" $cell $corner $k $sum [expr {$sum / $k}]]
+            set total [expr {$total + $sum}]
+            incr n $k
+        }
+    }
+    lappend lines [format "| all | | %d | %.1f | %.2f |" $n $total [expr {$n ? $total / $n : 0}]]
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set i [lsearch -exact $argv --]
+    if {$i < 1 || $i == [llength $argv] - 1} {
+        puts stderr "usage: tclsh char/runs.tcl CELL ... -- CORNER ..."
+        exit 1
+    }
+    if {[catch {runs::table $root [lrange $argv 0 [expr {$i - 1}]] [lrange $argv [expr {$i + 1}] end]} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts "Characterisation runs and CPU time (user + sys, Magic and ngspice, from make's job timer):"
+    puts $text
+    file mkdir [file join $root build char]
+    set f [open [file join $root build char runs.md] w]
+    puts $f $text
+    close $f
+}
