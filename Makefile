@@ -119,9 +119,10 @@ mag:
 # Each step prints its own wall and CPU time (user + sys, children included).
 STEPTIME = TIMEFORMAT="time $@: %R s wall, %U s user, %S s sys"; time
 
-test: unit check-centre signoff
+test: unit check-centre check-second signoff
 
-unit: views
+# Unit tests; tests/unit/netcap.test compares build/pex with build/extracted per net.
+unit: views extracted
 	@$(STEPTIME) $(TCLSH) tests/unit/all.tcl
 
 # Schematic loop of each Schmitt cell at tt, ss and ff; fails if the r1 loop is off VDD/2 by
@@ -129,7 +130,13 @@ unit: views
 check-centre:
 	@$(STEPTIME) $(TCLSH) tests/cases/run_loop.tcl tt ss ff
 
-signoff: views
+# Second simulation of the r1 thresholds at tt: a slow transient ramp on the extracted netlist and
+# on the CDL netlist of the loop case, each against its DC sweep within 5 mV (design finding S5).
+check-second: check-centre build/extracted/serac_stinv_r1_1.spice \
+              build/char/serac_stinv_r1_1/typ_1p20V_25C/dc/dc.dict
+	@$(STEPTIME) $(TCLSH) tests/cases/run_second.tcl
+
+signoff: all
 	@$(STEPTIME) signoff run signoff/serac.toml
 
 clean:

@@ -9,6 +9,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root char spice.tcl]
+source [file join $root tests cases table.tcl]
 
 set cells {serac_stinv_r0p25_1 serac_stinv_r1_1 serac_stinv_r4_1}
 # corner -> model section, supply (V), temperature (C); as the kit's Liberty corners.
@@ -66,38 +67,12 @@ foreach cell $cells {
 }
 
 set header {cell corner {VIH+ V} {VIH- V} {width mV} {centre offset mV} {run s}}
-set widths {}
-foreach column $header {
-    lappend widths [string length $column]
-}
-foreach row $rows {
-    set i 0
-    foreach field $row {
-        lset widths $i [expr {max([lindex $widths $i], [string length $field])}]
-        incr i
-    }
-}
-proc line {fields widths} {
-    set parts {}
-    foreach field $fields width $widths {
-        lappend parts [format "%-*s" $width $field]
-    }
-    return "| [join $parts { | }] |"
-}
 set lines {}
 lappend lines "Hysteresis loop, schematic (cells/<cell>/<cell>.cdl), two-direction DC sweep in 0.1 mV steps"
 lappend lines "(tests/cases/stinv_loop.sp). Corners: tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C,"
 lappend lines "ff = mos_ff 1.32 V -40 C. Centre offset = (VIH+ + VIH-)/2 - VDD/2."
 lappend lines ""
-lappend lines [line $header $widths]
-set rule {}
-foreach width $widths {
-    lappend rule [string repeat - $width]
-}
-lappend lines "|-[join $rule -|-]-|"
-foreach row $rows {
-    lappend lines [line $row $widths]
-}
+lappend lines [case::table $header $rows]
 lappend lines ""
 
 # The check: r1's centre at tt.

@@ -10,18 +10,22 @@ written as sources, never extracted; it proves them in the column.
 
 Two commands do all the set-up, from the project's root:
 
-    make          # builds every view of every cell: GDS, LEF and Magic's extraction (build/)
-    make test     # the unit tests, the schematic loop case, then signoff run signoff/serac.toml
+    make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog (build/)
+    make test     # the unit tests, the schematic loop case, the second-run case, then signoff run signoff/serac.toml
 
-`make test` builds what it needs first. The schematic loop case (tests/cases/stinv_loop.sp, run
-by tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up and down at tt, ss and ff and
-fails when the r1 loop's centre is off VDD/2 by more than 20 mV at tt. CI runs `bash .ci/run`, which installs what it uses and
-then runs these two commands.
+`make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
+characterisation (char/). `make test` builds what it needs first. The schematic loop case
+(tests/cases/stinv_loop.sp, run by tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up
+and down at tt, ss and ff and fails when the r1 loop's centre is off VDD/2 by more than 20 mV at
+tt. The second-run case (tests/cases/run_second.tcl) reads the r1 thresholds at tt again from a
+slow transient ramp, on the extracted netlist and on the CDL, and fails when either differs from
+its DC sweep by more than 5 mV. CI runs `bash .ci/run`, which installs what it uses and then runs
+these two commands.
 
 ## Tools the project needs
 
 Magic, ngspice, KLayout, Netgen, OpenROAD and `signoff`, all on PATH, and the ihp-sg13g2 kit in
-`$PDK_ROOT`. Tcl 8.6 with tcltest runs the unit tests.
+`$PDK_ROOT`. Tcl 8.6 with tcltest runs the unit tests; bash times the characterisation jobs.
 
 `signoff` is the project's sign-off command (`signoff help`). It judges what the project builds:
 DRC and LVS in the kit's decks, abutment with the kit's cells, extraction, LEF, originality,
@@ -68,12 +72,18 @@ unpowered VDD forward-biases the PMOS sources into the NWell and back-powers VDD
 
 | cell | function | width | state |
 |---|---|---|---|
-| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction |
-| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction |
-| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction |
+| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction, Liberty (typ, slow), Verilog |
+| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog |
+| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog |
 
 The kit's sg13g2_inv_1 is 3 sites wide. The remaining cells of the plan are rows of
 `signoff/pending`.
+
+Each Schmitt cell has a Liberty file of its own per corner, lib/CORNER/CELL.lib, whose
+`input_threshold_pct_rise` is VIH+ and `input_threshold_pct_fall` is VIH-, measured on the
+extracted netlist at that corner; delays run from those thresholds to the output's 50%. Each cell
+has a `cell_footprint` of its own (serac_stinv_r1, ...), never the kit's "inv". Figures, runs and
+CPU time: docs/characterisation.md.
 
 ## Layout of the repository
 
@@ -82,7 +92,9 @@ The kit's sg13g2_inv_1 is 3 sites wide. The remaining cells of the plan are rows
 | cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (the schematic, written as source, never extracted), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), draw.tcl |
 | scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views |
-| lef/ | committed LEF, compared with the rebuilt one by signoff's rebuilt check |
+| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction) |
+| char/ | the characteriser, Magic Tcl jobs: char.tcl (one dc or row job), dc.sp and row.sp (the decks), write_lib.tcl and liberty.tcl (Liberty), write_verilog.tcl and verilog.tcl (Verilog), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
+| lef/, lib/CORNER/, verilog/ | committed views, written by the scripts above and compared with the rebuilt ones by signoff's rebuilt check |
 | signoff/ | serac.toml and pending |
 | tests/ | unit tests (tests/unit), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), fault patches (tests/faults) |
 | docs/review.md | each design finding and the test or run that covers it |

@@ -7,13 +7,13 @@ whose cover is not built yet has a row in `signoff/pending`, which CI prints.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | O1, L3 | The strong-inversion model conducts only in [VTN, VDD - abs(VTP)]; thresholds outside it cannot be placed. | Plan step 5: the all-region form as predictor, a test on r0p25 at ss, an undecided point failing the run. | open: `plan:study:thresholds` |
-| O2, B1 | Characterisation and CI did not fit 2 cores. | `.ci/run` prints each stage's wall and CPU time (user + sys) and the total. The characteriser's run-count table comes with plan step 2. | partly: timing printed; `plan:doc:characterisation` |
+| O2, B1 | Characterisation and CI did not fit 2 cores. | `.ci/run` prints each stage's wall and CPU time (user + sys) and the total, with the characterisation (`make lib verilog`) as a stage of its own. docs/characterisation.md tables runs and CPU seconds per cell and corner (char/runs.tcl, from make's job timer): `make -j8 lib` from a clean build, 2026-12-22, 48 ngspice runs, 237.5 CPU-s for three cells at two corners, against the plan's 30 CPU-minutes for the full set. Constraint tables come with the sequential cells (plan step 4). | covered for the Schmitt cells |
 | O3 | The block needed cells built last. | Plan step 3: the first routed block uses the Schmitt cells; EN is a block pin until the gate exists. | open: `serac:routed`, `plan:block:slice` |
 | O4, L4 | Fault 1 halves the loop rather than collapsing it; layout faults had no build step. | Plan step 2: `n2_source_cut` remakes GDS, LEF and extraction and fails `spec:loop_r1` (250 mV minimum); plan step 4: `clk_clr_swapped` remakes the GDS and fails `logic`. The schematic run of tests/cases/stinv_loop.sp gives the clean r1 loop: 340.4 mV at tt, 294.4 mV at ss. | open: `plan:fault:n2_source_cut`, `plan:fault:clk_clr_swapped`, `plan:spec:loop_r1` |
-| O5 | Liberty from a C-only extraction while users got an RC view. | `signoff/serac.toml` sets `parasitics = "rc"`; `scripts/magic/pex.tcl` writes Magic's extraction with resistance and capacitance. The test that compares both within 5% per net is not written yet. | partly: `plan:check:pex_vs_extract` |
+| O5 | Liberty from a C-only extraction while users got an RC view. | `signoff/serac.toml` sets `parasitics = "rc"`; `scripts/magic/pex.tcl` writes Magic's extraction with resistance and capacitance. tests/unit/netcap.test compares the total capacitance of every net of build/pex/CELL.spice with build/extracted/CELL.spice within 5% (scripts/netcap.tcl), misses listed by net, with planted cases at 4.9% and 5.1% either way. Its first run found every net of all three cells 38 to 283% high in build/pex: Magic's extresist put each coupling capacitance on the net's rnodes again. pex.tcl now sets the rnode capacitances to 0; all 18 nets agree within 0.01% (`make test`, 2026-12-22). | covered |
 | L1 | Magic and ngspice exit 0 on failure. | Every Magic script here (layout/draw.tcl, scripts/magic/gds.tcl, lef.tcl, pex.tcl) runs its body in `catch` and exits 1; tests/unit/draw.test and tests/unit/magic_scripts.test plant a missing input, a broken .mag line and an unknown cell name, and each must exit non-zero naming the file. char/spice.tcl scans each ngspice log for errors and failed measures; tests/unit/spice.test plants each. | covered for the views of this step |
 | L2 | The hit latch was set with no photon. | The README states the polarity (DISC idles low, the front end idles high, HIT_N active low). The slice bench that releases RST at idle and toggles EN comes with plan step 4. | open: `plan:cell:serac_hitlatch_1` |
-| L5 | The threshold check for fault 3 had no working reference. | Plan step 2: `make check-thresholds` against the committed Liberty thresholds within 10 mV, tests at 9 and 11 mV and a missing lib. | open: `plan:check:thresholds`, `plan:fault:feedback_w_halved` |
+| L5 | The threshold check for fault 3 had no working reference. | Replaced by finding S3 of the second review: signoff's rebuilt check on the Liberty thresholds (lib/CORNER/CELL.lib, compared within 1% in `signoff run` since this step). The fault itself comes with the next step. | open: `plan:check:thresholds`, `plan:fault:feedback_w_halved` |
 | B2 | The noise bench ran twice per corner. | Plan step 6: benches run once, inside signoff; reports read report.json. | open: `plan:bench:noise` |
 | B3 | The clean-edge bench on the whole slice had no bound. | Plan step 7: front ends alone, N = 20 ramps of 1 us, 3 amplitudes. | open: `plan:bench:edges` |
 | B4 | The toggle-bit area goal was denser than any kit sequential cell. | Plan step 4: a static bit; goal 0.6 of the 30-site pair (18 sites), 0.5 as a stretch row. | open: `plan:goal:tcnt_area` |
@@ -30,3 +30,16 @@ Cases found by reading the plan and the specification; nothing in them was simul
 | case | finding, in short | covered by | state |
 |---|---|---|---|
 | 1 | DISC enters serac_stnand2_1 in the slice, not a Schmitt inverter, yet no loop or clean-edge row names the NAND2. A small NAND2 loop at slow_1p08V_125C with noise on DISC would give several counts per hit while every inverter row passes. | The NAND2 is not drawn. Its pending row states that its feedback ratio and minimum loop come with it; a pending row puts it, with B high, into the hysteresis and exact-N clean-edge rows at every corner. | not built yet: `plan:cell:serac_stnand2_1`, `plan:spec:nand2_front_end` |
+
+## Review of the issues for plan steps 2 and 3
+
+Findings S1 to S5 of the *SERAC design review*, section "Review of the issues for plan steps 2
+and 3".
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| S1 | SERAC's Liberty never reached the block, and a resizer could swap a Schmitt cell for a kit inverter. | Footprint part: every Liberty file gives its cell a `cell_footprint` of its own (serac_stinv_r0p25, serac_stinv_r1, serac_stinv_r4; cells/CELL/cell.tcl, written by char/liberty.tcl, which refuses a footprint that does not start with serac_) under `in_place_swap_mode : match_footprint`; signoff's liberty check reads these files (41 of 41 items passed, `make test`, 2026-12-22). The block, its ADDITIONAL_TYP_LIBS and the netlist check come with the routed block (plan step 3). | partly: `serac:routed` |
+| S2 | A fault's `says` text printed on a clean run refuses the fault. | No fault uses a command yet. | with the faults of the next step |
+| S3 | The planned threshold check re-made signoff's rebuilt check. | No own threshold check is written; lib/ is compared with the rebuilt Liberty by signoff's rebuilt check, input thresholds included. Fault 3 comes with the next step. | open: `plan:fault:feedback_w_halved` |
+| S4 | `signoff extract` inside each characterisation job collides and overwrites. | One Make rule with build/extracted/CELL.spice of all cells as grouped targets and the GDS and CDL files as prerequisites; the jobs depend on those files. `make -j8 lib` from a clean build (`make clean`), 2026-12-22: one `signoff extract` line in its log, 48 jobs, 36.6 s wall. | covered |
+| S5 | The second-simulation row named the schematic deck, but the comparison ran on the extracted netlist. | tests/cases/run_second.tcl (`make check-second`, in `make test`): a slow two-direction transient ramp, 10 us per edge, on the extracted netlist and on the CDL netlist of tests/cases/run_loop.tcl, each against its DC sweep within 5 mV; serac_stinv_r1_1 at tt, 2026-12-22: extracted +1.05 and -1.36 mV, CDL +1.02 and -1.33 mV. A threshold read on the wrong edge fails it. Listed miss: one read at 10% of VDD in place of 50% passes (+1.08 and -1.30 mV), since the output snaps through every level. tests/unit/second.test has the comparison at 4.9 and 5.1 mV. | covered, with the listed miss |
