@@ -59,13 +59,6 @@ proc char::instance {def name nets} {
     return [join $words]
 }
 
-proc char::number {value what} {
-    if {![string is double -strict $value] || ![regexp {^[-+0-9.eE]+$} $value]} {
-        error "char: $what is not a finite number: '$value'"
-    }
-    return [expr {double($value)}]
-}
-
 proc char::fields {def corner netlist} {
     set c [setup::corner $corner]
     return [dict create CELL [dict get $def name] CORNER $corner NETLIST $netlist \
@@ -99,7 +92,7 @@ proc char::dc {cell corner netlist rundir} {
     }
     set loop [thresholds::loop {*}$sweeps $vdd]
     foreach name {leak_low leak_high} {
-        set p [number [dict get $m $name] $name]
+        set p [spice::value $m $name]
         if {$p <= 0} {
             error "char: $name is $p W; leakage drawn from the supply must be positive"
         }
@@ -208,14 +201,14 @@ proc char::row_figures {m vdd loads times leak} {
     for {set k 1} {$k <= $n} {incr k} {
         set load [expr {[lindex $loads [expr {$k - 1}]] * 1e-12}]
         foreach key {cell_rise cell_fall rise_transition fall_transition} {
-            set v [number [spice::value $m ${key}_$k] ${key}_$k]
+            set v [spice::value $m ${key}_$k]
             if {$v <= 0} {
                 error "char: ${key}_$k is $v s; it must be positive"
             }
             dict lappend result $key [expr {$v * 1e9}]
         }
-        set low [number [spice::value $m y_low_$k] y_low_$k]
-        set high [number [spice::value $m y_high_$k] y_high_$k]
+        set low [spice::value $m y_low_$k]
+        set high [spice::value $m y_high_$k]
         if {abs($low) > $settled_share * $vdd} {
             error "char: output $k is at $low V at the end of the rising input's window, not within 1% of 0 V"
         }
@@ -223,13 +216,13 @@ proc char::row_figures {m vdd loads times leak} {
             error "char: output $k is at $high V at the end of the falling input's window, not within 1% of $vdd V"
         }
         # ngspice's source current is positive into the + terminal: a supply delivering has i < 0.
-        set e_fall [expr {-$vdd * [number [spice::value $m q_fall_$k] q_fall_$k]}]
-        set e_rise [expr {-$vdd * [number [spice::value $m q_rise_$k] q_rise_$k]}]
+        set e_fall [expr {-$vdd * [spice::value $m q_fall_$k]}]
+        set e_rise [expr {-$vdd * [spice::value $m q_rise_$k]}]
         dict lappend result fall_power [expr {($e_fall - $leak * $window) * 1e12}]
         dict lappend result rise_power [expr {($e_rise - $load * $vdd * $vdd - $leak * $window) * 1e12}]
     }
-    set qr [number [spice::value $m qa_rise] qa_rise]
-    set qf [number [spice::value $m qa_fall] qa_fall]
+    set qr [spice::value $m qa_rise]
+    set qf [spice::value $m qa_fall]
     if {$qr >= 0 || $qf <= 0} {
         error "char: the input source's charge has the wrong sign: $qr C on the rising edge, $qf C on the falling one"
     }

@@ -73,17 +73,14 @@ if {[catch {
         set outdir [file join $char::root build lib $corner]
     }
     file mkdir $outdir
+    # liberty::write deletes CELL.lib first, writes CELL.lib.part and renames it at the end.
     set path [file join $outdir $cell.lib]
-    set part [file join $outdir $cell.part.lib]
-    file delete -force $path $part
-    liberty::write $part $data
-    if {![file exists $part] || [file size $part] == 0} {
-        error "$part: was not written"
+    liberty::write $path $data
+    if {![file exists $path] || [file size $path] == 0} {
+        error "$path: was not written"
     }
-    file rename -force $part $path
     puts "write_lib.tcl: wrote $path"
 } msg]} {
-    catch {file delete -force $part}
     puts stderr "$script: error: $msg"
     flush stderr
     exit 1
