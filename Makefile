@@ -1,8 +1,10 @@
-# SERAC: every view of every cell.
-#   make         all views of every cell: GDS, LEF, Magic's extraction, Liberty and Verilog
+# SERAC: every view of every cell, and the column slice block.
+#   make         all views of every cell: GDS, LEF, Magic's extraction, Liberty and Verilog, then
+#                the routed column slice block (make block)
 #   make lib     Liberty (and the extraction and characterisation it needs)
-#   make test    unit tests, the schematic loop case, the second-run case, then
-#                signoff run signoff/serac.toml
+#   make block   the column slice through ORFS (block/), all flow output under build/block/
+#   make test    unit tests, the schematic loop case, the second-run case, the block's own checks,
+#                then signoff run signoff/serac.toml
 # Each Magic step runs in batch mode with stdin from /dev/null; every script exits 1 on an error.
 
 SHELL     := /bin/bash
@@ -10,6 +12,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
+NPROC     := $(shell nproc)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH     ?= tclsh
@@ -26,14 +29,21 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(foreach k,$(CORNERS),$(CELLS:%=build/lib/$k/%.lib))
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views gds lef pex extracted lib verilog char-runs mag test unit check-centre \
-        check-second signoff clean
+# The column slice block (block/): ORFS writes everything under BLOCK_WORK.
+BLOCK_WORK    := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/serac_slice/base
+BLOCK_FINAL   := $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v)
+BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/pdn.tcl block/dont_touch.tcl \
+                 block/check_pg.tcl
+
+.PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
+        check-second check-block signoff clean
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: views lib verilog
+all: views lib verilog block
 
 views: gds lef pex
 
@@ -108,6 +118,25 @@ build/verilog/%.v: build/lib/typ_1p20V_25C/%.lib char/write_verilog.tcl char/ver
 	CELL=$* LIB=$< OUT=$(@D) $(MAGIC) char/write_verilog.tcl </dev/null >$(@D)/$*.log 2>&1 \
 	    || { cat $(@D)/$*.log; exit 1; }
 
+# The column slice block through ORFS, from a clean folder each time (the flow's own make does not
+# see a changed SERAC view). The flow's `make lvs` is not used: signoff's routed check runs DRC and
+# LVS on the final GDS. ORFS leaves check_power_grid out; block/check_pg.tcl runs it on VDD and VSS
+# of the final odb. OR_SEED is fixed in block/config.mk; NUM_CORES is what nproc gives. ORFS's
+# Makefile runs its steps one after another (-j1): under make -j it stopped on a missing
+# 2_1_floorplan.sdc; each OpenROAD step takes NUM_CORES threads.
+block: $(BLOCK_FINAL)
+
+$(BLOCK_FINAL) &: $(BLOCK_SRC) $(LEF) $(GDS) $(LIBS)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must name ORFS's flow folder"; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	@mkdir -p $(BLOCK_WORK)
+	$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(NPROC) >$(BLOCK_WORK)/flow.log 2>&1 \
+	    || { tail -n 60 $(BLOCK_WORK)/flow.log; exit 1; }
+	ODB=$(BLOCK_RESULTS)/6_final.odb openroad -exit -no_init block/check_pg.tcl >$(BLOCK_WORK)/check_pg.log 2>&1 \
+	    || { cat $(BLOCK_WORK)/check_pg.log; exit 1; }
+	@grep 'check_pg.tcl:' $(BLOCK_WORK)/check_pg.log
+
 # Layout sources: each cell's draw.tcl writes its .mag, which is committed.
 # Run after changing the template or a draw.tcl; a unit test compares the committed .mag with a fresh draw.
 mag:
@@ -119,7 +148,7 @@ mag:
 # Each step prints its own wall and CPU time (user + sys, children included).
 STEPTIME = TIMEFORMAT="time $@: %R s wall, %U s user, %S s sys"; time
 
-test: unit check-centre check-second signoff
+test: unit check-centre check-second check-block signoff
 
 # Unit tests; tests/unit/netcap.test compares build/pex with build/extracted per net.
 unit: views extracted
@@ -135,6 +164,13 @@ check-centre:
 check-second: check-centre build/extracted/serac_stinv_r1_1.spice \
               build/char/serac_stinv_r1_1/typ_1p20V_25C/dc/dc.dict
 	@$(STEPTIME) $(TCLSH) tests/cases/run_second.tcl
+
+# Own checks of the routed block (scripts/blockcheck.tcl): the core is 96 sites wide in the final
+# DEF's ROW lines, and the final netlist holds every instance of block/serac_slice.v with the very
+# SERAC cell that it names (design review, finding S1).
+check-block: $(BLOCK_FINAL) scripts/blockcheck.tcl
+	@$(STEPTIME) $(TCLSH) scripts/blockcheck.tcl $(BLOCK_RESULTS)/6_final.def block/serac_slice.v \
+	    $(BLOCK_RESULTS)/6_final.v
 
 signoff: all
 	@$(STEPTIME) signoff run signoff/serac.toml

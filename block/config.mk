@@ -1,0 +1,53 @@
+# ORFS configuration of serac_slice, the column slice block (SERAC architecture, section 8).
+# Run from the project's root by `make block`:
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<root>/block/config.mk WORK_HOME=<root>/build/block
+# The flow writes only under WORK_HOME (build/block/); nothing in $FLOW_HOME.
+
+SERAC_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+SERAC_CELLS := serac_stinv_r0p25_1 serac_stinv_r1_1 serac_stinv_r4_1
+
+export PLATFORM        = ihp-sg13g2
+export DESIGN_NAME     = serac_slice
+export DESIGN_NICKNAME = serac_slice
+export VERILOG_FILES   = $(SERAC_ROOT)/block/serac_slice.v
+export SDC_FILE        = $(SERAC_ROOT)/block/constraint.sdc
+
+# SERAC's cells: the views that `make` builds. On ihp-sg13g2 LIB_FILES is TYP_LIB_FILES, which
+# takes ADDITIONAL_TYP_LIBS; it never takes ADDITIONAL_LIBS (design review, finding S1).
+export ADDITIONAL_LEFS      = $(SERAC_CELLS:%=$(SERAC_ROOT)/build/lef/%.lef)
+export ADDITIONAL_GDS       = $(SERAC_CELLS:%=$(SERAC_ROOT)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS  = $(SERAC_CELLS:%=$(SERAC_ROOT)/build/lib/typ_1p20V_25C/%.lib)
+export ADDITIONAL_SLOW_LIBS = $(SERAC_CELLS:%=$(SERAC_ROOT)/build/lib/slow_1p08V_125C/%.lib)
+
+# SERAC cells are instantiated, never inferred: out of ABC's mapping and out of the resizer's
+# choices. The platform already sets MATCH_CELL_FOOTPRINT = 1; each SERAC cell has a footprint
+# of its own, so no repair step can exchange one for a kit cell. block/dont_touch.tcl also marks
+# every SERAC instance dont_touch as soon as the netlist is read (finding S1).
+export DONT_USE_CELLS += $(SERAC_CELLS)
+export MATCH_CELL_FOOTPRINT = 1
+export POST_SYNTH_TCL = $(SERAC_ROOT)/block/dont_touch.tcl
+
+# DISC comes from the discriminator with a slow, noisy edge; a kit buffer in front of the Schmitt
+# front end would switch at its own threshold with no loop. No port is buffered.
+export DONT_BUFFER_PORTS = 1
+
+# Floor: the core is exactly 96 CoreSite sites wide (46.08 um, the slice width of the README)
+# and two rows high (7.56 um); the three Schmitt cells take 24 of its 192 sites. The core's
+# lower-left corner lies on the 0.48 um site grid and the 3.78 um row grid, with 4.80 um (10
+# sites) and one row height of die around it for the pins. One row would hold the cells, but
+# global placement diverged there (GPL-0305) at PLACE_DENSITY 0.2, 0.4 and 0.6; two rows placed
+# at 0.3, 0.4, 0.5 and 0.65 (docs/block.md). 0.5 is the middle of that range.
+export DIE_AREA  = 0 0 55.68 15.12
+export CORE_AREA = 4.80 3.78 50.88 11.34
+export PLACE_DENSITY = 0.50
+
+# The platform's pdn.tcl needs a TopMetal1 pair 40 um wide plus a 13.6 um offset (PDN-0185):
+# block/pdn.tcl draws the slice's own grid.
+export PDN_TCL = $(SERAC_ROOT)/block/pdn.tcl
+
+# Kit fill cells only: the kit's decap cells fail Metal1 rule M1.b beside the rails, and SERAC's
+# own decap (serac_decap_4) is still to come.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# Fixed seed; NUM_CORES comes from `make block` (nproc).
+export OR_SEED = 1

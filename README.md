@@ -10,22 +10,27 @@ written as sources, never extracted; it proves them in the column.
 
 Two commands do all the set-up, from the project's root:
 
-    make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog (build/)
-    make test     # the unit tests, the schematic loop case, the second-run case, then signoff run signoff/serac.toml
+    make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, then the routed column slice block (build/)
+    make test     # the unit tests, the schematic loop case, the second-run case, the block's own checks, then signoff run signoff/serac.toml
 
 `make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
-characterisation (char/). `make test` builds what it needs first. The schematic loop case
-(tests/cases/stinv_loop.sp, run by tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up
-and down at tt, ss and ff and fails when the r1 loop's centre is off VDD/2 by more than 20 mV at
-tt. The second-run case (tests/cases/run_second.tcl) reads the r1 thresholds at tt again from a
-slow transient ramp, on the extracted netlist and on the CDL, and fails when either differs from
-its DC sweep by more than 5 mV. CI runs `bash .ci/run`, which installs what it uses and then runs
-these two commands.
+characterisation (char/). `make block` runs the column slice block through OpenROAD-flow-scripts
+(`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`), with all flow output under
+build/block/, and then `check_power_grid` on VDD and VSS of the final block. `make test` builds
+what it needs first. The schematic loop case (tests/cases/stinv_loop.sp, run by
+tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up and down at tt, ss and ff and fails
+when the r1 loop's centre is off VDD/2 by more than 20 mV at tt. The second-run case
+(tests/cases/run_second.tcl) reads the r1 thresholds at tt again from a slow transient ramp, on the
+extracted netlist and on the CDL, and fails when either differs from its DC sweep by more than
+5 mV. The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
+rows are not 96 CoreSite sites wide, or when the final netlist lacks an instance of
+block/serac_slice.v or holds it in another cell. CI runs `bash .ci/run`, which installs what it
+uses and then runs these two commands.
 
 ## Tools the project needs
 
-Magic, ngspice, KLayout, Netgen, OpenROAD and `signoff`, all on PATH, and the ihp-sg13g2 kit in
-`$PDK_ROOT`. Tcl 8.6 with tcltest runs the unit tests; bash times the characterisation jobs.
+Magic, ngspice, KLayout, Netgen, OpenROAD, Yosys and `signoff`, all on PATH, the ihp-sg13g2 kit in
+`$PDK_ROOT`, and OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`. Tcl 8.6 with tcltest runs the unit tests; bash times the characterisation jobs.
 
 `signoff` is the project's sign-off command (`signoff help`). It judges what the project builds:
 DRC and LVS in the kit's decks, abutment with the kit's cells, extraction, LEF, originality,
@@ -45,6 +50,7 @@ Liberty against fresh ngspice runs, and the specification. Only a run whose last
 | ntap1 under VDD | N+ Activ from y = 3.63 um to 3.93 um, full width |
 | tap contacts | Cont 0.16 um square, one on every site centre (x = 0.24 um + k x 0.48 um) |
 | column slice width | 96 sites, 46.08 um |
+| column slice core | 96 CoreSite sites by 2 rows, 46.08 um x 7.56 um (block/config.mk) |
 
 Tap policy: every cell carries its own ntap1 under VDD and ptap1 under VSS, drawn with Magic's
 plain tap types (nsd/nsc and psd/psc). The types ntap/ptap of the kit's Magic tech write nBuLay
@@ -52,7 +58,11 @@ plain tap types (nsd/nsc and psd/psc). The types ntap/ptap of the kit's Magic te
 contact sits on each site centre, so a cell abuts any kit cell in every flip with the kit's
 contact spacing. `layout/template.tcl` draws all of this, and every cell uses it.
 
-The slice width of 96 sites is fixed now for the column block (SERAC architecture, section 8).
+The slice width of 96 sites is fixed for the column block (SERAC architecture, section 8). The
+routed block (block/, docs/block.md) has a core of exactly 96 sites in each of its 2 rows, and
+the cells in it keep the NWell edge and the tap policy above: its GDS, with SERAC cells beside
+each other and beside the kit's fill cells, passes the kit's DRC deck and LVS in signoff's routed
+check. The block has no tap cell; the platform has none either.
 
 ## Polarity in the column
 
@@ -72,9 +82,9 @@ unpowered VDD forward-biases the PMOS sources into the NWell and back-powers VDD
 
 | cell | function | width | state |
 |---|---|---|---|
-| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction, Liberty (typ, slow), Verilog |
-| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog |
-| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog |
+| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, routed in the slice block |
+| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, routed in the slice block |
+| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, routed in the slice block |
 
 The kit's sg13g2_inv_1 is 3 sites wide. The remaining cells of the plan are rows of
 `signoff/pending`.
@@ -92,9 +102,10 @@ CPU time: docs/characterisation.md.
 | cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (the schematic, written as source, never extracted), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), draw.tcl |
 | scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views |
-| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction) |
+| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances) |
 | char/ | the characteriser, Magic Tcl jobs: char.tcl (one dc or row job), dc.sp and row.sp (the decks), write_lib.tcl and liberty.tcl (Liberty), write_verilog.tcl and verilog.tcl (Verilog), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
 | lef/, lib/CORNER/, verilog/ | committed views, written by the scripts above and compared with the rebuilt ones by signoff's rebuilt check |
+| block/ | the column slice block: serac_slice.v (structural, SERAC cells only), config.mk (ORFS), constraint.sdc, pdn.tcl (its power grid), dont_touch.tcl, check_pg.tcl |
 | signoff/ | serac.toml and pending |
 | tests/ | unit tests (tests/unit), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), fault patches (tests/faults) |
 | docs/review.md | each design finding and the test or run that covers it |
