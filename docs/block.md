@@ -62,3 +62,51 @@ One row holds the three cells, but it places only in a narrow band of densities.
 over 0.30 to 0.65; the block uses two rows at 0.50.
 
 ## Result
+
+From `bash .ci/run` on a fresh clone of commit 4b0b8da, 2026-12-22, 8 cores (stage flow,
+`make -j8 block`, then `make test`).
+
+| item | figure | from |
+|---|---|---|
+| die | 55.68 um x 15.12 um | final DEF, DIEAREA |
+| core | 2 rows of 96 CoreSite sites, 46.08 um, from x = 4.80 um | `make check-block` (final DEF's ROW lines) |
+| instances | 28: 3 SERAC, 25 kit fill | final DEF, COMPONENTS; signoff's figure routed_instances = 28 |
+| SERAC cells | serac_stinv_r0p25_1 x 1, serac_stinv_r1_1 x 1, serac_stinv_r4_1 x 1, each kept under its name and cell | `make check-block` |
+| kit cells | sg13g2_fill_8 x 20, sg13g2_fill_2 x 3, sg13g2_fill_1 x 2; no buffer, tie or decap cell | final DEF, COMPONENTS; final netlist (no instance added by the flow) |
+| utilisation | 12.5% (43.55 um2 of cells in 348.37 um2 of core) | floorplan log, IFP-0103 to IFP-0104 |
+| detailed routing | 0 violations; 0 antenna violations | route log, DRT-0199, ANT-0001, ANT-0002 |
+| timing | worst slack 8.96 ns against the 10 ns virtual clock (typ_1p20V_25C Liberty) | final report, report_worst_slack |
+| power grid | check_power_grid passed on VDD and VSS | block/check_pg.tcl, build/block/check_pg.log |
+| signoff routed | PASS, 5 of 5: each Schmitt cell used as now drawn; LVS, 18 devices match; DRC in the kit's KLayout deck, no violation | `signoff run signoff/serac.toml` |
+| flow time | 43.1 s wall, 48.8 s CPU (user + sys), the flow and check_power_grid | .ci/run, stage flow |
+
+The utilisation is low because the slice holds only the Schmitt cells so far; the central cells
+of plan step 4 fill the rows. signoff's routed check does not judge the block's timing,
+antennas or density; the flow's figures above are its own reports, read here and not checked
+again.
+
+## Found on the way
+
+- **dont_touch cuts the power pins.** The first run marked the SERAC instances dont_touch and left
+  global connection to the platform's power grid step. global_connect skips a dont_touch instance
+  (ODB-0383), so the three SERAC cells' VDD and VSS stayed unconnected, and signoff's routed LVS
+  failed: "15 nets in the layout, 21 in the schematic", with u_fe/vss, u_spare0/vdd and the others
+  unmatched. block/dont_touch.tcl now joins every instance's power pins to VDD and VSS before it
+  marks them; the LVS then matched 18 devices.
+- **ORFS's Makefile does not run under make -j.** Called with the jobserver of `make -j8`, it
+  stopped on a missing 2_1_floorplan.sdc. `make block` calls it with -j1; each OpenROAD step still
+  takes NUM_CORES threads.
+
+## Own checks
+
+scripts/blockcheck.tcl, run by `make check-block` in `make test`; tests in
+tests/unit/blockcheck.test (24 cases; each writes its own DEF and Verilog inputs):
+
+| check | fails on | planted cases |
+|---|---|---|
+| rows | a ROW line not 96 CoreSite sites of 0.48 um, unequal row origins, no ROW line, no UNITS line, a ROW line it cannot read, a missing DEF | 97 and 95 sites; 96 then 97 and 97 then 96; unequal x; STEP 490; site CoreSite2; `DO ninety`; a vertical row; no ROW; no UNITS; missing DEF |
+| instances | an instance of block/serac_slice.v missing from the final netlist, or there in another cell; a source with no instance; a statement it cannot read; a missing file | u_fe as sg13g2_inv_1; u_spare1 missing; a source with no instance; a garbled statement; no module; a missing netlist. An added sg13g2_buf_1 passes and is listed |
+
+What the instance check does not do: it lets any added instance pass (the flow may add kit
+buffers and tie cells), so a SERAC cell or a kit inverter added under a new name would pass; it
+does not compare connections. The row check reads only the ROW and UNITS lines.

@@ -8,7 +8,7 @@ whose cover is not built yet has a row in `signoff/pending`, which CI prints.
 |---|---|---|---|
 | O1, L3 | The strong-inversion model conducts only in [VTN, VDD - abs(VTP)]; thresholds outside it cannot be placed. | Plan step 5: the all-region form as predictor, a test on r0p25 at ss, an undecided point failing the run. | open: `plan:study:thresholds` |
 | O2, B1 | Characterisation and CI did not fit 2 cores. | `.ci/run` prints each stage's wall and CPU time (user + sys) and the total, with the characterisation (`make lib verilog`) as a stage of its own. docs/characterisation.md tables runs and CPU seconds per cell and corner (char/runs.tcl, from make's job timer): `make -j8 lib` from a clean build, 2026-12-22, 48 ngspice runs, 237.5 CPU-s for three cells at two corners, against the plan's 30 CPU-minutes for the full set. Constraint tables come with the sequential cells (plan step 4). | covered for the Schmitt cells |
-| O3 | The block needed cells built last. | Plan step 3: the first routed block uses the Schmitt cells; EN is a block pin until the gate exists. | open: `serac:routed`, `plan:block:slice` |
+| O3 | The block needed cells built last. | block/serac_slice.v starts the column slice with the three Schmitt inverters: DISC drives serac_stinv_r1_1, the other two each sit on a path of their own between block pins, and EN is a block pin with no load until the enable gate exists. `make block` takes it through ORFS; signoff's routed check passed 5 of 5 items (every row cell used as now drawn, LVS 18 devices, DRC in the kit's KLayout deck), and `make check-block` read 2 rows of 96 sites (`bash .ci/run` on a fresh clone of commit 4b0b8da, 2026-12-22; docs/block.md). | covered for the Schmitt cells; the central cells join in plan step 4 (`plan:block:slice`) |
 | O4, L4 | Fault 1 halves the loop rather than collapsing it; layout faults had no build step. | Plan step 2: `n2_source_cut` remakes GDS, LEF and extraction and fails `spec:loop_r1` (250 mV minimum); plan step 4: `clk_clr_swapped` remakes the GDS and fails `logic`. The schematic run of tests/cases/stinv_loop.sp gives the clean r1 loop: 340.4 mV at tt, 294.4 mV at ss. | open: `plan:fault:n2_source_cut`, `plan:fault:clk_clr_swapped`, `plan:spec:loop_r1` |
 | O5 | Liberty from a C-only extraction while users got an RC view. | `signoff/serac.toml` sets `parasitics = "rc"`; `scripts/magic/pex.tcl` writes Magic's extraction with resistance and capacitance. tests/unit/netcap.test compares the total capacitance of every net of build/pex/CELL.spice with build/extracted/CELL.spice within 5% (scripts/netcap.tcl), misses listed by net, with planted cases at 4.9% and 5.1% either way. Its first run found every net of all three cells 38 to 283% high in build/pex: Magic's extresist put each coupling capacitance on the net's rnodes again. pex.tcl now sets the rnode capacitances to 0; all 18 nets agree within 0.01% (`make test`, 2026-12-22). | covered |
 | L1 | Magic and ngspice exit 0 on failure. | Every Magic script here (layout/draw.tcl, scripts/magic/gds.tcl, lef.tcl, pex.tcl) runs its body in `catch` and exits 1; tests/unit/draw.test and tests/unit/magic_scripts.test plant a missing input, a broken .mag line and an unknown cell name, and each must exit non-zero naming the file. char/spice.tcl scans each ngspice log for errors and failed measures; tests/unit/spice.test plants each. | covered for the views of this step |
@@ -38,7 +38,7 @@ and 3".
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| S1 | SERAC's Liberty never reached the block, and a resizer could swap a Schmitt cell for a kit inverter. | Footprint part: every Liberty file gives its cell a `cell_footprint` of its own (serac_stinv_r0p25, serac_stinv_r1, serac_stinv_r4; cells/CELL/cell.tcl, written by char/liberty.tcl, which refuses a footprint that does not start with serac_) under `in_place_swap_mode : match_footprint`; signoff's liberty check reads these files (41 of 41 items passed, `make test`, 2026-12-22). The block, its ADDITIONAL_TYP_LIBS and the netlist check come with the routed block (plan step 3). | partly: `serac:routed` |
+| S1 | SERAC's Liberty never reached the block, and a resizer could swap a Schmitt cell for a kit inverter. | Footprint part: every Liberty file gives its cell a `cell_footprint` of its own (serac_stinv_r0p25, serac_stinv_r1, serac_stinv_r4; cells/CELL/cell.tcl, written by char/liberty.tcl, which refuses a footprint that does not start with serac_) under `in_place_swap_mode : match_footprint`; signoff's liberty check reads these files. Block part: block/config.mk adds SERAC's Liberty through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, sets MATCH_CELL_FOOTPRINT = 1 and puts the SERAC cells in DONT_USE_CELLS; block/dont_touch.tcl marks every SERAC instance dont_touch after synthesis. scripts/blockcheck.tcl (`make check-block`) fails when the final netlist lacks an instance of block/serac_slice.v or holds it in another cell; tests/unit/blockcheck.test plants u_fe exchanged for sg13g2_inv_1 and an instance missing. Fresh-clone `bash .ci/run` on commit 4b0b8da, 2026-12-22: 3 of 3 instances kept with their cells, none added by the flow. | covered |
 | S2 | A fault's `says` text printed on a clean run refuses the fault. | No fault uses a command yet. | with the faults of the next step |
 | S3 | The planned threshold check re-made signoff's rebuilt check. | No own threshold check is written; lib/ is compared with the rebuilt Liberty by signoff's rebuilt check, input thresholds included. Fault 3 comes with the next step. | open: `plan:fault:feedback_w_halved` |
 | S4 | `signoff extract` inside each characterisation job collides and overwrites. | One Make rule with build/extracted/CELL.spice of all cells as grouped targets and the GDS and CDL files as prerequisites; the jobs depend on those files. `make -j8 lib` from a clean build (`make clean`), 2026-12-22: one `signoff extract` line in its log, 48 jobs, 36.6 s wall. | covered |
