@@ -28,6 +28,7 @@ PEX       := $(CELLS:%=build/pex/%.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(foreach k,$(CORNERS),$(CELLS:%=build/lib/$k/%.lib))
 VERILOG   := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
 # The column slice block (block/): ORFS writes everything under BLOCK_WORK.
 BLOCK_WORK    := build/block
@@ -37,13 +38,13 @@ BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/
                  block/check_pg.tcl
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
-        check-second check-block signoff clean
+        check-second check-block datasheets signoff clean
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: views lib verilog block
+all: views lib verilog datasheets block
 
 views: gds lef pex
 
@@ -53,6 +54,7 @@ pex: $(PEX)
 extracted: $(EXTRACTED)
 lib: $(LIBS) char-runs
 verilog: $(VERILOG)
+datasheets: $(DATASHEETS)
 
 build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl scripts/magic/magcheck.tcl
 	@mkdir -p $(@D)
@@ -136,6 +138,15 @@ $(BLOCK_FINAL) &: $(BLOCK_SRC) $(LEF) $(GDS) $(LIBS)
 	ODB=$(BLOCK_RESULTS)/6_final.odb openroad -exit -no_init block/check_pg.tcl >$(BLOCK_WORK)/check_pg.log 2>&1 \
 	    || { cat $(BLOCK_WORK)/check_pg.log; exit 1; }
 	@grep 'check_pg.tcl:' $(BLOCK_WORK)/check_pg.log
+
+# Datasheet of one cell (Markdown and its VTC picture in SVG), from the Liberty of both corners, the
+# characteriser's DC sweeps and the kit's Liberty; it runs no simulation (char/datasheet.tcl).
+KITLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
+build/datasheets/%.md build/datasheets/%.svg: $(foreach k,$(CORNERS),build/lib/$k/%.lib build/char/%/$k/dc/dc.dict $(KITLIB)_$k.lib) \
+                                              cells/%/cell.tcl char/datasheet.tcl char/verilog.tcl char/thresholds.tcl \
+                                              char/setup.tcl scripts/cell.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) char/datasheet.tcl $* $(@D) >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 
 # Layout sources: each cell's draw.tcl writes its .mag, which is committed.
 # Run after changing the template or a draw.tcl; a unit test compares the committed .mag with a fresh draw.

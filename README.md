@@ -10,7 +10,7 @@ written as sources, never extracted; it proves them in the column.
 
 Two commands do all the set-up, from the project's root:
 
-    make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, then the routed column slice block (build/)
+    make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, datasheets, then the routed column slice block (build/)
     make test     # the unit tests, the schematic loop case, the second-run case, the block's own checks, then signoff run signoff/serac.toml
 
 `make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
@@ -82,9 +82,9 @@ unpowered VDD forward-biases the PMOS sources into the NWell and back-powers VDD
 
 | cell | function | width | state |
 |---|---|---|---|
-| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, routed in the slice block |
-| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, routed in the slice block |
-| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, routed in the slice block |
+| serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
+| serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
+| serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
 
 The kit's sg13g2_inv_1 is 3 sites wide. The remaining cells of the plan are rows of
 `signoff/pending`.
@@ -95,6 +95,25 @@ extracted netlist at that corner; delays run from those thresholds to the output
 has a `cell_footprint` of its own (serac_stinv_r1, ...), never the kit's "inv". Figures, runs and
 CPU time: docs/characterisation.md.
 
+## Specification
+
+signoff's spec check runs benches/hyst.sp on the cells it extracts, at typ_1p20V_25C and
+slow_1p08V_125C, and holds each row at every corner. The loop minima are the noise, peak to peak,
+that each front end must turn into one edge per hit; the reasons are in signoff/serac.toml.
+
+| row | figure | limit |
+|---|---|---|
+| loop_r1 | loop of serac_stinv_r1_1, the slice's front end | at least 250 mV |
+| loop_r0p25 | loop of serac_stinv_r0p25_1, wide loop | at least 375 mV |
+| loop_r4 | loop of serac_stinv_r4_1, narrow loop | at least 100 mV |
+| centre_r0p25, centre_r1, centre_r4 | (VIH+ + VIH-)/2 - VDD/2 | within 25 mV |
+
+Two planted faults (SERAC architecture, section 10) must each make a check fail: n2_drain_cut
+cuts N2 of serac_stinv_r1_1 off in layout and schematic alike and fails loop_r1;
+feedback_w_halved halves N2's and P2's W in r1's extracted netlist, remakes the Liberty, and
+fails the rebuilt check on the input thresholds. Each Schmitt cell has a datasheet,
+datasheets/CELL.md, with its thresholds, loop and VTC per corner beside sg13g2_inv_1.
+
 ## Layout of the repository
 
 | path | what |
@@ -103,11 +122,12 @@ CPU time: docs/characterisation.md.
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), draw.tcl |
 | scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views |
 | scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances) |
-| char/ | the characteriser, Magic Tcl jobs: char.tcl (one dc or row job), dc.sp and row.sp (the decks), write_lib.tcl and liberty.tcl (Liberty), write_verilog.tcl and verilog.tcl (Verilog), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
-| lef/, lib/CORNER/, verilog/ | committed views, written by the scripts above and compared with the rebuilt ones by signoff's rebuilt check |
+| char/ | the characteriser, Magic Tcl jobs: char.tcl (one dc or row job), dc.sp and row.sp (the decks), write_lib.tcl and liberty.tcl (Liberty), write_verilog.tcl and verilog.tcl (Verilog), datasheet.tcl (datasheets), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
+| lef/, lib/CORNER/, verilog/, datasheets/ | committed views, written by the scripts above (datasheets by char/datasheet.tcl) and compared with the rebuilt ones by signoff's rebuilt check |
+| benches/ | hyst.sp, the hysteresis bench that signoff runs on the extracted cells at every corner |
 | block/ | the column slice block: serac_slice.v (structural, SERAC cells only), config.mk (ORFS), constraint.sdc, pdn.tcl (its power grid), dont_touch.tcl, check_pg.tcl |
 | signoff/ | serac.toml and pending |
-| tests/ | unit tests (tests/unit), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), fault patches (tests/faults) |
+| tests/ | unit tests (tests/unit), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), planted faults (tests/faults: n2_drain_cut.patch, feedback_w_halved.tcl) |
 | docs/review.md | each design finding and the test or run that covers it |
 
 `make mag` writes every cell's .mag again from its draw.tcl; a unit test fails when a committed

@@ -9,11 +9,11 @@ whose cover is not built yet has a row in `signoff/pending`, which CI prints.
 | O1, L3 | The strong-inversion model conducts only in [VTN, VDD - abs(VTP)]; thresholds outside it cannot be placed. | Plan step 5: the all-region form as predictor, a test on r0p25 at ss, an undecided point failing the run. | open: `plan:study:thresholds` |
 | O2, B1 | Characterisation and CI did not fit 2 cores. | `.ci/run` prints each stage's wall and CPU time (user + sys) and the total, with the characterisation (`make lib verilog`) as a stage of its own. docs/characterisation.md tables runs and CPU seconds per cell and corner (char/runs.tcl, from make's job timer): `make -j8 lib` from a clean build, 2026-12-22, 48 ngspice runs, 237.5 CPU-s for three cells at two corners, against the plan's 30 CPU-minutes for the full set. Constraint tables come with the sequential cells (plan step 4). | covered for the Schmitt cells |
 | O3 | The block needed cells built last. | block/serac_slice.v starts the column slice with the three Schmitt inverters: DISC drives serac_stinv_r1_1, the other two each sit on a path of their own between block pins, and EN is a block pin with no load until the enable gate exists. `make block` takes it through ORFS; signoff's routed check passed 5 of 5 items (every row cell used as now drawn, LVS 18 devices, DRC in the kit's KLayout deck), and `make check-block` read 2 rows of 96 sites (`bash .ci/run` on a fresh clone of commit 4b0b8da, 2026-12-22; docs/block.md). | covered for the Schmitt cells; the central cells join in plan step 4 (`plan:block:slice`) |
-| O4, L4 | Fault 1 halves the loop rather than collapsing it; layout faults had no build step. | Plan step 2: `n2_source_cut` remakes GDS, LEF and extraction and fails `spec:loop_r1` (250 mV minimum); plan step 4: `clk_clr_swapped` remakes the GDS and fails `logic`. The schematic run of tests/cases/stinv_loop.sp gives the clean r1 loop: 340.4 mV at tt, 294.4 mV at ss. | open: `plan:fault:n2_source_cut`, `plan:fault:clk_clr_swapped`, `plan:spec:loop_r1` |
+| O4, L4 | Fault 1 halves the loop rather than collapsing it; layout faults had no build step. | The specification row `loop_r1` (at least 250 mV at every corner) is judged by signoff's spec check on benches/hyst.sp, the hysteresis bench on the extracted cells. Fault 1 is the [[fault]] `n2_drain_cut` (tests/faults/n2_drain_cut.patch): it cuts N2 off in the .mag and the CDL alike, and its build remakes the GDS, LEF and extraction of serac_stinv_r1_1. The cut is on N2's drain, not its source: in this floor plan N2's source shares its Activ and Cont with N1's first finger. In a copy with the patch (`make views extracted`, then `signoff run --only drc,lvs,lef,spec`, 2026-12-22), DRC, LVS and LEF passed and loop_r1 read 158.8 mV at typ and 137.0 mV at slow, against 345.1 and 300.1 mV clean; signoff's faults check reports it caught by spec:loop_r1. `clk_clr_swapped` comes with the toggle bit (plan step 4). | covered for fault 1; open: `plan:fault:clk_clr_swapped` |
 | O5 | Liberty from a C-only extraction while users got an RC view. | `signoff/serac.toml` sets `parasitics = "rc"`; `scripts/magic/pex.tcl` writes Magic's extraction with resistance and capacitance. tests/unit/netcap.test compares the total capacitance of every net of build/pex/CELL.spice with build/extracted/CELL.spice within 5% (scripts/netcap.tcl), misses listed by net, with planted cases at 4.9% and 5.1% either way. Its first run found every net of all three cells 38 to 283% high in build/pex: Magic's extresist put each coupling capacitance on the net's rnodes again. pex.tcl now sets the rnode capacitances to 0; all 18 nets agree within 0.01% (`make test`, 2026-12-22). | covered |
 | L1 | Magic and ngspice exit 0 on failure. | Every Magic script here (layout/draw.tcl, scripts/magic/gds.tcl, lef.tcl, pex.tcl) runs its body in `catch` and exits 1; tests/unit/draw.test and tests/unit/magic_scripts.test plant a missing input, a broken .mag line and an unknown cell name, and each must exit non-zero naming the file. char/spice.tcl scans each ngspice log for errors and failed measures; tests/unit/spice.test plants each. | covered for the views of this step |
 | L2 | The hit latch was set with no photon. | The README states the polarity (DISC idles low, the front end idles high, HIT_N active low). The slice bench that releases RST at idle and toggles EN comes with plan step 4. | open: `plan:cell:serac_hitlatch_1` |
-| L5 | The threshold check for fault 3 had no working reference. | Replaced by finding S3 of the second review: signoff's rebuilt check on the Liberty thresholds (lib/CORNER/CELL.lib, compared within 1% in `signoff run` since this step). The fault itself comes with the next step. | open: `plan:check:thresholds`, `plan:fault:feedback_w_halved` |
+| L5 | The threshold check for fault 3 had no working reference. | Replaced by finding S3 of the second review: signoff's rebuilt check on the Liberty thresholds. Fault 3 is the [[fault]] `feedback_w_halved`: tests/faults/feedback_w_halved.tcl halves N2's and P2's W in the copy's build/extracted/serac_stinv_r1_1.spice and runs `make -j4 lib`, which characterises r1 again at both corners without extracting (16 jobs, no `signoff extract` line in its log). signoff's faults check reports it caught by rebuilt: 11 entries differ in each r1 Liberty file; at typ input_threshold_pct_rise 64.7124 against 61.2124 (VIH+ 776.5 to 734.5 mV) and _fall 35.9543 against 39.5293 (VIH- 431.5 to 474.4 mV). | covered |
 | B2 | The noise bench ran twice per corner. | Plan step 6: benches run once, inside signoff; reports read report.json. | open: `plan:bench:noise` |
 | B3 | The clean-edge bench on the whole slice had no bound. | Plan step 7: front ends alone, N = 20 ramps of 1 us, 3 amplitudes. | open: `plan:bench:edges` |
 | B4 | The toggle-bit area goal was denser than any kit sequential cell. | Plan step 4: a static bit; goal 0.6 of the 30-site pair (18 sites), 0.5 as a stretch row. | open: `plan:goal:tcnt_area` |
@@ -39,7 +39,7 @@ and 3".
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | S1 | SERAC's Liberty never reached the block, and a resizer could swap a Schmitt cell for a kit inverter. | Footprint part: every Liberty file gives its cell a `cell_footprint` of its own (serac_stinv_r0p25, serac_stinv_r1, serac_stinv_r4; cells/CELL/cell.tcl, written by char/liberty.tcl, which refuses a footprint that does not start with serac_) under `in_place_swap_mode : match_footprint`; signoff's liberty check reads these files. Block part: block/config.mk adds SERAC's Liberty through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, sets MATCH_CELL_FOOTPRINT = 1 and puts the SERAC cells in DONT_USE_CELLS; block/dont_touch.tcl marks every SERAC instance dont_touch after synthesis. scripts/blockcheck.tcl (`make check-block`) fails when the final netlist lacks an instance of block/serac_slice.v or holds it in another cell; tests/unit/blockcheck.test plants u_fe exchanged for sg13g2_inv_1 and an instance missing. Fresh-clone `bash .ci/run` on commit 4b0b8da, 2026-12-22: 3 of 3 instances kept with their cells, none added by the flow. | covered |
-| S2 | A fault's `says` text printed on a clean run refuses the fault. | No fault uses a command yet. | with the faults of the next step |
-| S3 | The planned threshold check re-made signoff's rebuilt check. | No own threshold check is written; lib/ is compared with the rebuilt Liberty by signoff's rebuilt check, input thresholds included. Fault 3 comes with the next step. | open: `plan:fault:feedback_w_halved` |
+| S2 | A fault's `says` text printed on a clean run refuses the fault. | No fault uses a command: n2_drain_cut fails spec:loop_r1 and feedback_w_halved fails rebuilt, both signoff's checks. A later fault that uses a command prints its `says` text only on a miss. | covered (no command fault) |
+| S3 | The planned threshold check re-made signoff's rebuilt check. | No own threshold check is written, and plan:check:thresholds is gone from signoff/pending. lib/ is compared with the rebuilt Liberty by signoff's rebuilt check, input thresholds included; fault `feedback_w_halved` is caught there (see L5). | covered |
 | S4 | `signoff extract` inside each characterisation job collides and overwrites. | One Make rule with build/extracted/CELL.spice of all cells as grouped targets and the GDS and CDL files as prerequisites; the jobs depend on those files. `make -j8 lib` from a clean build (`make clean`), 2026-12-22: one `signoff extract` line in its log, 48 jobs, 36.6 s wall. | covered |
 | S5 | The second-simulation row named the schematic deck, but the comparison ran on the extracted netlist. | tests/cases/run_second.tcl (`make check-second`, in `make test`): a slow two-direction transient ramp, 10 us per edge, on the extracted netlist and on the CDL netlist of tests/cases/run_loop.tcl, each against its DC sweep within 5 mV; serac_stinv_r1_1 at tt, 2026-12-22: extracted +1.05 and -1.36 mV, CDL +1.02 and -1.33 mV. A threshold read on the wrong edge fails it. Listed miss: one read at 10% of VDD in place of 50% passes (+1.08 and -1.30 mV), since the output snaps through every level. tests/unit/second.test has the comparison at 4.9 and 5.1 mV. | covered, with the listed miss |
