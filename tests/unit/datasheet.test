@@ -27,7 +27,7 @@ namespace eval ::datasheet_test {
         set paths [list cells/$cell/cell.tcl]
         foreach corner [setup::corners] {
             lappend paths build/lib/$corner/$cell.lib
-            foreach f {up.dat down.dat dc.dict} { lappend paths build/char/$cell/$corner/dc/$f }
+            foreach f {up.dat down.dat} { lappend paths build/char/$cell/$corner/dc/$f }
         }
         foreach p $paths {
             file mkdir [file dirname [file join $r $p]]
@@ -90,12 +90,6 @@ namespace eval ::datasheet_test {
         gen $r
     } -returnCodes error -match glob -result "datasheet: */typ_1p20V_25C/dc/up.dat: the input does not go up"
 
-    test datasheet-1.5 {a garbled dc.dict value fails and names the file} -body {
-        set r [fresh garbleddict]
-        spoil [file join $r build char $cell typ_1p20V_25C dc dc.dict] "leak_high 1" "leak_high x1"
-        gen $r
-    } -returnCodes error -match glob -result "datasheet: */typ_1p20V_25C/dc/dc.dict: leak_high 'x1*' is not a number"
-
     test datasheet-1.6 {a garbled Liberty (a missing semicolon) fails and names the file} -body {
         set r [fresh garbledlib]
         spoil [file join $r build lib typ_1p20V_25C $cell.lib] "area : 10.8864;" "area : 10.8864"
@@ -122,44 +116,6 @@ namespace eval ::datasheet_test {
         spoil [file join $r cells $cell cell.tcl] "thresholds schmitt" "thresholds fixed"
         gen $r
     } -returnCodes error -match glob -result "datasheet: cells/$cell/cell.tcl: not a Schmitt cell*"
-
-    # --- agreement of the thresholds: 0.1 mV -------------------------------------------------
-    test datasheet-2.1 {0.099 mV apart passes, either order} -body {
-        list [format %.6f [datasheet::agree 0.7765 0.776599 x]] [format %.6f [datasheet::agree 0.776599 0.7765 x]]
-    } -result {0.000099 0.000099}
-
-    test datasheet-2.2 {0.101 mV apart fails, Liberty above} -body {
-        datasheet::agree 0.776601 0.7765 x
-    } -returnCodes error -match glob -result "datasheet: x: 0.7766010 V and 0.7765000 V differ by more than 0.1 mV"
-
-    test datasheet-2.3 {0.101 mV apart fails, Liberty below} -body {
-        datasheet::agree 0.7765 0.776601 x
-    } -returnCodes error -match glob -result "datasheet: x: * differ by more than 0.1 mV"
-
-    test datasheet-2.4 {dc.dict 0.11 mV off the Liberty and the sweeps fails the run} -body {
-        set r [fresh dictoff]
-        set p [file join $r build char $cell typ_1p20V_25C dc dc.dict]
-        set d [slurp $p]
-        dict set d vih_rise [expr {[dict get $d vih_rise] + 0.00011}]
-        set f [open $p w]
-        puts -nonewline $f $d
-        close $f
-        gen $r
-    } -returnCodes error -match glob -result "datasheet: $cell typ_1p20V_25C vih_rise, Liberty and */dc.dict: * differ by more than 0.1 mV"
-
-    test datasheet-2.5 {the Liberty 0.11 mV above the sweeps fails, with dc.dict 0.055 mV from both} -body {
-        set r [fresh libsweeps]
-        # 0.0092% of 1.2 V is 110.4 uV.
-        spoil [file join $r build lib typ_1p20V_25C $cell.lib] "input_threshold_pct_rise : 64.7124;" \
-            "input_threshold_pct_rise : 64.7216;"
-        set p [file join $r build char $cell typ_1p20V_25C dc dc.dict]
-        set d [slurp $p]
-        dict set d vih_rise [expr {[dict get $d vih_rise] + 0.000055}]
-        set f [open $p w]
-        puts -nonewline $f $d
-        close $f
-        gen $r
-    } -returnCodes error -match glob -result "datasheet: $cell typ_1p20V_25C vih_rise, Liberty and sweeps: * differ by more than 0.1 mV"
 
     # --- the output ------------------------------------------------------------------------
     test datasheet-3.1 {two runs give the same bytes (one of them the command line)} -body {
@@ -201,33 +157,6 @@ namespace eval ::datasheet_test {
         }
         lmap {a b} [datasheet::decimate $vin $vout] {format %.4f $a}
     } -result {0.0000 0.0019 0.0020 0.0050 0.0100}
-
-    # The largest difference of a corner's thresholds: the Liberty's or the sweeps' from dc.dict.
-    proc largest {r} {
-        lassign [gen $r] md
-        regexp -line {^\| typ_1p20V_25C \|(?: [^|]+ \|){5} ([0-9.]+) \|} [slurp $md] -> d
-        return $d
-    }
-    test datasheet-3.5 {the largest difference: the Liberty 60 uV above dc.dict} -body {
-        set r [fresh libabove]
-        # 0.0050% of 1.2 V is 60 uV.
-        spoil [file join $r build lib typ_1p20V_25C $cell.lib] "input_threshold_pct_rise : 64.7124;" \
-            "input_threshold_pct_rise : 64.7174;"
-        largest $r
-    } -result 60.0
-
-    test datasheet-3.6 {the largest difference: the sweeps 72 uV below dc.dict and 72.4 uV below the Liberty} -body {
-        set r [fresh sweepsbelow]
-        spoil [file join $r build lib typ_1p20V_25C $cell.lib] "input_threshold_pct_fall : 35.9543;" \
-            "input_threshold_pct_fall : 35.9603;"
-        set p [file join $r build char $cell typ_1p20V_25C dc dc.dict]
-        set d [slurp $p]
-        dict set d vih_fall [expr {[dict get $d vih_fall] + 0.000072}]
-        set f [open $p w]
-        puts -nonewline $f $d
-        close $f
-        largest $r
-    } -result 72.4
 
     # --- the picture's axes: 0 to the highest VDD, rounded up to 0.2 V -----------------------
     proc corner {vdd} {

@@ -23,12 +23,12 @@ Area: the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committed as lib/CORNER
 
 ## Thresholds
 
-| corner | VDD V | VIH+ V, Liberty | VIH+ V, dc.dict | VIH- V, Liberty | VIH- V, dc.dict | largest difference uV | loop mV | centre offset mV |
-|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.20 | 0.7103 | 0.7103 | 0.5165 | 0.5165 | 0.6 | 193.9 | +13.4 |
-| slow_1p08V_125C | 1.08 | 0.6381 | 0.6381 | 0.4698 | 0.4698 | 0.5 | 168.4 | +13.9 |
+| corner | VDD V | VIH+ V | VIH- V | loop mV | centre offset mV |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 | 0.7103 | 0.5165 | 193.9 | +13.4 |
+| slow_1p08V_125C | 1.08 | 0.6381 | 0.4698 | 168.4 | +13.9 |
 
-Liberty: input_threshold_pct_rise (VIH+) and input_threshold_pct_fall (VIH-) times VDD / 100, from the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committed as lib/CORNER/serac_stinv_r4_1.lib), written by `make lib` (char/ row jobs on build/extracted/serac_stinv_r4_1.spice, the netlist of `signoff extract`). dc.dict: the dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r4_1/CORNER/dc/up.dat and down.dat, and their result dc.dict. The generator reads the sweeps again with char/thresholds.tcl; the largest difference is that between any two of the Liberty, dc.dict and the sweeps, and above 0.1 mV the generator fails. Loop: VIH+ - VIH-. Centre offset: (VIH+ + VIH-) / 2 - VDD / 2, from the Liberty.
+VIH+ and VIH-: input_threshold_pct_rise and input_threshold_pct_fall times VDD / 100, from the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committed as lib/CORNER/serac_stinv_r4_1.lib), written by `make lib` (char/ row jobs on build/extracted/serac_stinv_r4_1.spice, the netlist of `signoff extract`); the dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r4_1/CORNER/dc/up.dat and down.dat measured them. Loop: VIH+ - VIH-. Centre offset: (VIH+ + VIH-) / 2 - VDD / 2.
 
 The delays of the Liberty run from these thresholds: from A at VIH+ (A rising) or at VIH- (A falling) to Y at 50% of VDD.
 
@@ -62,7 +62,7 @@ serac_stinv_r4_1: the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committed a
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | when A&!Y | 477.8 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | when !A&Y | 135.3 |
 
-Leakage: cell_leakage_power and each leakage_power group of the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committed as lib/CORNER/serac_stinv_r4_1.lib), written by `make lib` (char/ row jobs on build/extracted/serac_stinv_r4_1.spice, the netlist of `signoff extract`), and of the kit's Liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, cell sg13g2_inv_1. serac_stinv_r4_1's come from the dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r4_1/CORNER/dc/up.dat and down.dat, and their result dc.dict (input at 0 and at VDD).
+Leakage: cell_leakage_power and each leakage_power group of the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committed as lib/CORNER/serac_stinv_r4_1.lib), written by `make lib` (char/ row jobs on build/extracted/serac_stinv_r4_1.spice, the netlist of `signoff extract`), and of the kit's Liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, cell sg13g2_inv_1. serac_stinv_r4_1's come from the dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r4_1/CORNER/dc/up.dat and down.dat (input at 0 and at VDD).
 
 | cell | corner | A capacitance fF | rise_capacitance fF | fall_capacitance fF |
 |---|---|---|---|---|
@@ -77,4 +77,4 @@ Capacitance of pin A: the Liberty build/lib/CORNER/serac_stinv_r4_1.lib (committ
 
 ![serac_stinv_r4_1: v(y) against v(a), DC sweeps up and down at each corner](serac_stinv_r4_1.svg)
 
-The dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r4_1/CORNER/dc/up.dat and down.dat, and their result dc.dict. Drawn: every 50th point (5 mV) of each sweep, its last point, and both points of each step where v(y) moves more than 10 mV, so that each fold is drawn where it happens. Circles: VIH+ and VIH- from the Liberty at each corner, drawn at VDD/2.
+The dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r4_1/CORNER/dc/up.dat and down.dat. Drawn: every 50th point (5 mV) of each sweep, its last point, and both points of each step where v(y) moves more than 10 mV, so that each fold is drawn where it happens. Circles: VIH+ and VIH- from the Liberty at each corner, drawn at VDD/2.

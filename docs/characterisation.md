@@ -83,3 +83,34 @@ characterisation as a stage of its own, with its wall and CPU time.
 A threshold read at the wrong output level (10% of VDD in place of 50%) still passes the ramp
 comparison (+1.08 and -1.30 mV on the extracted netlist): a Schmitt output snaps through every
 level within a fraction of a millivolt of input. run_second.tcl prints it as a listed miss.
+
+## Hysteresis bench
+
+benches/hyst.sp, run by signoff's spec check on the netlists that signoff extracts from the GDS
+(parasitics "rc"), at each corner: each cell's input swept on its own, up from 0 to VDD and down,
+in 0.1 mV steps; VIH+ and VIH- where Y crosses VDD/2. Figures from `bash .ci/run` on a fresh
+clone of commit b83006e, 2026-12-22 (build/signoff/serac/spec/values.csv and the bench's run logs).
+Limits: signoff/serac.toml and the README, section Specification.
+
+| cell | corner | VIH+ mV | VIH- mV | loop mV | limit mV | centre mV | limit mV |
+|---|---|---|---|---|---|---|---|
+| serac_stinv_r0p25_1 | typ_1p20V_25C | 844.9 | 363.1 | 481.9 | at least 375 | +4.0 | within 25 |
+| serac_stinv_r1_1 | typ_1p20V_25C | 776.5 | 431.5 | 345.1 | at least 250 | +4.0 | within 25 |
+| serac_stinv_r4_1 | typ_1p20V_25C | 710.3 | 516.5 | 193.9 | at least 100 | +13.4 | within 25 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | 755.8 | 342.9 | 413.0 | at least 375 | +9.4 | within 25 |
+| serac_stinv_r1_1 | slow_1p08V_125C | 698.3 | 398.3 | 300.1 | at least 250 | +8.3 | within 25 |
+| serac_stinv_r4_1 | slow_1p08V_125C | 638.1 | 469.8 | 168.4 | at least 100 | +14.0 | within 25 |
+
+The bench's thresholds equal the Liberty's (figures table above) within 0.1 mV at every point:
+the same extraction, read once by ngspice's meas and once by char/thresholds.tcl. A first form of
+the bench swept one input source on all three cells; every cell then read the r4 cell's VIH+
+(710.35 mV), because at the r4 cell's fold ngspice solved the whole circuit again and the other
+cells, still in their bistable range, landed on their other branch. Each cell now has its own
+source, and the others stay at 0 V.
+
+Planted faults (signoff's faults check, same run):
+
+| fault | what it plants | caught by |
+|---|---|---|
+| n2_drain_cut | N2 of serac_stinv_r1_1 cut off its drain, .mag and CDL alike; GDS, LEF and extraction remade | spec:loop_r1: 158.8 mV at typ, 137.0 mV at slow (limit 250 mV) |
+| feedback_w_halved | N2's and P2's W halved in r1's extracted netlist; Liberty remade by `make -j4 lib`, no extraction | rebuilt: 11 entries of each r1 Liberty file differ; at typ input_threshold_pct_rise 64.7124 against 61.2124 (VIH+ 776.5 to 734.5 mV), input_threshold_pct_fall 35.9543 against 39.5293 (VIH- 431.5 to 474.4 mV) |
