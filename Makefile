@@ -141,6 +141,7 @@ $(BLOCK_FINAL) &: $(BLOCK_SRC) $(LEF) $(GDS) $(LIBS)
 
 # Datasheet of one cell (Markdown and its VTC picture in SVG), from the Liberty of both corners, the
 # characteriser's DC sweeps and the kit's Liberty; it runs no simulation (char/datasheet.tcl).
+# dc.dict stands for the sweeps: the dc job writes it after up.dat and down.dat.
 KITLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 build/datasheets/%.md build/datasheets/%.svg: $(foreach k,$(CORNERS),build/lib/$k/%.lib build/char/%/$k/dc/dc.dict $(KITLIB)_$k.lib) \
                                               cells/%/cell.tcl char/datasheet.tcl char/verilog.tcl char/thresholds.tcl \

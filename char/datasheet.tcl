@@ -343,7 +343,8 @@ proc datasheet::markdown {cell def data} {
     }
     lappend o [table {cell corner state "leakage pW"} $rows] ""
     lappend o "Leakage: cell_leakage_power and each leakage_power group of the $made, and of\
-        $kitlib. $cell's come from the $dcjob (input at 0 and at VDD)." ""
+        $kitlib. $cell's were measured by the dc job (char/dc.sp) at two operating points, the input\
+        at 0 and at VDD." ""
     set rows {}
     foreach k $corners {
         foreach {name src} $who {

@@ -62,7 +62,7 @@ serac_stinv_r1_1: the Liberty build/lib/CORNER/serac_stinv_r1_1.lib (committed a
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | when A&!Y | 477.8 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | when !A&Y | 135.3 |
 
-Leakage: cell_leakage_power and each leakage_power group of the Liberty build/lib/CORNER/serac_stinv_r1_1.lib (committed as lib/CORNER/serac_stinv_r1_1.lib), written by `make lib` (char/ row jobs on build/extracted/serac_stinv_r1_1.spice, the netlist of `signoff extract`), and of the kit's Liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, cell sg13g2_inv_1. serac_stinv_r1_1's come from the dc job (char/dc.sp): DC sweeps in 0.1 mV steps, build/char/serac_stinv_r1_1/CORNER/dc/up.dat and down.dat (input at 0 and at VDD).
+Leakage: cell_leakage_power and each leakage_power group of the Liberty build/lib/CORNER/serac_stinv_r1_1.lib (committed as lib/CORNER/serac_stinv_r1_1.lib), written by `make lib` (char/ row jobs on build/extracted/serac_stinv_r1_1.spice, the netlist of `signoff extract`), and of the kit's Liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, cell sg13g2_inv_1. serac_stinv_r1_1's were measured by the dc job (char/dc.sp) at two operating points, the input at 0 and at VDD.
 
 | cell | corner | A capacitance fF | rise_capacitance fF | fall_capacitance fF |
 |---|---|---|---|---|
