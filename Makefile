@@ -3,9 +3,9 @@
 #                the routed column slice block (make block)
 #   make lib     Liberty (and the extraction and characterisation it needs)
 #   make block   the column slice through ORFS (block/), all flow output under build/block/
-#   make test    unit tests, the schematic loop case, the second-run case, the block's own checks,
-#                then signoff run signoff/serac.toml, then the counting bench's and the toggle bit's
-#                energy figures against hand calculations (make check-count)
+#   make test    unit tests, the schematic loop case, the second-run case, the block's own checks and
+#                the power-grid check's cases, then signoff run signoff/serac.toml, then the counting
+#                bench's and the toggle bit's energy figures against hand calculations (make check-count)
 #   make case-count-ff, make check-count-charge   one-off runs of the counting bench outside
 #                signoff (not part of make test; see their rules)
 # Each Magic step runs in batch mode with stdin from /dev/null; every script exits 1 on an error.
@@ -57,7 +57,7 @@ BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
         check-second check-block datasheets signoff clean case-count-ff check-count-charge check-count \
-        check-arcs
+        check-arcs check-pg-cases
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
@@ -79,7 +79,7 @@ build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl scripts/magic/magcheck.
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) scripts/magic/gds.tcl </dev/null >build/gds/$*.magic.log 2>&1 || { cat build/gds/$*.magic.log; exit 1; }
 
-build/lef/%.lef: cells/$$*/$$*.mag scripts/magic/lef.tcl scripts/magic/magcheck.tcl
+build/lef/%.lef: cells/$$*/$$*.mag scripts/magic/lef.tcl scripts/magic/lefcuts.tcl scripts/magic/magcheck.tcl
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) scripts/magic/lef.tcl </dev/null >build/lef/$*.magic.log 2>&1 || { cat build/lef/$*.magic.log; exit 1; }
 
@@ -254,7 +254,7 @@ mag:
 # Each step prints its own wall and CPU time (user + sys, children included).
 STEPTIME = TIMEFORMAT="time $@: %R s wall, %U s user, %S s sys"; time
 
-test: unit check-centre check-second check-arcs check-block signoff check-count
+test: unit check-centre check-second check-arcs check-block check-pg-cases signoff check-count
 
 # Unit tests; tests/unit/netcap.test compares build/pex with build/extracted per net.
 unit: views extracted
@@ -286,6 +286,13 @@ check-arcs: $(foreach k,$(CORNERS),$(ARC_CELLS:%=build/lib/$k/%.lib)) $(ARC_CELL
 check-block: $(BLOCK_FINAL) scripts/blockcheck.tcl
 	@$(STEPTIME) $(TCLSH) scripts/blockcheck.tcl $(BLOCK_RESULTS)/6_final.def block/serac_slice.v \
 	    $(BLOCK_RESULTS)/6_final.v $(LEF) $(KITLEF)
+
+# Planted cases of block/check_pg.tcl (tests/block/check_pg.test): seven openroad runs on copies of
+# the final odb in build/unit/check_pg/ (a floating VSSC shape, a VSSC stripe removed, VDDC as a
+# signal net, no VSSC net, a missing and a garbled odb, and the unchanged copy); the final odb is
+# only read.
+check-pg-cases: $(BLOCK_FINAL) block/check_pg.tcl tests/block/check_pg.test
+	@ODB=$(BLOCK_RESULTS)/6_final.odb $(STEPTIME) $(TCLSH) tests/block/check_pg.test
 
 # The counting bench (benches/count.sp) outside signoff (tests/cases/run_count.tcl): a one-off run
 # at ff (mos_ff, 1.32 V, -40 C), not part of make test. It runs on serac_tcnt_1's extracted netlist,

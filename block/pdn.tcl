@@ -29,11 +29,15 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS} -secondary_power {VDD
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal4}
 # Metal1 followpins: 0.44 um, the width of the cells' rails.
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins -extend_to_boundary -nets {VDD VSS}
-# Metal4 VDD/VSS pair: 1.0 um wide, 1.0 um apart, centred 3.6 um left of the core's left edge
-# (x = 1.2 um and 3.2 um in the die); the pitch, 49.8 um, is wider than the core, so pdngen draws
-# this one pair alone. It runs to the die's top and bottom edges.
-add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.0} -spacing {1.0} -pitch {49.8} \
-    -offset {-3.6} -extend_to_boundary -nets {VDD VSS}
+# Metal4 VDD/VSS pair: 1.0 um wide, 0.8 um apart, the VDD stripe centred 3.4 um left of the core's
+# left edge (x = 1.4 um and 3.2 um in the die); the pitch, 51.10 um, is wider than the core, so
+# pdngen draws this one pair alone. It runs to the die's top and bottom edges. With the VDD stripe
+# at x = 1.2 um, its via stack's Metal3 pads came 0.14 to 0.20 um from the block's signal pins on
+# Metal3 at the die's left edge, and the kit's DRC deck found M3.b (Metal3 space, 0.21 um) at
+# (0.78, 7.38) um (signoff's routed check, 2026-12-23); 0.2 um further in, the pads keep at least
+# 0.30 um from those pins.
+add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.0} -spacing {0.8} -pitch {51.10} \
+    -offset {-3.4} -extend_to_boundary -nets {VDD VSS}
 add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
 
 define_pdn_grid -name {gridc} -voltage_domains {CORE} -pins {Metal5}

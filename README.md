@@ -11,7 +11,7 @@ written as sources, never extracted; it proves them in the column.
 Two commands do all the set-up, from the project's root:
 
     make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, datasheets, then the routed column slice block (build/)
-    make test     # the unit tests, the schematic loop case, the second-run case, the block's own checks, signoff run signoff/serac.toml, then the energy checks
+    make test     # the unit tests, the schematic loop case, the second-run case, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
 
 `make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
 characterisation (char/). `make block` runs the column slice block through OpenROAD-flow-scripts
@@ -26,7 +26,8 @@ extracted netlist and on the CDL, and fails when either differs from its DC swee
 rows are not 96 CoreSite sites wide, when the final netlist lacks an instance of
 block/serac_slice.v, holds it in another cell or holds a SERAC cell more, or when a serac_tcnt_1's
 VDDC or VSSC pin is off its net, another instance is on VDDC or VSSC, or their block pins lie
-below Metal5. CI runs `bash .ci/run`, which installs what it
+below Metal5. The power-grid check's cases (tests/block/check_pg.test, `make check-pg-cases`)
+run block/check_pg.tcl on changed copies of the final odb, and each change must fail it. CI runs `bash .ci/run`, which installs what it
 uses and then runs these two commands.
 
 ## Tools the project needs
@@ -64,9 +65,10 @@ contact spacing. `layout/template.tcl` draws all of this, and every cell uses it
 The slice width of 96 sites is fixed for the column block (SERAC architecture, section 8). The
 routed block (block/, docs/block.md) has a core of exactly 96 sites in each of its 3 rows, and
 the cells in it keep the NWell edge and the tap policy above: its GDS, with SERAC cells beside
-each other and beside the kit's fill cells, passes LVS in signoff's routed check; the kit's DRC
-deck finds four violations in its routing and power vias, which stand open in signoff/pending
-(docs/block.md). The block has no tap cell; the platform has none either.
+each other and beside the kit's fill cells, passes LVS and the kit's DRC deck in signoff's routed
+check (docs/block.md). Each cell's LEF carries its via cuts (scripts/magic/lefcuts.tcl), so that
+the router keeps the kit's via space from them. The block has no tap cell; the platform has none
+either.
 
 ## Polarity in the column
 
@@ -97,9 +99,9 @@ unpowered VDD forward-biases the PMOS sources into the NWell and back-powers VDD
 | serac_stinv_r0p25_1 | Y = !A, Schmitt, I1/I2 = 1/4 (wide loop) | 12 sites, 5.76 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
 | serac_stinv_r1_1 | Y = !A, Schmitt, I1/I2 = 1 | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
 | serac_stinv_r4_1 | Y = !A, Schmitt, I1/I2 = 4 (narrow loop) | 6 sites, 2.88 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
-| serac_tcnt_1 | toggle bit: Q toggles on each rising CLK; CLR (asynchronous, active high) holds Q = 0; Q_N clocks the next bit; switches from VDDC and VSSC | 15 sites, 7.20 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet; not yet in the slice block |
-| serac_hitlatch_1 | hit latch: HIT_N low sets Q; RST high clears Q and dominates | 7 sites, 3.36 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet; not yet in the slice block |
-| serac_tbuf_2 | read-out driver: Z = A while OE = 1, Z floats while OE = 0 | 10 sites, 4.80 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet; not yet in the slice block |
+| serac_tcnt_1 | toggle bit: Q toggles on each rising CLK; CLR (asynchronous, active high) holds Q = 0; Q_N clocks the next bit; switches from VDDC and VSSC | 15 sites, 7.20 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block (8 bits on VDDC/VSSC) |
+| serac_hitlatch_1 | hit latch: HIT_N low sets Q; RST high clears Q and dominates | 7 sites, 3.36 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block |
+| serac_tbuf_2 | read-out driver: Z = A while OE = 1, Z floats while OE = 0 | 10 sites, 4.80 um | layout, LEF, extraction, Liberty (typ, slow), Verilog, datasheet, routed in the slice block (9 drivers) |
 
 The kit's sg13g2_inv_1 is 3 sites wide; sg13g2_dfrbpq_1 + sg13g2_inv_1, the kit's pair that does
 serac_tcnt_1's job, is 30 sites. serac_tcnt_1 is a static C2MOS master-slave of 26 devices, all
@@ -157,14 +159,14 @@ sg13g2_dfrbpq_1 + sg13g2_inv_1, and states the operating condition VDDC <= VDD +
 |---|---|
 | cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (the schematic, written as source, never extracted), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), tcnt.tcl, hitlatch.tcl and tbuf.tcl (the toggle bit's, the hit latch's and the driver's), draw.tcl |
-| scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views |
+| scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views; lefcuts.tcl puts the via cuts, which Magic leaves out, into the LEF |
 | scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances), countcharge.tcl (the counting bench's charge per count against a hand calculation), second_arcs.tcl (a second simulation of the figures that signoff's arcs check leaves out) |
 | char/ | the characteriser, Magic Tcl jobs: char.tcl (one job), dc.sp and row.sp (the decks of a combinational cell), seq.tcl (the jobs and decks of a flip-flop), arcs.tcl (those of a latch or a tri-state driver, one table at a time), write_lib.tcl, liberty.tcl, libff.tcl and libgen.tcl (Liberty), libread.tcl (the Liberty reader), write_verilog.tcl and verilog.tcl (Verilog), datasheet.tcl (datasheets), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
 | lef/, lib/CORNER/, verilog/, datasheets/ | committed views, written by the scripts above (datasheets by char/datasheet.tcl) and compared with the rebuilt ones by signoff's rebuilt check |
 | benches/ | hyst.sp (the hysteresis bench), count.sp (the counting bench) and tbuf.sp (the driver against the kit's), which signoff runs on the extracted cells at every corner |
 | block/ | the column slice block: serac_slice.v (structural, SERAC cells only), config.mk (ORFS), constraint.sdc, pdn.tcl (its power grid), dont_touch.tcl, check_pg.tcl |
 | signoff/ | serac.toml and pending |
-| tests/ | unit tests (tests/unit), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), planted faults (tests/faults: n2_drain_cut.patch, feedback_w_halved.tcl, clk_clr_swapped.patch) |
+| tests/ | unit tests (tests/unit), the power-grid check's cases (tests/block), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), planted faults (tests/faults: n2_drain_cut.patch, feedback_w_halved.tcl, clk_clr_swapped.patch) |
 | docs/review.md | each design finding and the test or run that covers it |
 
 `make mag` writes every cell's .mag again from its draw.tcl; a unit test fails when a committed

@@ -41,11 +41,15 @@ polarity section says how a hit is counted.
 
 | net | shapes | pins |
 |---|---|---|
-| VDD, VSS | Metal1 followpins 0.44 um on the cells' rails, extended to the die's side edges; one Metal4 pair, 1.0 um wide, 1.0 um apart, at x = 1.2 um and 3.2 um in the die's left margin | Metal4 |
-| VDDC, VSSC (secondary nets of the core domain, a grid of their own) | Metal3 stripes 0.20 um wide over the counter cells' straps on every row (VSSC 0.84 and 6.72 um, VDDC 2.94 and 4.62 um above the core's bottom edge, pitch 7.56 um: rows R0 and MX alternate); Metal4 pairs 1.0 um wide that reach both core edges; Metal5 stripes to the die edge | Metal5 |
+| VDD, VSS | Metal1 followpins 0.44 um on the cells' rails, extended to the die's side edges; one Metal4 pair, 1.0 um wide, 0.8 um apart, at x = 1.4 um (VDD) and 3.2 um (VSS) in the die's left margin, from the die's bottom to its top edge | Metal4 |
+| VDDC, VSSC (secondary nets of the core domain, a grid of their own) | Metal3 stripes 0.20 um wide over the counter cells' straps on every row (VSSC 0.84 and 6.72 um, VDDC 2.94 and 4.62 um above the core's bottom edge, pitch 7.56 um: rows R0 and MX alternate); Metal4 stripes 1.0 um wide, VDDC at x = 4.8, 19.5, 34.2 and 48.9 um and VSSC at 6.8, 21.5, 36.2 and 50.9 um, so that the first and last cross the core's edges; Metal5 stripes 1.0 um wide across the die, VDDC at y = 6.06 and 13.62 um, VSSC at y = 8.06 um | Metal5 |
+
+Stripe positions from the final DEF's SPECIALNETS (`make block`, 2026-12-23, the run of the
+Result section).
 
 block/check_pg.tcl runs `check_power_grid` on VDD, VSS, VDDC and VSSC of the final odb; each
-passed (`make block`, 2026-12-23). The platform's own `make lvs` is not used.
+passed (`make block`, 2026-12-23, the run of the Result section). The platform's own `make lvs`
+is not used.
 
 ## Placement probe
 
@@ -67,19 +71,20 @@ The block uses three rows at 0.85. The 21 cells take 241 of the 288 sites.
 
 ## Result
 
-From `make block` on 2026-12-23 (8 cores), then `make check-block` and `signoff run --only routed`.
+From `make block` on 2026-12-23 (8 cores), with the LEF views that carry their via cuts and the
+VDD/VSS pair at x = 1.4 and 3.2 um, then `make check-block` and `signoff run --only routed`.
 
 | item | figure | from |
 |---|---|---|
 | core | 3 rows of 96 CoreSite sites, 46.08 um, from x = 4.80 um | `make check-block` |
-| instances | 41: 21 SERAC (serac_tcnt_1 x 8, serac_tbuf_2 x 9, serac_hitlatch_1, serac_stinv_r1_1, serac_stinv_r0p25_1, serac_stinv_r4_1 x 1 each), 20 kit fill (sg13g2_fill_1 x 9, _2 x 5, _4 x 5, _8 x 1) | final DEF; `make check-block`: every instance kept with its cell, no SERAC cell added |
+| instances | 41: 21 SERAC (serac_tcnt_1 x 8, serac_tbuf_2 x 9, serac_hitlatch_1, serac_stinv_r1_1, serac_stinv_r0p25_1, serac_stinv_r4_1 x 1 each), 20 kit fill (sg13g2_fill_1 x 9, _2 x 5, _4 x 5, _8 x 1) | final DEF; `make check-block`: every instance kept with its cell, SERAC cell counts as in the source |
 | utilisation | 83.7% (437.27 um2 of cells) | floorplan log, IFP-0103 and IFP-0104 |
 | counter supply | 8 serac_tcnt_1 on VDDC and VSSC, no other instance on them; VDDC and VSSC block pins on Metal5 | `make check-block` |
 | power grid | check_power_grid passed on VDD, VSS, VDDC and VSSC | block/check_pg.tcl |
-| detailed routing | 0 violations; 0 antenna violations | route log, DRT-0199, ANT-0001, ANT-0002 |
-| timing | worst slack 8.95 ns against the 10 ns virtual clock | final report |
-| signoff routed | OPEN, 7 of 8: every row cell used as now drawn; LVS matches with VDDC and VSSC as nets of their own; DRC in the kit's KLayout deck: 4 violations (below), pending | `signoff run --only routed` |
-| flow time | 111.9 s wall, 456.5 s user + 14.8 s sys (the flow alone, NUM_CORES 8) | bash's time of the run |
+| detailed routing | 0 violations after 27 iterations; 0 antenna violations | route log, DRT-0199, ANT-0001, ANT-0002 |
+| timing | worst slack 8.95 ns against the 10 ns virtual clock, typ | final report (6_finish.rpt) |
+| signoff routed | PASS, 8 of 8: every row cell used as now drawn; LVS 345 devices match, with VDDC and VSSC as nets of their own; DRC in the kit's KLayout deck: no violation | `signoff run --only routed` |
+| flow time | 111.8 s wall, 399.4 s user + 16.9 s sys (`make block`: the flow and check_pg.tcl, NUM_CORES 8) | bash's time of the run |
 
 signoff's routed check does not judge the block's timing, antennas or density ("the block's
 timing, antennas and density are not checked here").
@@ -100,11 +105,23 @@ timing, antennas and density are not checked here").
   violations (Metal2 space 0.21 um) where pads landed on serac_tcnt_1 cells: their Metal2 tracks
   lie within 0.21 um of the rails. OpenROAD's detailed route reported none. The pair now lies in
   the die's left margin, outside the core, with the followpins extended to it.
-- **Open: four violations remain.** With that grid the deck finds M3.b twice at (0.78, 7.38) um,
-  at the via stack of the VDD stripe in the left margin, and V1.a with M2.c1 at (25.20, 10.82) um
-  inside the core; they are not mended yet (signoff/pending, row serac:routed:drc/KLayout). The
-  lasting fix for the first finding is in the cell: serac_tcnt_1's Metal2 kept 0.21 um and a
-  via pad clear of its rails.
+- **M3.b at the left-margin via stack.** With the VDD stripe at x = 1.2 um, the kit's DRC deck
+  found M3.b twice at (0.78, 7.38) um: the Metal3 pads of the stripe's Metal1-to-Metal4 via stack
+  came 0.14 to 0.20 um from the block's signal pins on Metal3 at the die's left edge. The pair now
+  lies at x = 1.4 and 3.2 um (0.8 um apart), and the deck finds none there.
+- **V1.a and M2.c1 at (25.20, 10.82) um.** Magic's `lef write` writes a contact's metal but not
+  its cut, so serac_tcnt_1's LEF had no Via1 or Via2. The router put its own Via1 on Q's Metal1
+  pad beside the cell's cut, closer than the kit's via space. scripts/magic/lefcuts.tcl now puts
+  every cut into the LEF, in its pin's PORT or in OBS, as the kit's sg13g2_stdcell.lef does
+  (tests/unit/lefcuts.test). lef/serac_tcnt_1.lef holds 29 Via1 and 9 Via2 cuts, the GDS's count;
+  the hit latch's and the driver's LEFs hold 4 Via1 cuts each. With both mends the deck finds no
+  violation (the run of the Result section). The detailed router needed 27 iterations to reach 0
+  violations (route log); the flow took 111.8 s wall, against 111.9 s in the run before the
+  mends (the earlier revision of this page).
+- **Still in the cell.** serac_tcnt_1's Metal2 tracks lie within 0.21 um of its rails, so a
+  Metal4 VDD/VSS pair across the core would again put via-stack pads too close to them. The grid
+  keeps its pair in the margin; the cell's Metal2 clearance comes with its redraw (the repair of
+  serac_tcnt_1 against its counter goals).
 
 ## Own checks
 
@@ -121,3 +138,19 @@ tests/unit/blockcheck.test (41 cases; each writes its own DEF, Verilog and LEF i
 
 What the checks do not do: they do not compare the signal connections of the netlist; the row
 check reads only the ROW and UNITS lines.
+
+block/check_pg.tcl has seven planted cases in tests/block/check_pg.test (`make check-pg-cases`, in
+`make test`). Each copies the final odb, changes the copy in openroad, runs the check on it and
+reads its status and messages:
+
+| case | change to the copy | expected |
+|---|---|---|
+| 1 | none | passes on VDD, VSS, VDDC and VSSC |
+| 2 | one floating Metal5 box on VSSC, one shape more than the passing grid | fails, PSM-0038 names the box |
+| 3 | the lowest VSSC Metal3 stripe removed, one shape fewer | fails, PSM-0039 names u_cnt0, the counter bit under no VSSC Metal4 stripe on that row |
+| 4 | VDDC of type SIGNAL | fails, "not POWER or GROUND" |
+| 5 | net VSSC removed | fails, "has no net VSSC" |
+| 6 | no odb | fails |
+| 7 | an odb of 11 bytes of text | fails |
+
+All seven passed on the final odb of the Result section's run (2026-12-23), in 1.6 s wall.

@@ -8,11 +8,11 @@ whose cover is not built yet has a row in `signoff/pending`, which CI prints.
 |---|---|---|---|
 | O1, L3 | The strong-inversion model conducts only in [VTN, VDD - abs(VTP)]; thresholds outside it cannot be placed. | Plan step 5: the all-region form as predictor, a test on r0p25 at ss, an undecided point failing the run. | open: `plan:study:thresholds` |
 | O2, B1 | Characterisation and CI did not fit 2 cores. | `.ci/run` prints each stage's wall and CPU time (user + sys) and the total, with the characterisation (`make lib verilog`) as a stage of its own. docs/characterisation.md tables runs and CPU seconds per cell and corner (char/runs.tcl, from make's job timer): `make -j8 lib` from a clean build, 2026-12-22, 48 ngspice runs, 237.5 CPU-s for three cells at two corners, against the plan's 30 CPU-minutes for the full set. Constraint tables come with the sequential cells (plan step 4). | covered for the Schmitt cells |
-| O3 | The block needed cells built last. | block/serac_slice.v starts the column slice with the three Schmitt inverters: DISC drives serac_stinv_r1_1, the other two each sit on a path of their own between block pins, and EN is a block pin with no load until the enable gate exists. `make block` takes it through ORFS; signoff's routed check passed 5 of 5 items (every row cell used as now drawn, LVS 18 devices, DRC in the kit's KLayout deck), and `make check-block` read 2 rows of 96 sites (`bash .ci/run` on a fresh clone of commit 4b0b8da, 2026-12-22; docs/block.md). | covered for the Schmitt cells; the central cells join in plan step 4 (`plan:block:slice`) |
+| O3 | The block needed cells built last. | block/serac_slice.v started the column slice with the three Schmitt inverters (commit 4b0b8da) and now holds the central cells: the front end, the hit latch, eight serac_tcnt_1 on VDDC/VSSC, nine serac_tbuf_2 and the two spare Schmitt cells, 21 instances in 3 rows of 96 sites. `make block`, 2026-12-23: signoff's routed check passed 8 of 8 items (every row cell used as now drawn, LVS 345 devices, DRC in the kit's KLayout deck with no violation), and `make check-block` read 3 rows of 96 sites and every SERAC cell count as in the source (docs/block.md, section "Result"). EN still has no load: the enable gate comes in plan step 8. | covered for the central cells; the NAND2 front end comes with plan step 8 (`plan:cell:serac_stnand2_1`) |
 | O4, L4 | Fault 1 halves the loop rather than collapsing it; layout faults had no build step. | The specification row `loop_r1` (at least 250 mV at every corner) is judged by signoff's spec check on benches/hyst.sp, the hysteresis bench on the extracted cells. Fault 1 is the [[fault]] `n2_drain_cut` (tests/faults/n2_drain_cut.patch): it cuts N2 off in the .mag and the CDL alike, and its build remakes the GDS, LEF and extraction of serac_stinv_r1_1. The cut is on N2's drain, not its source: in this floor plan N2's source shares its Activ and Cont with N1's first finger. In a copy with the patch (`make views extracted`, then `signoff run --only drc,lvs,lef,spec`, 2026-12-22), DRC, LVS and LEF passed and loop_r1 read 158.8 mV at typ and 137.0 mV at slow, against 345.1 and 300.1 mV clean; signoff's faults check reports it caught by spec:loop_r1. `clk_clr_swapped` comes with the toggle bit (plan step 4). | covered for fault 1; open: `plan:fault:clk_clr_swapped` |
 | O5 | Liberty from a C-only extraction while users got an RC view. | `signoff/serac.toml` sets `parasitics = "rc"`; `scripts/magic/pex.tcl` writes Magic's extraction with resistance and capacitance. tests/unit/netcap.test compares the total capacitance of every net of build/pex/CELL.spice with build/extracted/CELL.spice within 5% (scripts/netcap.tcl), misses listed by net, with planted cases at 4.9% and 5.1% either way. Its first run found every net of all three cells 38 to 283% high in build/pex: Magic's extresist put each coupling capacitance on the net's rnodes again. pex.tcl now sets the rnode capacitances to 0; all 18 nets agree within 0.01% (`make test`, 2026-12-22). | covered |
 | L1 | Magic and ngspice exit 0 on failure. | Every Magic script here (layout/draw.tcl, scripts/magic/gds.tcl, lef.tcl, pex.tcl) runs its body in `catch` and exits 1; tests/unit/draw.test and tests/unit/magic_scripts.test plant a missing input, a broken .mag line and an unknown cell name, and each must exit non-zero naming the file. char/spice.tcl scans each ngspice log for errors and failed measures; tests/unit/spice.test plants each. | covered for the views of this step |
-| L2 | The hit latch was set with no photon. | The README states the polarity (DISC idles low, the front end idles high, HIT_N active low). serac_hitlatch_1 exists (HIT_N low sets Q, RST high clears it and dominates; signoff's logic check passed on it, `signoff run --only liberty,arcs,logic`, 2026-12-22). The slice bench that releases RST at idle and toggles EN comes with the column slice. | open: the slice bench (`plan:block:slice`) |
+| L2 | The hit latch was set with no photon. | The README states the polarity (DISC idles low, the front end idles high, HIT_N active low). serac_hitlatch_1 exists (HIT_N low sets Q, RST high clears it and dominates; signoff's logic check passed on it, `signoff run --only liberty,arcs,logic`, 2026-12-22). The slice bench that releases RST at idle and toggles EN needs a load on EN, which the enable gate (serac_stnand2_1, plan step 8) brings. | open: the slice bench (`plan:bench:slice_idle`) |
 | L5 | The threshold check for fault 3 had no working reference. | Replaced by finding S3 of the second review: signoff's rebuilt check on the Liberty thresholds. Fault 3 is the [[fault]] `feedback_w_halved`: tests/faults/feedback_w_halved.tcl halves N2's and P2's W in the copy's build/extracted/serac_stinv_r1_1.spice and runs `make -j4 lib`, which characterises r1 again at both corners without extracting (16 jobs, no `signoff extract` line in its log). signoff's faults check reports it caught by rebuilt: 11 entries differ in each r1 Liberty file; at typ input_threshold_pct_rise 64.7124 against 61.2124 (VIH+ 776.5 to 734.5 mV) and _fall 35.9543 against 39.5293 (VIH- 431.5 to 474.4 mV). | covered |
 | B2 | The noise bench ran twice per corner. | Plan step 6: benches run once, inside signoff; reports read report.json. | open: `plan:bench:noise` |
 | B3 | The clean-edge bench on the whole slice had no bound. | Plan step 7: front ends alone, N = 20 ramps of 1 us, 3 amplitudes. | open: `plan:bench:edges` |
@@ -54,7 +54,7 @@ read-out driver cover them, and T3 as the column slice covers it.
 |---|---|---|---|
 | T1 | A new cell in [library] before the slice places it fails signoff's routed check. | signoff/pending held `serac:routed:uses/serac_tcnt_1`, `_hitlatch_1` and `_tbuf_2` until the slice placed them; block/serac_slice.v now holds all six row cells, and signoff's routed check passed every uses/ item (`signoff run --only routed`, 2026-12-23). The rows are gone. | covered |
 | T2 | A latch with only preset and clear stops ORFS's synthesis. | Tried on lib/typ_1p20V_25C/serac_hitlatch_1.lib, 2026-12-22, with the two reads of ORFS's scripts/synth_stdcells.tcl: `read_liberty -overwrite -setattr liberty_cell -lib` imports the cell; the second, `read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses`, stops with "ERROR: Latch cell serac_hitlatch_1 has no data_in and/or enable attribute." The slice must skip synthesis: SYNTH_NETLIST_FILES = block/serac_slice.v, which ORFS's synth_preamble.tcl copies before it reads any Liberty. signoff's liberty check (Yosys with -lib, OpenSTA) and logic check read the latch: 74 of 74 and 29 of 29 items passed. | covered for the cell; the slice's config.mk takes the route |
-| T3 | The counter bits' VDDC and VSSC stayed unconnected in the block. | block/dont_touch.tcl joins VDDC (-power) and VSSC (-ground) with VDD and VSS before it marks the instances dont_touch; block/pdn.tcl gives VDDC and VSSC a grid of their own (Metal3 over the straps, Metal4, Metal5 pins). `make block`, 2026-12-23: check_power_grid passed on VDD, VSS, VDDC and VSSC; `make check-block`: 8 serac_tcnt_1 on VDDC and VSSC, no other instance on them, pins on Metal5; signoff's routed LVS matched. | covered (the block's DRC is open: serac:routed:drc/KLayout) |
+| T3 | The counter bits' VDDC and VSSC stayed unconnected in the block. | block/dont_touch.tcl joins VDDC (-power) and VSSC (-ground) with VDD and VSS before it marks the instances dont_touch; block/pdn.tcl gives VDDC and VSSC a grid of their own (Metal3 over the straps, Metal4, Metal5 pins). `make block`, 2026-12-23: check_power_grid passed on VDD, VSS, VDDC and VSSC (block/check_pg.tcl; its planted cases in tests/block/check_pg.test); `make check-block`: 8 serac_tcnt_1 on VDDC and VSSC, no other instance on them, pins on Metal5; signoff's routed check passed, LVS matching with VDDC and VSSC as nets of their own and the kit's DRC deck finding no violation (docs/block.md, section "Result"). | covered |
 | T4 | A 40-count bench never clocks bits 6 and 7 and never wraps. | benches/count.sp: a clear, then 296 rising edges at 5 ns (one full wrap, 255 to 0, where all eight bits ripple, and 40 more), then the clock held high for 1 us and low for 1 us; spec rows count_edges and count_hold, each exactly 40 at every corner. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: spec passed 8 of 8, count_edges and count_hold 40 at typ_1p20V_25C and slow_1p08V_125C (build/signoff/serac/spec/values.csv); the ff run of docs/characterisation.md, section "Counting bench", also read 40 and 40. | covered |
 | T5 | The power-up condition was written backwards. | The README (section "Operating condition of the counter supply") and datasheets/serac_tcnt_1.md (section "Operating condition") state VDDC <= VDD + 0.3 V at all times, at power-up too; char/datasheet.tcl writes the latter from the CDL's terminals, and tests/unit/datasheet.test (case 5.1) fails without it. | covered |
 | fault 2 | Swapped CLK and CLR of serac_tcnt_1 must be caught by logic, not by LVS. | [[fault]] `clk_clr_swapped` (tests/faults/clk_clr_swapped.patch): the labels CLK and CLR trade places with their port numbers in the .mag, and every CDL device terminal on one moves to the other; its build remakes the GDS, LEF and extraction; `fails = "logic"`. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: signoff's faults check passed 3 of 3; clk_clr_swapped was caught by logic (serac_tcnt_1 at typ_1p20V_25C, Q: 9 of 19 steps differ; after CLK = 0, CLR = 1 the cell's Q read 1.200 V where the model says 0), LVS of the patched copy still matching. | covered |
