@@ -3,7 +3,8 @@
 #                the routed column slice block (make block)
 #   make lib     Liberty (and the extraction and characterisation it needs)
 #   make block   the column slice through ORFS (block/), all flow output under build/block/
-#   make test    unit tests, the schematic loop case, the second-run case, the block's own checks and
+#   make test    unit tests, the schematic loop case, the second-run case, the arcs' second run, the
+#                Liberty read by Yosys and OpenSTA (check-libtools), the block's own checks and
 #                the power-grid check's cases, then signoff run signoff/serac.toml, then the counting
 #                bench's and the toggle bit's energy figures against hand calculations (make check-count)
 #   make case-count-ff, make check-count-charge   one-off runs of the counting bench outside
@@ -26,11 +27,14 @@ FF_CELLS   := serac_tcnt_1
 # Cells whose arcs cell.tcl lists one table at a time (char/arcs.tcl): each names its tables, its
 # pulse widths and, for a tri-state output, the job of its capacitance with the driver off.
 ARC_CELLS  := serac_hitlatch_1 serac_tbuf_2
+# CONS_: its setup and hold jobs (2 x 2 tables by bisection, as the toggle bit's recovery and removal).
 TABLES_serac_tbuf_2 := a_rise a_fall en_rise en_fall dis_rise dis_fall
 PULSES_serac_tbuf_2 :=
+CONS_serac_tbuf_2   :=
 OFFCAP_serac_tbuf_2 := offcap
 TABLES_serac_hitlatch_1 := preset clear release
 PULSES_serac_hitlatch_1 := mpw_hit_n mpw_rst
+CONS_serac_hitlatch_1   := setup hold
 OFFCAP_serac_hitlatch_1 :=
 CELLS     := $(COMB_CELLS) $(FF_CELLS) $(ARC_CELLS)
 CORNERS   := typ_1p20V_25C slow_1p08V_125C
@@ -52,12 +56,12 @@ DATASHEETS := $(COMB_DATASHEETS) $(FF_DATASHEETS)
 BLOCK_WORK    := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/serac_slice/base
 BLOCK_FINAL   := $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v)
-BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/pdn.tcl block/dont_touch.tcl block/activity.tcl \
+BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/pdn.tcl block/dont_touch.tcl \
                  block/check_pg.tcl
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
         check-second check-block datasheets signoff clean case-count-ff check-count-charge check-count \
-        check-arcs check-pg-cases
+        check-arcs check-pg-cases check-libtools
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
@@ -142,7 +146,8 @@ endef
 $(foreach k,$(SEQ_KINDS),$(eval $(call seqconsrule,$k)))
 
 # A latch's or tri-state driver's jobs (char/arcs.tcl): leakage (the rule above), one row job for
-# each table and input slew, one job for each pulse width, and the off capacitance.
+# each table and input slew, one job for each pulse width, one for each setup or hold (JOB=cons
+# NAME=...), and the off capacitance.
 define arcjob
 	@mkdir -p $(@D)
 	@echo "char: $1 $4 $5 $3$2"
@@ -157,6 +162,10 @@ define arcpulserule
 build/char/$1/$2/$3/pulse.dict: build/extracted/$1.spice cells/$1/cell.tcl $(CHARSRC) char/arcs.tcl
 	$$(call arcjob,pulse,,$3,$1,$2)
 endef
+define arcconsrule
+build/char/$1/$2/$3/cons.dict: build/extracted/$1.spice cells/$1/cell.tcl $(CHARSRC) char/arcs.tcl
+	$$(call arcjob,cons,,$3,$1,$2)
+endef
 define arcoffcaprule
 build/char/$1/$2/offcap/offcap.dict: build/extracted/$1.spice cells/$1/cell.tcl $(CHARSRC) char/arcs.tcl
 	$$(call arcjob,offcap,,,$1,$2)
@@ -164,9 +173,11 @@ endef
 $(foreach c,$(ARC_CELLS),$(foreach k,$(CORNERS),\
   $(foreach t,$(TABLES_$c),$(foreach r,$(ROWS),$(eval $(call arctablerule,$c,$k,$t,$r))))\
   $(foreach u,$(PULSES_$c),$(eval $(call arcpulserule,$c,$k,$u)))\
+  $(foreach u,$(CONS_$c),$(eval $(call arcconsrule,$c,$k,$u)))\
   $(if $(OFFCAP_$c),$(eval $(call arcoffcaprule,$c,$k)))))
 arcjobs = build/char/$1/$2/leak/leak.dict $(foreach t,$(TABLES_$1),$(ROWS:%=build/char/$1/$2/$t%/row.dict)) \
-          $(PULSES_$1:%=build/char/$1/$2/%/pulse.dict) $(if $(OFFCAP_$1),build/char/$1/$2/offcap/offcap.dict)
+          $(PULSES_$1:%=build/char/$1/$2/%/pulse.dict) $(CONS_$1:%=build/char/$1/$2/%/cons.dict) \
+          $(if $(OFFCAP_$1),build/char/$1/$2/offcap/offcap.dict)
 ARC_LIBS  := $(foreach k,$(CORNERS),$(ARC_CELLS:%=build/lib/$k/%.lib))
 $(ARC_LIBS): build/lib/%.lib: $$(call arcjobs,$$(call libcell,$$*),$$(call libcorner,$$*)) \
                               char/write_lib.tcl char/liberty.tcl char/libff.tcl char/libgen.tcl
@@ -254,7 +265,7 @@ mag:
 # Each step prints its own wall and CPU time (user + sys, children included).
 STEPTIME = TIMEFORMAT="time $@: %R s wall, %U s user, %S s sys"; time
 
-test: unit check-centre check-second check-arcs check-block check-pg-cases signoff check-count
+test: unit check-centre check-second check-arcs check-libtools check-block check-pg-cases signoff check-count
 
 # Unit tests; tests/unit/netcap.test compares build/pex with build/extracted per net.
 unit: views extracted
@@ -277,6 +288,15 @@ check-second: check-centre build/extracted/serac_stinv_r1_1.spice \
 check-arcs: $(foreach k,$(CORNERS),$(ARC_CELLS:%=build/lib/$k/%.lib)) $(ARC_CELLS:%=build/extracted/%.spice) \
             scripts/second_arcs.tcl
 	@for k in $(CORNERS); do $(STEPTIME) $(TCLSH) scripts/second_arcs.tcl $$k || exit 1; done
+
+# The committed Liberty (lib/) as its users' tools read it (scripts/libtools.tcl), at both corners:
+# Yosys reads every file as ORFS's synthesis does, the second time without -lib; OpenSTA runs
+# report_power on block/serac_slice.v with block/constraint.sdc and no global activity, so that the
+# activity propagates through the hit latch, and must exit 0 with a figure in each row. Its cases,
+# the planted latch group of preset and clear (tests/faults/hitlatch_preset_clear.patch) among
+# them, are in tests/unit/libtools.test (make unit). Logs in build/libtools/CORNER/.
+check-libtools: scripts/libtools.tcl block/serac_slice.v block/constraint.sdc
+	@$(STEPTIME) $(TCLSH) scripts/libtools.tcl lib build/libtools $(CORNERS)
 
 # Own checks of the routed block (scripts/blockcheck.tcl): the core is 96 sites wide in the final
 # DEF's ROW lines; the final netlist holds every instance of block/serac_slice.v with the very

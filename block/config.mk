@@ -14,9 +14,11 @@ export VERILOG_FILES   = $(SERAC_ROOT)/block/serac_slice.v
 export SDC_FILE        = $(SERAC_ROOT)/block/constraint.sdc
 
 # The netlist is structural and is not synthesised: ORFS's synth_preamble.tcl copies
-# SYNTH_NETLIST_FILES to 1_2_yosys.v and exits before synth_stdcells.tcl, which reads every
-# Liberty a second time without -lib; Yosys refuses the hit latch's latch group there (design
-# review of plan step 4, finding T2). Yosys reads no Liberty in this flow; OpenROAD reads them.
+# SYNTH_NETLIST_FILES to 1_2_yosys.v and exits before synth_stdcells.tcl; Yosys reads no Liberty in
+# this flow, OpenROAD reads them. ORFS's synthesis can read them: with the hit latch's latch group
+# of enable and data_in, a probe of the synth step without SYNTH_NETLIST_FILES read every Liberty
+# twice, the second time without -lib, and kept the 21 SERAC instances (docs/block.md); with the
+# former preset and clear Yosys refused the latch there (design review of plan step 4, finding T2).
 export SYNTH_NETLIST_FILES = $(SERAC_ROOT)/block/serac_slice.v
 
 # SERAC's cells: the views that `make` builds. On ihp-sg13g2 LIB_FILES is TYP_LIB_FILES, which
@@ -34,10 +36,10 @@ export DONT_USE_CELLS += $(SERAC_CELLS)
 export MATCH_CELL_FOOTPRINT = 1
 export POST_SYNTH_TCL = $(SERAC_ROOT)/block/dont_touch.tcl
 
-# OpenSTA's report_power stops on signal 11 at serac_hitlatch_1, whose latch group has no data
-# function; block/activity.tcl sets a global activity before each step loads the design, so that
-# no activity is propagated through the cells (see there).
-export PLATFORM_TCL = $(SERAC_ROOT)/block/activity.tcl
+# No global activity (no PLATFORM_TCL): the flow's report_power propagates the inputs' activity
+# through every cell. serac_hitlatch_1's latch group has enable "(!HIT_N) | RST" and data_in
+# "!RST", which OpenSTA's activity propagation evaluates; with the former preset and clear it
+# stopped on signal 11 there, and a global activity stood in (docs/block.md).
 
 # DISC comes from the discriminator with a slow, noisy edge; a kit buffer in front of the Schmitt
 # front end would switch at its own threshold with no loop. No port is buffered.

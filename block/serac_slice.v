@@ -1,9 +1,7 @@
 // serac_slice: one pixel's digital slice of the SERAC column (SERAC architecture, section 8),
 // with the central cells (plan step 4). Structural Verilog: every instance is a SERAC cell, named
 // here and kept by the flow (dont_touch, own footprints); the flow may add only kit fill cells.
-// The flow does not synthesise it (SYNTH_NETLIST_FILES in block/config.mk): ORFS's synthesis reads
-// every Liberty once more without -lib, and Yosys refuses the hit latch's latch group there
-// (design review of plan step 4, finding T2).
+// The flow does not synthesise it (SYNTH_NETLIST_FILES in block/config.mk): it is structural.
 //
 // DISC is the discriminator output: it idles low and rises for each hit. The front end
 // serac_stinv_r1_1 inverts it, so hit_n idles high and falls on a hit (README, polarity in the

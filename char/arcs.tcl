@@ -6,6 +6,9 @@
 #   arcs::table_figures MEASURES SPEC VDD LOADS WINS LEAK SLEW ROW -> the same, from the measures
 #   arcs::leak CELL CORNER NETLIST RUNDIR                 -> dict states {{WHEN W} ...} mean W
 #   arcs::pulse CELL CORNER NETLIST NAME RUNDIR           -> dict name values (ns) runs
+#   arcs::constraint CELL CORNER NETLIST NAME RUNDIR      -> dict name values (2 x 2, ns) runs
+#   arcs::cons_stimulus SPEC D S1 S2 VDD                  -> the points of one constraint trial
+#   arcs::cons_pass SPEC LEVELS VDD                       -> 1 or 0: did one constraint trial work
 #
 # cells/CELL/cell.tcl names, in `tables`, each table as NAME {SPEC}, where SPEC holds:
 #   pin PIN edge rise|fall   the input that switches and its edge
@@ -17,7 +20,11 @@
 #   at 0.5 | 0.1 ...         optional: the output's crossing, as a share of its swing from the
 #                            start level (default 0.5, the 50% threshold)
 # and, in `pulses`, each pulse width as NAME {pin PIN level 0|1 side {...} start {...} want
-# {OUT LEVEL}}: a pulse of PIN to LEVEL and back, which works when OUT ends at LEVEL.
+# {OUT LEVEL}}: a pulse of PIN to LEVEL and back, which works when OUT ends at LEVEL;
+# and, in `constraints`, each setup or hold as NAME {pin PIN edge rise|fall related PIN
+# related_edge rise|fall order before|after start {...} want {OUT LEVEL ...} side {...}}: PIN's
+# edge d ns before (or after) RELATED's, which works when each OUT ends at its LEVEL (see
+# arcs::constraint).
 #
 # One row of a table: the input's slew at index_1 point ROW, seven copies of the cell on one
 # source, one load of index_2 each on OUT (other outputs open), each copy with supplies of its
@@ -52,7 +59,9 @@ proc arcs::spec {def name key} {
         error "arcs: [dict get $def name]: no $key entry '$name'; known: [dict keys $all]"
     }
     set s [dict get $all $name]
-    foreach k [expr {$key eq "tables" ? {pin edge side start out out_edge} : {pin level side start want}}] {
+    set keys [dict create tables {pin edge side start out out_edge} pulses {pin level side start want} \
+        constraints {pin edge related related_edge order start want}]
+    foreach k [dict get $keys $key] {
         if {![dict exists $s $k]} {
             error "arcs: [dict get $def name]: $key entry $name has no '$k'"
         }
@@ -398,4 +407,143 @@ proc arcs::offcap {cell corner netlist rundir} {
         error "arcs: the charge into $pin has the wrong sign: $qr C rising, $qf C falling"
     }
     return [dict create cap [expr {-$qr / $vdd * 1e12}] cap_fall [expr {$qf / $vdd * 1e12}]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Setup and hold (cell.tcl's `constraints`), made as char/seq.tcl makes the toggle bit's recovery
+# and removal: one copy, 1 fF on each output (seq::trial_load), one short run a trial at the
+# trials' step (seq::trial_step, seq::trial_max), which ends seq::trial_settle after the last
+# edge's ramp; at each point of the 2 x 2 table (index_1 PIN's slew, index_2 RELATED's, on
+# seq::cons_index) the least d that works, by bisection (seq::bisect: a first window of 100 ps
+# around the start, widened by doubling, then halved to 1 ps), each point from its neighbour's
+# result, the first from 0.
+#   order before   PIN's 50% point d ns before RELATED's (a setup: d > 0 is PIN first)
+#   order after    PIN's 50% point d ns after RELATED's (a hold)
+# Each input starts at the level before its edge; every other input is held (side); the start
+# state is held by .ic. A trial works when every output of `want` ends within 10% of its level
+# (seq::settled_share); an output in between is no work either.
+
+# The stimulus of one trial: PIN's and RELATED's PWL points (ns, V), the time at which the outputs
+# are read, and the reference time (RELATED's 50% point).
+proc arcs::cons_stimulus {s d s1 s2 vdd} {
+    foreach k {edge related_edge order} {
+        if {![dict exists $s $k]} { error "arcs: constraint has no '$k'" }
+    }
+    foreach k {edge related_edge} {
+        if {[dict get $s $k] ni {rise fall}} {
+            error "arcs: constraint $k is '[dict get $s $k]', not rise or fall"
+        }
+    }
+    set order [dict get $s order]
+    if {$order ni {before after}} {
+        error "arcs: constraint order is '$order', not before or after"
+    }
+    foreach v [list $d $s1 $s2] {
+        if {![string is double -strict $v]} { error "arcs: constraint trial: '$v' is not a number" }
+    }
+    if {$s1 <= 0 || $s2 <= 0} { error "arcs: constraint trial: slews $s1 and $s2 ns must be above zero" }
+    set r1 [expr {$s1 / 0.6}]
+    set r2 [expr {$s2 / 0.6}]
+    # The reference time: far enough that either ramp has ended before it, whatever d.
+    set te [expr {3.0 + $r1 + $r2 + abs($d)}]
+    set tp [expr {$order eq "before" ? $te - $d : $te + $d}]
+    set points {}
+    foreach edge [list [dict get $s edge] [dict get $s related_edge]] t [list $tp $te] r [list $r1 $r2] {
+        set v0 [expr {$edge eq "rise" ? 0.0 : $vdd}]
+        set v1 [expr {$vdd - $v0}]
+        lappend points [list 0 $v0 [expr {$t - $r / 2}] $v0 [expr {$t + $r / 2}] $v1]
+    }
+    set tend [expr {$te + abs($d) + $r1 + $r2 + $seq::trial_settle}]
+    return [dict create pin [lindex $points 0] related [lindex $points 1] tend $tend te $te]
+}
+
+# 1 when every output of the spec's `want` ends within 10% of its level (LEVELS: dict OUT volts).
+proc arcs::cons_pass {s levels vdd} {
+    if {![dict exists $s want] || ![dict size [dict get $s want]]} {
+        error "arcs: constraint has no 'want'"
+    }
+    set ok 1
+    dict for {out level} [dict get $s want] {
+        if {$level ni {0 1}} { error "arcs: want level of $out is '$level', not 0 or 1" }
+        if {![dict exists $levels $out]} { error "arcs: constraint trial gives no level of $out" }
+        set v [dict get $levels $out]
+        if {![string is double -strict $v]} { error "arcs: constraint trial: level of $out '$v' is not a number" }
+        if {abs($v - $level * $vdd) > $seq::settled_share * $vdd} { set ok 0 }
+    }
+    return $ok
+}
+
+proc arcs::cons_trial {def s corner netlist s1 s2 dir d} {
+    set vdd [dict get [setup::corner $corner] vdd]
+    set st [cons_stimulus $s $d $s1 $s2 $vdd]
+    set tend [dict get $st tend]
+    set pin [dict get $s pin]
+    set related [dict get $s related]
+    set lines [seq::deck_head $def $corner $netlist "[dict get $s order] trial: $pin [dict get $s edge]s\
+        $d ns [dict get $s order] $related [dict get $s related_edge]s, slews $s1 and $s2 ns"]
+    lappend lines [seq::pwl VIN in [dict get $st pin]] [seq::pwl VREL rel [dict get $st related]]
+    set nets [dict create $pin in $related rel]
+    if {[dict exists $s side]} {
+        dict for {p lv} [dict get $s side] {
+            if {$lv ni {0 1}} { error "arcs: side level of $p is '$lv', not 0 or 1" }
+            lappend lines "VS_$p side_$p 0 [expr {$lv * $vdd}]"
+            dict set nets $p side_$p
+        }
+    }
+    foreach o [dict get [pins $def] outputs] {
+        dict set nets $o [string tolower $o]
+        lappend lines "CL_$o [string tolower $o] 0 ${seq::trial_load}p"
+    }
+    lappend lines {*}[copy $def 1 $nets $vdd]
+    lappend lines ".ic [join [ic [dict get $s start] 1 $nets $vdd]]"
+    set tstop [expr {ceil(($tend + 0.1) / $seq::trial_step) * $seq::trial_step}]
+    set meas {}
+    set names {}
+    dict for {o level} [dict get $s want] {
+        lappend meas "meas tran o_[string tolower $o] find v([dict get $nets $o]) at=[format %.6g $tend]n"
+        lappend names o_[string tolower $o]
+    }
+    lappend lines "" ".control" "tran ${seq::trial_step}n [format %.4f $tstop]n 0 ${seq::trial_max}n" \
+        {*}$meas ".endc"
+    file delete -force $dir
+    file mkdir $dir
+    set deck [seq::write_deck [file join $dir trial.sp] $lines]
+    set m [spice::run $deck $dir $names]
+    set levels {}
+    dict for {o level} [dict get $s want] {
+        dict set levels $o [spice::value $m o_[string tolower $o]]
+    }
+    return [cons_pass $s $levels $vdd]
+}
+
+# One setup or hold NAME at every point of its 2 x 2 table (rows: PIN's slew; columns: RELATED's).
+proc arcs::constraint {cell corner netlist name rundir} {
+    variable root
+    set def [serac::cell_def $root $cell]
+    set s [spec $def $name constraints]
+    foreach p [list [dict get $s pin] [dict get $s related]] {
+        if {$p ni [dict get [pins $def] inputs]} {
+            error "arcs: [dict get $def name]: constraint $name: '$p' is not an input"
+        }
+    }
+    file delete -force $rundir
+    file mkdir $rundir
+    set values {}
+    set runs 0
+    set start 0.0
+    set n 0
+    foreach s1 $seq::cons_index {
+        set row {}
+        foreach s2 $seq::cons_index {
+            incr n
+            set dir [file join $rundir p$n]
+            set try [list arcs::cons_trial $def $s $corner $netlist $s1 $s2 $dir]
+            lassign [seq::bisect $try $start] v k
+            incr runs $k
+            lappend row [format %.4f $v]
+            set start $v
+        }
+        lappend values $row
+    }
+    return [dict create name $name values $values runs $runs]
 }

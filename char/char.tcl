@@ -7,8 +7,10 @@
 # in build/char/CELL/CORNER/leak/, clkN/, clrN/ and KIND/, each writing leak.dict, row.dict or
 # cons.dict there last; the clk and clr rows read leak/leak.dict.
 # A cell of kind latch or tristate has the jobs of char/arcs.tcl:
-#   JOB=leak, JOB=table NAME=<table> ROW=<1 to 7>, JOB=pulse NAME=<pulse>, JOB=offcap
-# in .../leak/ (leak.dict), NAMEn/ (row.dict), NAME/ (pulse.dict) and offcap/ (offcap.dict).
+#   JOB=leak, JOB=table NAME=<table> ROW=<1 to 7>, JOB=pulse NAME=<pulse>, JOB=offcap,
+#   JOB=cons NAME=<setup or hold of cell.tcl's constraints>
+# in .../leak/ (leak.dict), NAMEn/ (row.dict), NAME/ (pulse.dict or cons.dict) and offcap/
+# (offcap.dict).
 # Reads build/extracted/CELL.spice (signoff extract) and, for a row, the thresholds in
 # build/char/CELL/CORNER/dc/dc.dict. Runs in build/char/CELL/CORNER/dc/ or .../rowN/, emptied
 # first, and writes dc.dict or row.dict there last. Any error prints a message and exits 1.
@@ -68,13 +70,23 @@ if {[catch {
             puts "char.tcl: $cell $corner $::env(JOB) row $::env(ROW) written"
         }
         cons {
-            if {![info exists ::env(KIND)]} {
-                error "KIND is not set"
+            set def [serac::cell_def $char::root $cell]
+            if {[dict exists $def kind] && [dict get $def kind] in {latch tristate}} {
+                # A setup or hold of cell.tcl's `constraints` (char/arcs.tcl).
+                if {![info exists ::env(NAME)] || $::env(NAME) eq ""} { error "NAME is not set" }
+                set rundir [file join $base $::env(NAME)]
+                set result [arcs::constraint $cell $corner $netlist $::env(NAME) $rundir]
+                char::write_dict [file join $rundir cons.dict] $result
+                puts "char.tcl: $cell $corner $::env(NAME): [dict get $result values] ns"
+            } else {
+                if {![info exists ::env(KIND)] || $::env(KIND) eq ""} {
+                    error "KIND is not set"
+                }
+                set rundir [file join $base $::env(KIND)]
+                set result [seq::constraint $cell $corner $netlist $::env(KIND) $rundir]
+                char::write_dict [file join $rundir cons.dict] $result
+                puts "char.tcl: $cell $corner $::env(KIND): [dict get $result values] ns"
             }
-            set rundir [file join $base $::env(KIND)]
-            set result [seq::constraint $cell $corner $netlist $::env(KIND) $rundir]
-            char::write_dict [file join $rundir cons.dict] $result
-            puts "char.tcl: $cell $corner $::env(KIND): [dict get $result values] ns"
         }
         table {
             foreach name {NAME ROW} {

@@ -15,14 +15,16 @@
 #   pair that does the same job), and the kit's CDL
 #   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl (the pairs' pins). Markdown
 #   only.
-# - a hit latch (kind latch: one latch group with preset, clear and clear_preset_var1) beside the
+# - a hit latch (kind latch: one latch group with enable and data_in, a set-reset latch) beside the
 #   kit's sg13g2_dlhrq_1, and a tri-state driver (kind tristate: one output with three_state "!EN"
 #   or "EN", function the other input) beside the kit's sg13g2_ebufn_2: cells/CELL/cell.tcl (keys
 #   kind, ports, pins, sites), cells/CELL/CELL.cdl (devices and supply terminals), at each corner
 #   build/lib/CORNER/CELL.lib and the kit's Liberty, and the kit's CDL (its devices). Markdown
-#   only. The latch's arcs stand beside the kit's with its data_in at 1: the preset arc beside the
-#   enable's rising_edge arc, the clear beside the clear; the latch's release arc (the
-#   combinational arc from the clear with a when) has no kit counterpart. The driver's tables are
+#   only. The latch's arcs stand beside the kit's with its data_in at 1: the set pin's edge arc
+#   beside the enable's rising_edge arc, the clear beside the clear; the latch's release arc (the
+#   combinational arc from the clear with a when) has no kit counterpart; its setup and hold of the
+#   clear's release against the set pin's closing edge stand beside the kit's recovery and removal
+#   of its clear against its enable's closing edge. The driver's tables are
 #   compared with the kit's at the same load outside the cell: the kit's index_2 is that load plus
 #   Z's own rise_capacitance (tables of Z rising) or fall_capacitance (Z falling), which the page
 #   checks (to 1e-6 pF) and reads linearly between the two neighbouring points; SERAC's index_2 is
@@ -1441,13 +1443,21 @@ proc datasheet::once {data keys what} {
 # ---------------------------------------------------------------------------------------------
 # The hit latch.
 
-# A latch of a Liberty file: dict vdd area leakage, roles (set and clear: the pins of preset and
-# clear, set_low and clear_low: 1 for a pin active low, var1, q), and for SERAC's cell (kind
-# serac: preset and clear, no enable) the tables set (the preset arc), clear, release (the
-# combinational arc from the clear with a when), set_power, clear_power (Q's rise_power from the
-# set pin, fall_power from the clear pin), mpw_set mpw_clear ({EDGE TABLE}), cap (per input pin).
-# For the kit's (kind kit: enable, data_in, clear): set is the arc from the enable (rising_edge),
-# clear from the clear, mpw_set the enable's high pulse, and data the data_in pin.
+# A latch of a Liberty file: dict vdd area leakage, roles (set and clear: the set and clear pins,
+# set_low and clear_low: 1 for a pin active low, var1, q), and the tables set (the arc from the
+# set pin), clear, mpw_set mpw_clear ({EDGE TABLE}), cap (per input pin), set_power, clear_power
+# (Q's rise_power from the set pin, fall_power from the clear pin).
+# SERAC's (kind serac) is a set-reset latch written as a latch with an enable: data_in "!C" (or "C")
+# names the clear pin C (active high, or low), and enable is the set pin's asserted term or the
+# clear's, "(!S) | C": the latch is open while either is asserted and takes the clear's negation,
+# so the clear dominates (var1 L). Its set arc is the set pin's opening edge (falling_edge for an
+# active-low set), its clear arc the combinational arc from C without when, its release (C
+# released while S holds the set) the combinational arc from C with when "!S" (or "S"), and
+# setup and hold ({EDGE TABLE}) those of C against S's closing edge (setup_rising and
+# hold_rising for an active-low set).
+# The kit's (kind kit: enable, data_in, clear): set is the arc from the enable (rising_edge), clear
+# from the clear, mpw_set the enable's high pulse, data the data_in pin, and recovery and removal
+# those of the clear against the enable's closing edge.
 proc datasheet::read_latch {path cell kind} {
     lassign [lib_cell $path $cell] lib body
     set d [dict create vdd [attr $lib nom_voltage library $path] area [attr $body area $cell $path] \
@@ -1456,21 +1466,39 @@ proc datasheet::read_latch {path cell kind} {
     if {[llength $latches] != 1} { error "datasheet: $path: $cell has [llength $latches] latch groups" }
     set lb [lindex $latches 0 3]
     set r [dict create]
-    set keys [expr {$kind eq "serac" ? {clear preset clear_preset_var1} : {clear enable data_in}}]
+    set keys [expr {$kind eq "serac" ? {enable data_in} : {clear enable data_in}}]
     foreach key $keys {
         set v [libread::simple $lb $key "$cell latch" $path]
         if {$v eq ""} { error "datasheet: $path: $cell latch has no $key" }
         dict set r $key $v
     }
     set roles [dict create]
-    foreach {key role} [expr {$kind eq "serac" ? {preset set clear clear} : {enable set clear clear data_in data}}] {
-        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} [dict get $r $key] -> neg p]} {
-            error "datasheet: $path: $cell latch $key '[dict get $r $key]' is not a pin or its negation"
+    if {$kind eq "serac"} {
+        foreach s $lb {
+            if {[lindex $s 1] ni {enable data_in}} {
+                error "datasheet: $path: $cell latch has '[lindex $s 1]'; SERAC's latch is read from\
+                    enable and data_in alone"
+            }
         }
-        dict set roles $role $p
-        dict set roles ${role}_low [expr {$neg eq "!"}]
+        lassign [serac_latch_roles [dict get $r enable] [dict get $r data_in] "$path: $cell latch"] \
+            set set_low clear clear_low
+        dict set roles set $set
+        dict set roles set_low $set_low
+        dict set roles clear $clear
+        dict set roles clear_low $clear_low
+        dict set roles var1 L
+        dict set roles enable [dict get $r enable]
+        dict set roles data_in [dict get $r data_in]
+    } else {
+        foreach {key role} {enable set clear clear data_in data} {
+            if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} [dict get $r $key] -> neg p]} {
+                error "datasheet: $path: $cell latch $key '[dict get $r $key]' is not a pin or its negation"
+            }
+            dict set roles $role $p
+            dict set roles ${role}_low [expr {$neg eq "!"}]
+        }
+        dict set roles var1 ""
     }
-    dict set roles var1 [expr {$kind eq "serac" ? [dict get $r clear_preset_var1] : ""}]
     dict set roles q ""
     foreach p [libread::find $body group pin] {
         if {[libread::simple [lindex $p 3] function "pin [lindex $p 2]" $path] eq "IQ"} {
@@ -1483,17 +1511,34 @@ proc datasheet::read_latch {path cell kind} {
     dict with roles {}
     set qb [pin $body $q $cell $path]
     set what "$cell pin $q"
-    set type [expr {$kind eq "serac" ? "preset" : ([dict get $roles set_low] ? "falling_edge" : "rising_edge")}]
+    set type [expr {[dict get $roles set_low] ? "falling_edge" : "rising_edge"}]
     set t [pick $qb timing [list related_pin $set timing_type $type] $what $path]
     foreach k {cell_rise rise_transition} { dict set d set $k [tab $t $k "$what timing from $set" $path] }
-    set t [pick $qb timing [list related_pin $clear timing_type clear] $what $path]
+    set match [expr {$kind eq "serac" ? [list related_pin $clear timing_type combinational when ""]
+        : [list related_pin $clear timing_type clear]}]
+    set t [pick $qb timing $match $what $path]
     foreach k {cell_fall fall_transition} { dict set d clear $k [tab $t $k "$what timing from $clear" $path] }
+    # The closing edge of the set pin (the enable's), against which the clear's release is timed.
+    set close [expr {[dict get $roles set_low] ? "rising" : "falling"}]
     if {$kind eq "serac"} {
-        set t [pick $qb timing [list related_pin $clear timing_type combinational] $what $path]
-        dict set d release_when [libread::simple $t when "$what timing from $clear" $path]
+        set when "[expr {[dict get $roles set_low] ? "!" : ""}]$set"
+        set t [pick $qb timing [list related_pin $clear timing_type combinational when $when] $what $path]
+        dict set d release_when $when
         foreach k {cell_rise rise_transition} {
             dict set d release $k [tab $t $k "$what timing from $clear (combinational)" $path]
         }
+        set pairs [list setup_$close setup hold_$close hold]
+    } else {
+        set pairs [list recovery_$close setup removal_$close hold]
+    }
+    # The clear's release against the closing edge: SERAC's setup and hold, the kit's recovery and
+    # removal; its edge is the clear's releasing one.
+    set cb [pin $body $clear $cell $path]
+    set rel [expr {[dict get $roles clear_low] ? "rise" : "fall"}]
+    foreach {tt key} $pairs {
+        set t [pick $cb timing [list related_pin $set timing_type $tt] "$cell pin $clear" $path]
+        dict set d $key [constraint $lib $t $rel {index_1 index_2} "$cell pin $clear $tt" $path]
+        dict set d ${key}_type $tt
     }
     set pw [pick $qb internal_power [list related_pin $set when ""] $what $path]
     dict set d set_power [tab $pw rise_power "$what internal_power from $set" $path]
@@ -1512,6 +1557,43 @@ proc datasheet::read_latch {path cell kind} {
     foreach p $ins { dict set d cap $p [caps $body $p $cell $path] }
     dict set d body $body
     return $d
+}
+
+# The set and clear pins of SERAC's latch from its enable and data_in (WHAT names them in an
+# error): {SET SET_LOW CLEAR CLEAR_LOW}. data_in is the clear pin or its negation, "!C" for a clear
+# active high; enable is two terms joined by |, each a pin or its negation, in parentheses or not:
+# the clear's asserted level ("C" for an active-high clear) and the set's ("!S" for an active-low
+# set), in either order.
+proc datasheet::serac_latch_roles {enable data what} {
+    set term {\s*(?:\(\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)|(!?)\s*([A-Za-z_][A-Za-z0-9_]*))\s*}
+    if {![regexp {^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $data -> dneg clear]} {
+        error "datasheet: $what data_in '$data' is not a pin or its negation"
+    }
+    set clear_low [expr {$dneg eq ""}]
+    if {![regexp "^${term}\\|${term}\$" $enable -> n1 p1 m1 q1 n2 p2 m2 q2]} {
+        error "datasheet: $what enable '$enable' is not two terms joined by |, each a pin or its negation"
+    }
+    set terms [list [list "$n1$m1" "$p1$q1"] [list "$n2$m2" "$p2$q2"]]
+    set set ""
+    set seen 0
+    foreach tm $terms {
+        lassign $tm neg pin
+        if {$pin eq $clear} {
+            if {($neg eq "!") != $clear_low} {
+                error "datasheet: $what enable '$enable' holds $clear at the level where data_in\
+                    '$data' is 1: the clear does not open the latch"
+            }
+            incr seen
+        } else {
+            if {$set ne ""} { error "datasheet: $what enable '$enable' names two pins beside the clear" }
+            set set $pin
+            set set_low [expr {$neg eq "!"}]
+        }
+    }
+    if {$seen != 1 || $set eq ""} {
+        error "datasheet: $what enable '$enable' does not name the clear $clear and one set pin"
+    }
+    return [list $set $set_low $clear $clear_low]
 }
 
 # Everything of one corner for the latch: dict vdd lib kit.
@@ -1614,27 +1696,32 @@ proc datasheet::latch_markdown {cell def net kitnet data} {
     set clrlvl [expr {[dict get $r clear_low] ? "low" : "high"}]
     set setoff [expr {[dict get $r set_low] ? "rises" : "falls"}]
     set clroff [expr {[dict get $r clear_low] ? "rises" : "falls"}]
+    set hsclose [expr {[dict get $r set_low] ? "rises" : "falls"}]
     lappend o "$hs $setlvl sets $q; $rc $clrlvl clears $q; with both asserted $q =\
         [expr {$dom eq "clear" ? 0 : 1}] (the $dom dominates); with neither, $q holds. When $rc\
-        $clroff while $hs is still $setlvl, $q rises. The cell's Liberty: latch (IQ, IQN) with preset\
-        \"[expr {[dict get $r set_low] ? "!" : ""}]$hs\", clear \"[expr {[dict get $r clear_low] ? "!" : ""}]$rc\"\
-        and clear_preset_var1 [dict get $r var1]; $q = IQ." ""
+        $clroff while $hs is still $setlvl, $q rises. The cell's Liberty: latch (IQ, IQN) with enable\
+        \"[dict get $r enable]\" and data_in \"[dict get $r data_in]\": the latch is open while $hs\
+        is $setlvl or $rc $clrlvl and takes $q from data_in, the same function; $rc is its data pin,\
+        and $hs $hsclose to close it. $q = IQ." ""
     lappend o "$kit_latch is a gated D latch with reset: latch (IQ, IQN) with enable\
         \"[expr {[dict get $k set_low] ? "!" : ""}]$kg\", data_in \"$kd\" and clear\
         \"[expr {[dict get $k clear_low] ? "!" : ""}]$kr\"; $kq = IQ. With $kd held at 1 it does\
         the hit latch's job: $kg [expr {[dict get $k set_low] ? "low" : "high"}] sets $kq, $kr\
         [expr {[dict get $k clear_low] ? "low" : "high"}] clears it. So its arcs stand beside\
-        SERAC's: $kg -> $kq (rising_edge, $kq rising with $kd = 1) beside $hs -> $q (preset, the\
-        set); $kr -> $kq (clear) beside $rc -> $q (clear). $cell's third arc, $rc -> $q with when\
-        \"[dict get $first lib release_when]\" ($rc released while $hs holds the set: $q rises), has no\
-        counterpart: $kit_latch's $kr has a clear arc alone." ""
+        SERAC's: $kg -> $kq (rising_edge, $kq rising with $kd = 1) beside $hs -> $q\
+        ([expr {[dict get $r set_low] ? "falling_edge" : "rising_edge"}], the set); $kr -> $kq (clear)\
+        beside $rc -> $q (combinational, the clear through the open latch). $cell's third arc, $rc ->\
+        $q with when \"[dict get $first lib release_when]\" ($rc released while $hs holds the set: $q\
+        rises), has no counterpart: $kit_latch's $kr has a clear arc alone. The race of $rc's release\
+        against $hs closing the latch is $cell's setup and hold; $kit_latch's counterpart is\
+        the recovery and removal of $kr against $kg closing its latch." ""
     lappend o "## Pins" ""
     set rows {}
     dict for {pin kind} [dict get $def pins] {
         if {$pin eq $hs} {
-            lappend rows [list $pin $kind "set (Liberty preset), active $setlvl"]
+            lappend rows [list $pin $kind "set (in the Liberty's enable: opens the latch), active $setlvl"]
         } elseif {$pin eq $rc} {
-            lappend rows [list $pin $kind "clear, active $clrlvl, dominant"]
+            lappend rows [list $pin $kind "clear (the Liberty's data_in, and in its enable), active $clrlvl, dominant"]
         } elseif {$pin eq $q} {
             lappend rows [list $pin $kind "IQ"]
         } elseif {$kind ni {power ground}} {
@@ -1672,9 +1759,39 @@ proc datasheet::latch_markdown {cell def net kitnet data} {
     }
     lappend o [table {cell arc corner "delay ps" "transition ps"} $rows] ""
     lappend o "At $pt: the input's slew and the load on the output, the middle point of the grid.\
-        Each cell's Liberty: cell_rise and rise_transition of the set arcs (timing types preset and\
-        rising_edge) and of $cell's combinational arc with when, cell_fall and fall_transition of the\
-        clear arcs." ""
+        Each cell's Liberty: cell_rise and rise_transition of the set arcs (timing types\
+        [expr {[dict get $r set_low] ? "falling_edge" : "rising_edge"}] and rising_edge) and of\
+        $cell's combinational arc with when, cell_fall and fall_transition of the clear arcs ($cell's\
+        combinational arc without when, $kit_latch's clear)." ""
+    lappend o "## Setup and hold" ""
+    set rows {}
+    set close [expr {[dict get $r set_low] ? "rises" : "falls"}]
+    set kclose [expr {[dict get $k set_low] ? "rises" : "falls"}]
+    foreach kk $corners {
+        set c [dict get $data $kk]
+        foreach key {setup hold} {
+            lassign [dict get $c lib $key] se st
+            lassign [dict get $c kit $key] ke kt
+            foreach x [dict get $st index_1] {
+                foreach y [dict get $st index_2] {
+                    set kx [nearest [dict get $kt index_1] $x]
+                    set ky [nearest [dict get $kt index_2] $y]
+                    lappend rows [list [dict get $c lib ${key}_type] $kk "$rc ${se}s, $x; $hs $close $y" \
+                        [f %.1f [point $st $x $y $key ""] 1e3] [dict get $c kit ${key}_type] \
+                        "$kr ${ke}s, $kx; $kg $kclose $ky" [f %.1f [point $kt $kx $ky $key ""] 1e3]]
+                }
+            }
+        }
+    }
+    lappend o [table [list "$cell: constraint" corner "$cell: pin, edge, slew ns; closing edge, slew ns" \
+        "$cell ps" "$kit_latch: constraint" "$kit_latch: pin, edge, slew ns; closing edge, slew ns" \
+        "$kit_latch ps"] $rows] ""
+    lappend o "Each cell's Liberty, index_1 the releasing pin's slew and index_2 the closing pin's, as\
+        both libraries' templates declare. $rc released at least the setup before $hs $close sets\
+        $q; released at least the hold after it, $q stays 0 (a negative hold: that long before).\
+        $kit_latch: the recovery and removal of $kr's release against $kg's closing edge. $kit_latch\
+        is read at the point of its index nearest to each point of $cell's (of two equally near, the\
+        smaller)." ""
     lappend o "## Pulse widths" ""
     set rows {}
     foreach kk $corners {
@@ -1754,8 +1871,8 @@ proc datasheet::latch_markdown {cell def net kitnet data} {
         where none holds. Read as pJ. The load's C V^2 is in none of these tables.[expr {[llength $none]
         ? " A dash marks a release whose pin has no internal_power of its own in the Liberty\
         ([join $none {, }]): it counts 0 in the sum." : ""}]" ""
-    return [closing $o $cell $def $net latch $kit_latch "function, area, delay, transition, pulse widths,\
-        energy, leakage, pin capacitance"]
+    return [closing $o $cell $def $net latch $kit_latch "function, area, delay, transition, setup and\
+        hold (the kit's recovery and removal), pulse widths, energy, leakage, pin capacitance"]
 }
 
 # The closing sections of a latch's or a tri-state driver's page, after the lines O: the operating

@@ -8,15 +8,18 @@
 #
 # DATA is a dict with exactly these keys:
 #   corner cell area footprint   as for liberty::write
-#   state      "" or a list {KIND {ATTRIBUTE VALUE ...}}, e.g. {latch {clear "RST" preset "!HIT_N"
-#              clear_preset_var1 L}}: the cell's latch or ff group on IQ, IQN
+#   state      "" or a list {KIND {ATTRIBUTE VALUE ...}}, e.g. {latch {enable "(!HIT_N) | RST"
+#              data_in "!RST"}}: the cell's latch or ff group on IQ, IQN
 #   pins       a list of pin dicts, in the order written, each with:
 #                name, direction (input|output), attrs (a list {ATTRIBUTE VALUE ...} written as
 #                given, after direction; a VALUE in double quotes keeps them),
 #                timing (a list of {related PIN type TYPE sense SENSE|"" when EXPR|"" tables
 #                {NAME ROWS ...}}; a delay, transition or cell_* table is 7 x 7 on the grid of
 #                setup.tcl, a rise_constraint or fall_constraint of type min_pulse_width 2 values on
-#                the constraint index),
+#                the constraint index, one of type setup_, hold_, recovery_ or removal_rising or
+#                _falling 2 x 2 (index_1 the constrained pin's slew, index_2 the related pin's, each
+#                the constraint index; any sign), only on an input; a constraint type holds only
+#                constraint tables, any other type none),
 #                power (a list of {related PIN|"" tables {rise_power|fall_power ROWS ...}}: 7 x 7
 #                on an output, 7 values on an input)
 #   leakage    a list of {WHEN VALUE} (pW), each WHEN once
@@ -73,11 +76,29 @@ proc liberty::check_gen {data} {
             dict for {tn rows} [dict get $t tables] {
                 set what "$name timing from $related $tn"
                 if {$tn in {rise_constraint fall_constraint}} {
-                    dict set tables $tn [vector $rows [llength $cons_index] $what 1]
+                    switch -regexp -- [dict get $t type] {
+                        {^min_pulse_width$} {
+                            dict set tables $tn [vector $rows [llength $cons_index] $what 1]
+                        }
+                        {^(setup|hold|recovery|removal)_(rising|falling)$} {
+                            dict set tables $tn [table2 $rows $what]
+                        }
+                        default {
+                            error "liberty: $what: a constraint table under timing_type\
+                                '[dict get $t type]'"
+                        }
+                    }
                 } elseif {$tn in {cell_rise cell_fall rise_transition fall_transition}} {
                     dict set tables $tn [table $rows $what 1]
                 } else {
                     error "liberty: $what: unknown table"
+                }
+                if {[regexp {^(setup|hold|recovery|removal)_} [dict get $t type]] && $dir ne "input"} {
+                    error "liberty: $what: a [dict get $t type] group on an output"
+                }
+                if {[regexp {^(setup|hold|recovery|removal)_|^min_pulse_width$} [dict get $t type]]
+                        != ($tn in {rise_constraint fall_constraint})} {
+                    error "liberty: $what: table $tn under timing_type '[dict get $t type]'"
                 }
             }
             if {![dict size $tables]} { error "liberty: pin $name: a timing group from $related has no table" }
@@ -128,12 +149,29 @@ proc liberty::check_gen {data} {
 
 proc liberty::text_gen {d} {
     variable delay_template; variable power_template; variable mpw_template
-    variable passive_template; variable cons_index
+    variable passive_template; variable cons_index; variable cons_template
     set i1 [::setup::index_1]; set i2 [::setup::index_2]
     set cell [dict get $d cell]
     set o [head_lines $d 50 50 "/* $cell at [dict get $d corner]\
         ([dict get [::setup::corner [dict get $d corner]] section], [fmt [dict get $d vdd]] V,\
         [fmt [dict get $d temp]] C). Inputs switch at 50% of the supply. */"]
+    # The 2 x 2 constraint template only where a setup, hold, recovery or removal uses it.
+    set two 0
+    foreach p [dict get $d pins] {
+        foreach tg [dict get $p timing] {
+            if {[dict get $tg type] ne "min_pulse_width" && ([dict exists $tg tables rise_constraint]
+                    || [dict exists $tg tables fall_constraint])} {
+                set two 1
+            }
+        }
+    }
+    if {$two} {
+        lappend o "  lu_table_template ($cons_template) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    variable_2 : related_pin_transition;" \
+            "    index_1 (\"[index_text $cons_index]\");" \
+            "    index_2 (\"[index_text $cons_index]\");" "  \}"
+    }
     lappend o "  lu_table_template ($mpw_template) \{" \
         "    variable_1 : constrained_pin_transition;" \
         "    index_1 (\"[index_text $cons_index]\");" "  \}" \
@@ -172,8 +210,10 @@ proc liberty::text_gen {d} {
             lappend o "        timing_type : [dict get $t type];"
             foreach tn {cell_rise rise_transition cell_fall fall_transition rise_constraint fall_constraint} {
                 if {![dict exists $t tables $tn]} continue
-                if {$tn in {rise_constraint fall_constraint}} {
+                if {$tn in {rise_constraint fall_constraint} && [dict get $t type] eq "min_pulse_width"} {
                     lappend o [group_text $tn $mpw_template $cons_index "" [dict get $t tables $tn] $p8]
+                } elseif {$tn in {rise_constraint fall_constraint}} {
+                    lappend o [group_text $tn $cons_template $cons_index $cons_index [dict get $t tables $tn] $p8]
                 } else {
                     lappend o [group_text $tn $delay_template $i1 $i2 [dict get $t tables $tn] $p8]
                 }

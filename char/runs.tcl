@@ -5,7 +5,8 @@
 # its ngspice processes together, as make's recipe writes it with bash's time): for a
 # combinational cell the jobs dc and row1 to row7, one ngspice run each; for a latch or a
 # tri-state driver (kind latch or tristate) leak (one run per state), each table's seven rows,
-# each pulse width's job (its pulse.dict counts the runs) and offcap; for a flip-flop
+# each pulse width's job (its pulse.dict counts the runs), each setup or hold job of cell.tcl's
+# `constraints` (its cons.dict counts the runs) and offcap; for a flip-flop
 # (cell.tcl: kind ff) leak (one run per leakage state), clk1 to clk7 and clr1 to clr7 (one run
 # each) and one job per constraint kind, whose runs its cons.dict counts. Prints a Markdown table
 # and writes it to build/char/runs.md. A missing or garbled file fails (exit 1).
@@ -32,6 +33,21 @@ proc runs::jobs_of {root cell corner} {
                 set path [file join $root build char $cell $corner $name pulse.dict]
                 if {![file readable $path]} {
                     error "runs: no pulse width result $path"
+                }
+                set f [open $path]
+                set d [read $f]
+                close $f
+                if {[catch {dict get $d runs} n] || ![string is integer -strict $n] || $n < 1} {
+                    error "runs: $path gives no count of runs"
+                }
+                lappend out [list $name $n]
+            }
+        }
+        if {[dict exists $def constraints]} {
+            foreach name [dict keys [dict get $def constraints]] {
+                set path [file join $root build char $cell $corner $name cons.dict]
+                if {![file readable $path]} {
+                    error "runs: no constraint result $path"
                 }
                 set f [open $path]
                 set d [read $f]

@@ -7,8 +7,8 @@
 #   verilog::read_cell LIB CELL      -> what the model is written from (a dict)
 #
 # Three kinds of cell are written: combinational cells (three-state outputs among them), cells of
-# exactly one ff group, and cells of exactly one latch group that is a set-reset latch (clear and
-# preset, no enable).
+# exactly one ff group, and cells of exactly one latch group, either a set-reset latch (clear and
+# preset, no enable) or a gated latch (enable and data_in, no clear or preset).
 #
 # The combinational model follows the kit's sg13g2_stdcell.v (module sg13g2_inv_1): `timescale,
 # `celldefine, the ports with outputs first, then inputs, a function and a specify block. The
@@ -80,6 +80,22 @@
 # min_pulse_width alone, as for an ff ($width(negedge HIT_N, ...) from fall_constraint, a low pulse;
 # $width(posedge RST, ...) from rise_constraint), at the first index point.
 #
+# The model of a cell with one gated latch group (latch (IQ, IQN) { enable; data_in }), e.g. the
+# hit latch's enable "(!HIT_N) | RST", data_in "!RST":
+#   always @* begin if (~HIT_N | RST) IQ = ~RST; end
+# (x until the enable first holds). A pin of the enable that data_in does not name opens the latch
+# on one edge (posedge where the enable rises with it; a pin that opens it on both edges fails),
+# and its arc is that edge's type (rising_edge or falling_edge), written as for an ff's clock, with
+# (Q : 1'b1) or (Q : 1'b0) when it has cell_rise or cell_fall alone and (Q : <data_in>) with both;
+# the pins of data_in have combinational arcs (data through the open latch), with or without a
+# when (written if (<when>)), as (P => Q) with both tables or, with one, from the input edge that
+# the sense gives: (posedge RST => (Q : 1'b0)) for cell_fall alone and negative_unate. Checks:
+# min_pulse_width as above, and setup and hold of a pin of data_in against the closing edge of an
+# enable pin (setup_rising and hold_rising where the latch closes on its rising edge), each table
+# (rise_constraint: the data's posedge; fall_constraint: its negedge) read at its first point ->
+# $setuphold(posedge HIT_N, negedge RST, setup, hold); either may take any sign. gated_paths below
+# lists what fails.
+#
 # Every error of the writer starts with "verilog:", every error of the reader with "libread:".
 # A missing file, garbled Liberty, no cell CELL (or two), a cell with no timing arc, an output
 # without function, a pin that is neither input nor output, an arc without cell_rise or
@@ -106,7 +122,8 @@
 # timing group of one type on one input, a table other than rise_constraint and fall_constraint
 # in a constraint group, an index that does not increase, and constraint tables with different
 # first points. In a latch cell these fail too: two latch groups; names as for an ff; an enable
-# or data_in (a gated latch), or any attribute other than clear, preset and clear_preset_var1;
+# or data_in with any other attribute; in a set-reset latch any attribute other than clear,
+# preset and clear_preset_var1;
 # neither clear nor preset; both with no clear_preset_var1, or one other than L and H; a
 # clear_preset_var1 with one of them; an IQN output with both; an output arc that is not clear,
 # preset or the release arc, whose pin or level does not match, or a clear or preset arc with a
@@ -220,6 +237,22 @@ proc verilog::fn_not {tv pv function inputs names} {
         return $inner
     }
     error "verilog: function '$function': '$tok' where an operand is due"
+}
+
+# EXPR without its outer parentheses when one pair encloses all of it (fn_parse writes every
+# binary operation in parentheses): for if (...).
+proc verilog::bare {expr} {
+    if {[string index $expr 0] ne "(" || [string index $expr end] ne ")"} {
+        return $expr
+    }
+    set depth 0
+    set n [string length $expr]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [string index $expr $i]
+        if {$c eq "("} { incr depth } elseif {$c eq ")"} { incr depth -1 }
+        if {$depth == 0 && $i < $n - 1} { return $expr }
+    }
+    return [string range $expr 1 end-1]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -481,11 +514,12 @@ proc verilog::read_latch {path cell latches pins} {
     lassign [storage_names $path $line $cell latch $names $pins] iq iqn
     set what "latch ($iq, $iqn)"
     foreach s $body {
-        lassign $s kind key
-        if {$kind eq "simple" && $key in {enable data_in}} {
-            error "verilog: $path line [lindex $s end]: $what has '$key'; a latch is written from\
-                clear, preset and clear_preset_var1 alone (a set-reset latch), not as a gated one"
+        if {[lindex $s 0] eq "simple" && [lindex $s 1] in {enable data_in}} {
+            return [read_gated $path $cell $iq $iqn $body $line $pins]
         }
+    }
+    foreach s $body {
+        lassign $s kind key
         if {$kind ne "simple" || $key ni {clear preset clear_preset_var1}} {
             error "verilog: $path line [lindex $s end]: $what has '$key', which is not written; a\
                 latch is written from clear, preset and clear_preset_var1"
@@ -658,12 +692,251 @@ proc verilog::latch_paths {path cell latch outputs pins functions} {
     return $paths
 }
 
+# ---------------------------------------------------------------------------------------------
+# The gated latch (latch (IQ, IQN) { enable; data_in }): IQ takes data_in while enable holds.
+
+# The value (0 or 1) of a Verilog expression of fn_parse (names, ~ & | ^ and parentheses, every
+# binary operation in parentheses) with each name at its level in the dict LEVELS.
+proc verilog::fn_eval {vexpr levels} {
+    set out {}
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[~&|^()]|\S} $vexpr] {
+        if {[regexp {^[A-Za-z_]} $tok]} {
+            if {![dict exists $levels $tok]} {
+                error "verilog: '$vexpr': no level for $tok"
+            }
+            append out [expr {[dict get $levels $tok] ? 1 : 0}]
+        } elseif {$tok eq "~"} {
+            append out !
+        } elseif {[string first $tok "&|^()"] >= 0} {
+            append out $tok
+        } else {
+            error "verilog: '$vexpr': '$tok' is not a name or one of ~ & | ^ ( )"
+        }
+    }
+    return [expr $out]
+}
+
+# The pins that a Liberty function TEXT names, in order of first use.
+proc verilog::fn_names {text} {
+    set out {}
+    foreach tok [fn_tokens $text] {
+        if {[lindex $tok 0] eq "name" && [lindex $tok 1] ni $out} {
+            lappend out [lindex $tok 1]
+        }
+    }
+    return $out
+}
+
+# The edge of PIN that opens the latch (makes ENABLE true, VERILOG as fn_parse writes it, over the
+# pins NAMES): posedge or negedge. It fails when PIN opens it on both edges (a binate enable) or on
+# neither.
+proc verilog::opening_edge {path line enable text pin names} {
+    set others [lsearch -all -inline -exact -not $names $pin]
+    set n [llength $others]
+    set up 0
+    set down 0
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set levels {}
+        for {set i 0} {$i < $n} {incr i} {
+            dict set levels [lindex $others $i] [expr {($k >> $i) & 1}]
+        }
+        set e0 [fn_eval $enable [dict replace $levels $pin 0]]
+        set e1 [fn_eval $enable [dict replace $levels $pin 1]]
+        if {!$e0 && $e1} { set up 1 }
+        if {$e0 && !$e1} { set down 1 }
+    }
+    if {$up && $down} {
+        error "verilog: $path line $line: enable '$text' opens on both edges of $pin; a gated latch\
+            is written for an enable that each pin opens on one edge"
+    }
+    if {!$up && !$down} {
+        error "verilog: $path line $line: enable '$text' names $pin, which never opens it"
+    }
+    return [expr {$up ? "posedge" : "negedge"}]
+}
+
+# A gated latch (read_latch, once it finds enable or data_in): dict kind latch gated 1, iq iqn,
+# enable and data ({VERILOG LIBERTY} each), dpins (the pins of data_in), gates (dict: each pin of
+# the enable that data_in does not name -> the edge that opens the latch), clear preset var1 "".
+proc verilog::read_gated {path cell iq iqn body line pins} {
+    set what "latch ($iq, $iqn)"
+    foreach s $body {
+        lassign $s kind key
+        if {$kind ne "simple" || $key ni {enable data_in}} {
+            error "verilog: $path line [lindex $s end]: $what has enable or data_in and '$key'; a\
+                gated latch is written from enable and data_in alone"
+        }
+    }
+    set inputs {}
+    dict for {pin p} $pins {
+        if {[lindex $p 0] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    set d [dict create kind latch gated 1 iq $iq iqn $iqn clear {} preset {} var1 {}]
+    foreach key {enable data_in} {
+        set text [libread::simple $body $key $what $path]
+        if {$text eq ""} {
+            error "verilog: $path line $line: $what has [expr {$key eq "enable" ? "data_in" : "enable"}]\
+                and no $key"
+        }
+        if {[catch {fn_parse $text $inputs} v]} {
+            error "verilog: $path line $line: $key of $what: [regsub {^verilog: } $v {}]"
+        }
+        dict set d [expr {$key eq "enable" ? "enable" : "data"}] [list $v $text]
+    }
+    set etext [lindex [dict get $d enable] 1]
+    set dpins [fn_names [lindex [dict get $d data] 1]]
+    set epins [fn_names $etext]
+    dict set d dpins $dpins
+    set gates {}
+    foreach pin $epins {
+        if {$pin ni $dpins} {
+            dict set gates $pin [opening_edge $path $line [lindex [dict get $d enable] 0] $etext $pin $epins]
+        }
+    }
+    if {![dict size $gates]} {
+        error "verilog: $path line $line: enable '$etext' names no pin but those of data_in\
+            '[lindex [dict get $d data] 1]'; a gated latch is written with a pin that opens it alone"
+    }
+    dict set d gates $gates
+    return $d
+}
+
+# The arcs to the outputs of a gated latch: from each pin of the enable that data_in does not name,
+# its opening edge (rising_edge for posedge, falling_edge for negedge), with cell_rise, cell_fall
+# or both, no when: (negedge HIT_N => (Q : 1'b1)) for cell_rise alone, (Q : 1'b0) for cell_fall
+# alone, (Q : <data_in>) with both (~ for an inverted output); from each pin of data_in,
+# combinational arcs (data through the open latch), each with or without a when (written as
+# if (<when>)): with both tables (P => Q) = (rise, fall); with one, the input's edge from its
+# sense, (posedge RST => (Q : 1'b0)) for cell_fall alone and negative_unate. Every pin of the
+# enable has its edge arc and every pin of data_in a combinational one; two groups of one type,
+# pin and when fail, and so do a when on an edge arc, an edge arc from a data pin or of the
+# closing edge, a combinational arc from a pin that data_in does not name, and a one-table
+# combinational arc that is not positive_unate or negative_unate.
+proc verilog::gated_paths {path cell latch outputs pins functions} {
+    set gates [dict get $latch gates]
+    set dpins [dict get $latch dpins]
+    set inputs {}
+    dict for {pin p} $pins {
+        if {[lindex $p 0] eq "input"} { lappend inputs $pin }
+    }
+    set paths {}
+    foreach out $outputs {
+        set p [dict get $pins $out]
+        set inverted [lindex [dict get $functions $out] 2]
+        set from {}
+        foreach t [libread::find [lindex $p 1] group timing] {
+            set tb [lindex $t 3]
+            set tl [lindex $t 4]
+            set related [libread::simple $tb related_pin "timing of $out" $path]
+            if {![dict exists $pins $related] || [lindex [dict get $pins $related] 0] ne "input"} {
+                error "verilog: $path line $tl: timing of $out: related_pin '$related' is not an\
+                    input of $cell"
+            }
+            set type [libread::simple $tb timing_type "timing of $out" $path]
+            set when [libread::simple $tb when "timing of $out" $path]
+            set sense [libread::simple $tb timing_sense "timing of $out" $path]
+            set at "timing of $out from $related"
+            set d [dict create from $related to $out type $type line $tl sense $sense]
+            set keys {}
+            foreach key {cell_rise cell_fall} {
+                set g [libread::unique_group $tb $key $at $path]
+                if {$g ne ""} {
+                    dict set d $key [delay $g "$key of $related -> $out" $path]
+                    lappend keys $key
+                }
+            }
+            if {![llength $keys]} {
+                error "verilog: $path line $tl: $at has neither cell_rise nor cell_fall"
+            }
+            switch -- $type {
+                rising_edge - falling_edge {
+                    if {![dict exists $gates $related]} {
+                        error "verilog: $path line $tl: $at: timing_type $type, and $related is\
+                            [expr {$related in $dpins ? "a pin of data_in, whose arcs are combinational" : "not in the enable"}]"
+                    }
+                    set edge [dict get $gates $related]
+                    set right [expr {$edge eq "posedge" ? "rising_edge" : "falling_edge"}]
+                    if {$type ne $right} {
+                        error "verilog: $path line $tl: $at: timing_type $type, and the latch opens\
+                            on the [expr {$edge eq "posedge" ? "rising" : "falling"}] edge of\
+                            $related (enable '[lindex [dict get $latch enable] 1]'): $right"
+                    }
+                    if {$when ne ""} {
+                        error "verilog: $path line $tl: $at: an edge arc has a 'when'; on a gated\
+                            latch a when is written only on a combinational arc"
+                    }
+                    dict set d edge $edge
+                    if {[llength $keys] == 2} {
+                        set v [lindex [dict get $latch data] 0]
+                        dict set d data [expr {$inverted ? "~$v" : $v}]
+                    } else {
+                        dict set d data [expr {$keys eq "cell_rise" ? "1'b1" : "1'b0"}]
+                    }
+                }
+                combinational {
+                    if {$related ni $dpins} {
+                        error "verilog: $path line $tl: $at: timing_type combinational, and data_in\
+                            '[lindex [dict get $latch data] 1]' does not name $related"
+                    }
+                    if {$when ne ""} {
+                        if {[catch {fn_parse $when $inputs} cond]} {
+                            error "verilog: $path line $tl: when of $at: [regsub {^verilog: } $cond {}]"
+                        }
+                        dict set d cond $cond
+                        dict set d when $when
+                    }
+                    if {[llength $keys] == 1} {
+                        if {$sense ni {positive_unate negative_unate}} {
+                            error "verilog: $path line $tl: $at has [lindex $keys 0] alone and\
+                                timing_sense '$sense'; its input edge is written from\
+                                positive_unate or negative_unate"
+                        }
+                        set rise [expr {$keys eq "cell_rise"}]
+                        set up [expr {$rise == ($sense eq "positive_unate")}]
+                        dict set d edge [expr {$up ? "posedge" : "negedge"}]
+                        dict set d data [expr {$rise ? "1'b1" : "1'b0"}]
+                    }
+                }
+                default {
+                    error "verilog: $path line $tl: $at: timing_type '$type' is not written for a\
+                        gated latch (rising_edge, falling_edge, combinational)"
+                }
+            }
+            set k [list $related $type $when]
+            if {[dict exists $from $k]} {
+                error "verilog: $path line $tl: $out has a second $type arc from $related\
+                    [expr {$when eq "" ? "without a when" : "with when '$when'"}]"
+            }
+            dict set from $k 1
+            lappend paths $d
+        }
+        dict for {pin edge} $gates {
+            set type [expr {$edge eq "posedge" ? "rising_edge" : "falling_edge"}]
+            if {![dict exists $from [list $pin $type ""]]} {
+                error "verilog: $path line [lindex $p 2]: output $out has no $type arc from $pin\
+                    (the edge that opens the latch)"
+            }
+        }
+        foreach pin $dpins {
+            if {![llength [dict filter $from key [list $pin combinational *]]]} {
+                error "verilog: $path line [lindex $p 2]: output $out has no combinational arc from\
+                    $pin (data_in)"
+            }
+        }
+    }
+    return $paths
+}
+
 # The timing checks of an ff or latch cell (FF: read_ff or read_latch; a latch takes
 # min_pulse_width alone), from the timing groups of its inputs: a list of dicts kind (recrem or
 # width), pin, edge, what (the Liberty source), value (width) or recovery and removal (recrem),
 # clock and cedge (recrem), and the tables' first points (dict: what -> first).
 proc verilog::ff_checks {path cell ff inputs pins} {
     set latch [expr {[dict exists $ff kind] && [dict get $ff kind] eq "latch"}]
+    set gated [expr {$latch && [dict exists $ff gated]}]
+    set setuphold {}
     if {$latch} {
         lassign {"" "" ""} clock cedge suffix
     } else {
@@ -723,6 +996,47 @@ proc verilog::ff_checks {path cell ff inputs pins} {
                             fall_constraint"
                     }
                 }
+                setup_* - hold_* {
+                    if {!$gated} {
+                        error "verilog: $path line $tl: $at: timing_type '$type' is not written for\
+                            [expr {$latch ? "an input of a latch cell (min_pulse_width)"
+                                : "an input of an ff cell (min_pulse_width, recovery, removal)"}]"
+                    }
+                    if {$pin ni [dict get $ff dpins]} {
+                        error "verilog: $path line $tl: $at: setup and hold are written for a pin of\
+                            data_in '[lindex [dict get $ff data] 1]', and $pin is not one"
+                    }
+                    if {![dict exists $ff gates $related]} {
+                        error "verilog: $path line $tl: $at is related to '$related', which is not\
+                            a pin that opens the latch alone"
+                    }
+                    # The closing edge of RELATED: the other of its opening edge.
+                    set open [dict get $ff gates $related]
+                    set close [expr {$open eq "posedge" ? "negedge" : "posedge"}]
+                    set csuffix [expr {$close eq "posedge" ? "rising" : "falling"}]
+                    if {![string match *_$csuffix $type]} {
+                        error "verilog: $path line $tl: $at, and the latch closes on the $csuffix\
+                            edge of $related"
+                    }
+                    set n 0
+                    foreach key {rise_constraint fall_constraint} edge {posedge negedge} {
+                        set g [libread::unique_group $tb $key $at $path]
+                        if {$g eq ""} {
+                            continue
+                        }
+                        incr n
+                        set f [first $g "$key of $at" $path]
+                        dict set firsts "$key of $at" $f
+                        dict set setuphold "$pin $related $key" [lindex [split $type _] 0] [dict get $f value]
+                        dict set setuphold "$pin $related $key" base [dict create kind setuphold \
+                            pin $pin edge $edge clock $related cedge $close \
+                            what "setup_$csuffix and hold_$csuffix, $key"]
+                    }
+                    if {!$n} {
+                        error "verilog: $path line $tl: $at has neither rise_constraint nor\
+                            fall_constraint"
+                    }
+                }
                 recovery_* - removal_* {
                     if {$latch} {
                         error "verilog: $path line $tl: $at: timing_type '$type' is not written for\
@@ -769,6 +1083,14 @@ proc verilog::ff_checks {path cell ff inputs pins} {
                 }
             }
         }
+        foreach {a b} {setup hold hold setup} {
+            foreach s {rising falling} {
+                if {[dict exists $found ${a}_$s] && ![dict exists $found ${b}_$s]} {
+                    error "verilog: $path line [dict get $found ${a}_$s]: $pin has ${a}_$s and\
+                        no ${b}_$s; they are written together, as one \$setuphold"
+                }
+            }
+        }
         foreach {a b} {recovery removal removal recovery} {
             if {[dict exists $found ${a}_$suffix] && ![dict exists $found ${b}_$suffix]} {
                 error "verilog: $path line [dict get $found ${a}_$suffix]: $pin has ${a}_$suffix\
@@ -777,6 +1099,16 @@ proc verilog::ff_checks {path cell ff inputs pins} {
         }
     }
     set checks {}
+    dict for {k r} $setuphold {
+        foreach x {setup hold} {
+            if {![dict exists $r $x]} {
+                error "verilog: $path: [lindex $k 0] has a [lindex $k 2] of\
+                    [expr {$x eq "setup" ? "hold" : "setup"}] against [lindex $k 1] and none of $x"
+            }
+        }
+        lappend checks [dict merge [dict get $r base] [dict create setup [dict get $r setup] \
+            hold [dict get $r hold]]]
+    }
     dict for {pin r} $recrem {
         lappend checks [dict merge [dict get $r base] [dict create recovery [dict get $r recovery] \
             removal [dict get $r removal]]]
@@ -901,6 +1233,8 @@ proc verilog::read_cell {lib cell} {
         }
         if {$seq eq "ff"} {
             set paths [ff_paths $lib $cell $ff $outputs $bypin $functions]
+        } elseif {[dict exists $ff gated]} {
+            set paths [gated_paths $lib $cell $ff $outputs $bypin $functions]
         } else {
             set paths [latch_paths $lib $cell $ff $outputs $bypin $functions]
         }
@@ -1081,7 +1415,15 @@ proc verilog::write {lib cell out} {
     lappend o "// (index_1, point [expr {[dict get $point i] + 1}] of [dict get $point n1]) and load\
         [dict get $point load] pF (index_2, point [expr {[dict get $point j] + 1}] of\
         [dict get $point n2])."
-    if {$seq} {
+    set gated [expr {$kind eq "latch" && [dict exists $d ff gated]}]
+    if {$gated} {
+        lappend o "// An arc with cell_rise or cell_fall alone: that one value stands for both."
+        foreach p $release {
+            lappend o "// A state-dependent path: the combinational arc from [dict get $p from] with\
+                when \"[dict get $p when]\", written as if ([dict get $p cond])."
+        }
+        set release {}
+    } elseif {$seq} {
         lappend o "// A clear arc has cell_fall alone, a preset arc cell_rise alone: that one value\
             stands for both."
     }
@@ -1109,7 +1451,7 @@ proc verilog::write {lib cell out} {
                 slew: [lindex [dict get $cpoint index_1] 0] ns"
             if {[dict exists $cpoint index_2]} {
                 lappend o "// on index_1 and [lindex [dict get $cpoint index_2] 0] ns on index_2\
-                    (recovery and removal)."
+                    ([expr {$gated ? "setup and hold" : "recovery and removal"}])."
             } else {
                 lappend o "// on index_1."
             }
@@ -1151,6 +1493,23 @@ proc verilog::write {lib cell out} {
             }
         }
         lappend o "\t\t$else$iq <= [lindex [dict get $ff next] 0];"
+        lappend o "\tend"
+        lappend o ""
+        foreach pin $outputs {
+            lassign [dict get $d functions $pin] expr function
+            lappend o "\tassign $pin = $expr; // Liberty: $function"
+        }
+    } elseif {$gated} {
+        set ff [dict get $d ff]
+        set iq [dict get $ff iq]
+        lappend o "\t// Function: latch ($iq, [dict get $ff iqn]) of the Liberty, enable\
+            \"[lindex [dict get $ff enable] 1]\", data_in \"[lindex [dict get $ff data] 1]\""
+        lappend o "\t// $iq takes data_in while enable holds and keeps its level otherwise, x until\
+            enable first holds."
+        lappend o "\treg $iq;"
+        lappend o ""
+        lappend o "\talways @* begin"
+        lappend o "\t\tif ([bare [lindex [dict get $ff enable] 0]]) $iq = [lindex [dict get $ff data] 0];"
         lappend o "\tend"
         lappend o ""
         foreach pin $outputs {
@@ -1229,30 +1588,37 @@ proc verilog::write {lib cell out} {
         }
         set type [dict get $p type]
         set cond ""
-        if {$type in {clear preset} || [dict exists $p cond]} {
+        set note $type
+        if {[dict exists $p cond]} {
+            set cond "if ([bare [dict get $p cond]]) "
+            append note " when \"[dict get $p when]\""
+        }
+        if {[dict exists $p cell_rise] && [dict exists $p cell_fall]} {
+            set rise [format %.6g [dict get $p cell_rise value]]
+            set fall [format %.6g [dict get $p cell_fall value]]
+        } else {
             set key [expr {[dict exists $p cell_rise] ? "cell_rise" : "cell_fall"}]
             set rise [format %.6g [dict get $p $key value]]
             set fall $rise
-            if {[dict exists $p cond]} {
-                set cond "if ([dict get $p cond]) "
-                set note "$type when \"[dict get $p when]\", $key for both"
-            } else {
-                set note "$type, $key for both"
-            }
-        } else {
-            set rise [format %.6g [dict get $p cell_rise value]]
-            set fall [format %.6g [dict get $p cell_fall value]]
-            set note $type
+            append note ", $key for both"
         }
         if {$sense ne ""} {
             append note ", $sense"
         }
-        lappend o "\t\t${cond}([dict get $p edge] [dict get $p from] => ([dict get $p to] :\
-            [dict get $p data])) = ($rise, $fall); // $note"
+        if {[dict exists $p edge]} {
+            lappend o "\t\t${cond}([dict get $p edge] [dict get $p from] => ([dict get $p to] :\
+                [dict get $p data])) = ($rise, $fall); // $note"
+        } else {
+            lappend o "\t\t${cond}([dict get $p from] => [dict get $p to]) = ($rise, $fall); // $note"
+        }
     }
     if {$seq} {
         foreach c [dict get $d checks] {
-            if {[dict get $c kind] eq "recrem"} {
+            if {[dict get $c kind] eq "setuphold"} {
+                lappend o "\t\t\$setuphold([dict get $c cedge] [dict get $c clock], [dict get $c edge]\
+                    [dict get $c pin], [format %.6g [dict get $c setup]],\
+                    [format %.6g [dict get $c hold]]); // [dict get $c what]"
+            } elseif {[dict get $c kind] eq "recrem"} {
                 lappend o "\t\t\$recrem([dict get $c edge] [dict get $c pin], [dict get $c cedge]\
                     [dict get $c clock], [format %.6g [dict get $c recovery]],\
                     [format %.6g [dict get $c removal]]); // [dict get $c what]"

@@ -9,8 +9,9 @@
 #   input thresholds: VIH+ and VIH- of the dc job; tables: one row job per index_1 point;
 #   pin capacitance: the row at the grid's middle slew; leakage: the dc job's two states.
 # A cell of kind latch or tristate is written by char/libgen.tcl from the jobs of char/arcs.tcl:
-# leak/leak.dict, NAME1..7/row.dict for each table NAME and NAME/pulse.dict for each pulse width,
-# as its cell.tcl's `liberty` describes them (see write_gen below).
+# leak/leak.dict, NAME1..7/row.dict for each table NAME, NAME/pulse.dict for each pulse width and
+# NAME/cons.dict for each setup or hold, as its cell.tcl's `liberty` describes them (see write_gen
+# below).
 # A flip-flop (cell.tcl: kind ff) is written by char/libff.tcl from the jobs of char/seq.tcl in
 # the same folder: leak/leak.dict, clk1..7/row.dict, clr1..7/row.dict and one cons.dict for each
 # constraint kind; pin capacitance from the clk and clr rows at the grid's middle slew.
@@ -25,7 +26,10 @@ set script char/write_lib.tcl
 #   rise_transition, one that falls cell_fall and fall_transition), power (each {related from}: the tables' energies as rise_power or
 #   fall_power by the output's edge), cap (the table whose row 4 gives the input's capacitance),
 #   back (a list {rise_power|fall_power TABLE}: the input's own energy, the table's back edge),
-#   pulse (a list {rise_constraint|fall_constraint PULSE}: min_pulse_width).
+#   pulse (a list {rise_constraint|fall_constraint PULSE}: min_pulse_width),
+#   cons (a list of {related PIN type setup_rising|hold_rising|... table rise_constraint|
+#   fall_constraint from NAME}: the 2 x 2 table of NAME/cons.dict, a job of cell.tcl's
+#   `constraints`), written before the pulse widths.
 proc write_gen {cell corner def base} {
     set nrows [llength [setup::index_1]]
     set middle [expr {($nrows + 1) / 2}]
@@ -71,6 +75,15 @@ proc write_gen {cell corner def base} {
                 dict set tt ${e}_transition [dict get $x transition]
             }
             lappend timing [dict create related [dict get $t related] type [dict get $t type]                 sense [dict get $t sense] when [expr {[dict exists $t when] ? [dict get $t when] : ""}] tables $tt]
+        }
+        foreach c [expr {[dict exists $p cons] ? [dict get $p cons] : {}}] {
+            set name [dict get $c from]
+            set x [char::read_dict [file join $base $name cons.dict] {name values runs}]
+            if {[dict get $x name] ne $name} {
+                error "[file join $base $name cons.dict]: name [dict get $x name], not $name"
+            }
+            lappend timing [dict create related [dict get $c related] type [dict get $c type] sense "" \
+                when "" tables [dict create [dict get $c table] [dict get $x values]]]
         }
         foreach {k name} [expr {[dict exists $p pulse] ? [dict get $p pulse] : {}}] {
             set x [char::read_dict [file join $base $name pulse.dict] {name values runs}]

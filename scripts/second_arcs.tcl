@@ -26,10 +26,12 @@ namespace eval second {
     variable load 0.0648
     variable window 30.0
     # cell, table, what: the Liberty entry checked, as {pin related type|"" when|"" group table}.
+    # The hit latch's release delay (RST -> Q with when "!HIT_N") and Q's energy related to RST are
+    # not here: with the latch group of enable "(!HIT_N) | RST" and data_in "!RST", signoff's arcs
+    # check simulates both (items delay/RST-Q@!HIT_N/rise and energy/Q); with the former preset and
+    # clear it simulated neither.
     variable points {
-        {serac_hitlatch_1 release delay {Q RST combinational !HIT_N timing cell_rise}}
         {serac_hitlatch_1 preset energy {Q HIT_N "" "" internal_power rise_power}}
-        {serac_hitlatch_1 clear energy {Q RST "" "" internal_power fall_power}}
         {serac_tbuf_2 dis_fall delay {Z OE three_state_disable "" timing cell_fall}}
         {serac_tbuf_2 dis_rise delay {Z OE three_state_disable "" timing cell_rise}}
         {serac_tbuf_2 en_rise energy {Z OE "" "" internal_power rise_power}}

@@ -42,9 +42,10 @@ set cell [dict create \
 
 # The characteriser's description (char/arcs.tcl, char/write_lib.tcl). s is the storage node (the
 # AOI21's output), sn its inverse (serac_hitlatch_1.cdl); each table starts from the state in
-# .ic. Tables: HIT_N falling sets Q (preset); RST rising clears Q (clear); RST falling while HIT_N
-# is low sets Q again (release). Pulse widths: the least HIT_N low pulse that sets Q, the least RST
-# high pulse that clears it.
+# .ic. Tables: HIT_N falling sets Q (the latch opens with data 1); RST rising clears Q (data 0
+# through the latch, which RST holds open); RST falling while HIT_N is low sets Q again (release:
+# data 1 through the open latch). Pulse widths: the least HIT_N low pulse that sets Q, the least
+# RST high pulse that clears it.
 dict set cell tables {
     preset  {pin HIT_N edge fall side {RST 0} start {Q 0 s 0 sn 1} out Q out_edge rise}
     clear   {pin RST edge rise side {HIT_N 1} start {Q 1 s 1 sn 0} out Q out_edge fall}
@@ -54,6 +55,15 @@ dict set cell pulses {
     mpw_hit_n {pin HIT_N level 0 side {RST 0} start {Q 0 s 0 sn 1} want {Q 1}}
     mpw_rst   {pin RST level 1 side {HIT_N 1} start {Q 1 s 1 sn 0} want {Q 0}}
 }
+# Setup and hold of RST falling against HIT_N rising (char/arcs.tcl, arcs::constraint): the race
+# of the circuit. From HIT_N low and RST high (Q = 0, RST dominating), RST falls and HIT_N rises;
+# RST released before HIT_N rises sets Q, released after it does not. setup: RST's 50% point d ns
+# before HIT_N's, works when Q ends at 1; hold: d ns after, works when Q stays 0. 2 x 2 tables,
+# index_1 RST's slew, index_2 HIT_N's; each value the least d that works, by bisection to 1 ps.
+dict set cell constraints {
+    setup {pin RST edge fall related HIT_N related_edge rise order before start {Q 0 s 0 sn 1} want {Q 1}}
+    hold  {pin RST edge fall related HIT_N related_edge rise order after start {Q 0 s 0 sn 1} want {Q 0}}
+}
 dict set cell leakage {
     {HIT_N&!RST&!Q} {HIT_N 1 RST 0} {Q 0 s 0 sn 1}
     {HIT_N&!RST&Q}  {HIT_N 1 RST 0} {Q 1 s 1 sn 0}
@@ -61,17 +71,27 @@ dict set cell leakage {
     {HIT_N&RST}     {HIT_N 1 RST 1} {Q 0 s 0 sn 1}
     {!HIT_N&RST}    {HIT_N 0 RST 1} {Q 0 s 0 sn 1}
 }
+# The Liberty: a latch group with an enable, for the same state function. The latch is open while
+# HIT_N is low or RST is high, and takes !RST: HIT_N low sets Q, RST high clears Q and dominates,
+# and HIT_N rising closes the latch. (A latch group with only preset "!HIT_N" and clear "RST"
+# states the same function, but OpenSTA 3.1's report_power stopped on signal 11 in its activity
+# propagation on it, and Yosys's read without -lib refused it: "no data_in and/or enable".) RST is
+# the data pin: its arcs are those of data through the open latch (combinational), the release
+# with when "!HIT_N"; HIT_N's is the enable's opening edge (falling_edge); setup and hold of RST's
+# falling edge against HIT_N's rising edge (setup_rising, hold_rising) time the closing.
 dict set cell liberty {
-    state {latch {clear {"RST"} preset {"!HIT_N"} clear_preset_var1 L}}
+    state {latch {enable {"(!HIT_N) | RST"} data_in {"!RST"}}}
     pins {
         Q {direction output attrs {function {"IQ"} min_capacitance 0.001 max_capacitance 0.3}
-           timing {{related HIT_N type preset sense negative_unate from preset}
-                   {related RST type clear sense negative_unate from clear}
+           timing {{related HIT_N type falling_edge sense negative_unate from preset}
+                   {related RST type combinational sense negative_unate from clear}
                    {related RST type combinational sense negative_unate when !HIT_N from release}}
            power {{related HIT_N from preset} {related RST from {clear release}}}}
         HIT_N {direction input attrs {max_transition 2.5074} cap preset back {rise_power preset}
                pulse {fall_constraint mpw_hit_n}}
         RST {direction input attrs {max_transition 2.5074} cap clear back {fall_power clear}
+             cons {{related HIT_N type setup_rising table fall_constraint from setup}
+                   {related HIT_N type hold_rising table fall_constraint from hold}}
              pulse {rise_constraint mpw_rst}}
     }
 }

@@ -144,6 +144,64 @@ namespace eval ::arcs_test {
         liberty::write_gen [file join $scratch tb5.lib] [dict remove [gdata] state]
     } -returnCodes error -result {liberty: DATA has no key 'state'}
 
+    # --- libgen: setup and hold, 2 x 2 (index_1 the constrained pin's slew, index_2 the related
+    # pin's), any sign, with the template CONSTRAINT_2x2 only where used.
+    proc cdata {type tn rows {pin OE}} {
+        set d [gdata]
+        set i [expr {$pin eq "OE" ? 2 : 0}]
+        set p [lindex [dict get $d pins] $i]
+        dict set p timing [concat [dict get $p timing] [list [dict create related A type $type sense "" when "" \
+            tables [dict create $tn $rows]]]]
+        dict set d pins [lreplace [dict get $d pins] $i $i $p]
+        return $d
+    }
+    test gen-2.1 {a setup and a hold read back, 2 x 2 with both indices, negative values kept} -body {
+        set d [cdata setup_rising fall_constraint {{0.1172 0.5859} {0.5 0.9398}}]
+        set oe [lindex [dict get $d pins] 2]
+        dict lappend oe timing [dict create related A type hold_rising sense "" when "" \
+            tables [dict create fall_constraint {{-0.1164 -0.5852} {-0.4992 -0.9391}}]]
+        dict set d pins [lreplace [dict get $d pins] 2 2 $oe]
+        set path [liberty::write_gen [file join $scratch c1.lib] $d]
+        set top [libread::parse $path]
+        set lib [lindex [libread::find $top group library] 0 3]
+        set out {}
+        foreach tpl [libread::find $lib group lu_table_template] {
+            if {[lindex $tpl 2] eq "CONSTRAINT_2x2"} {
+                lappend out [lindex $tpl 2] [libread::simple [lindex $tpl 3] variable_2 t $path]
+            }
+        }
+        set cell [lindex [libread::find $lib group cell] 0 3]
+        foreach p [libread::find $cell group pin] {
+            if {[lindex $p 2] ne "OE"} continue
+            foreach tg [libread::find [lindex $p 3] group timing] {
+                set g [lindex [libread::find [lindex $tg 3] group fall_constraint] 0]
+                set tb [libread::table $g t $path]
+                lappend out [libread::simple [lindex $tg 3] timing_type t $path] [lindex $g 2] \
+                    [dict get $tb index_2] [dict get $tb rows]
+            }
+        }
+        set out
+    } -result {CONSTRAINT_2x2 related_pin_transition setup_rising CONSTRAINT_2x2 {0.0186 2.5074} {{0.1172 0.5859} {0.5 0.9398}} hold_rising CONSTRAINT_2x2 {0.0186 2.5074} {{-0.1164 -0.5852} {-0.4992 -0.9391}}}
+    test gen-2.2 {without a setup, hold, recovery or removal no 2 x 2 template is written} -body {
+        set path [liberty::write_gen [file join $scratch c2.lib] [gdata]]
+        set f [open $path]; set text [read $f]; close $f
+        regexp {CONSTRAINT_2x2} $text
+    } -result 0
+    test gen-2.3 {a setup of one row fails; a garbled value fails} -body {
+        list [catch {liberty::write_gen [file join $scratch c3.lib] [cdata setup_rising fall_constraint {{0.1 0.2}}]} a] $a \
+            [catch {liberty::write_gen [file join $scratch c3.lib] [cdata hold_rising fall_constraint {{0.1 x} {0.3 0.4}}]} b] $b \
+            [file exists [file join $scratch c3.lib]]
+    } -result {1 {liberty: OE timing from A fall_constraint is not 2 rows} 1 {liberty: OE timing from A fall_constraint is not a finite number: 'x'} 0}
+    test gen-2.4 {a 2 x 2 table under min_pulse_width fails; two values under setup fail} -body {
+        list [catch {liberty::write_gen [file join $scratch c4.lib] [cdata min_pulse_width rise_constraint {{0.1 0.2} {0.3 0.4}}]} a] $a \
+            [catch {liberty::write_gen [file join $scratch c4.lib] [cdata setup_falling rise_constraint {0.1 0.2}]} b] $b
+    } -result {1 {liberty: OE timing from A rise_constraint is not a finite number: '0.1 0.2'} 1 {liberty: OE timing from A rise_constraint is not a list of 2 numbers}}
+    test gen-2.5 {a setup on an output fails; a delay table under setup fails; a constraint under combinational fails} -body {
+        list [catch {liberty::write_gen [file join $scratch c5.lib] [cdata setup_rising fall_constraint {{0.1 0.2} {0.3 0.4}} Z]} a] $a \
+            [catch {liberty::write_gen [file join $scratch c5.lib] [cdata setup_rising cell_rise [t7 1]]} b] $b \
+            [catch {liberty::write_gen [file join $scratch c5.lib] [cdata combinational fall_constraint {{0.1 0.2} {0.3 0.4}}]} c] $c
+    } -result {1 {liberty: Z timing from A fall_constraint: a setup_rising group on an output} 1 {liberty: OE timing from A cell_rise: table cell_rise under timing_type 'setup_rising'} 1 {liberty: OE timing from A fall_constraint: a constraint table under timing_type 'combinational'}}
+
     # --- scripts/second_arcs.tcl: the tolerance of a point and the Liberty reading.
     namespace eval :: [list source [file join $root scripts second_arcs.tcl]]
     test second-1.1 {a delay 5.1% off the Liberty's fails above and below, 4.9% passes; the Liberty is the reference} -body {
@@ -167,6 +225,133 @@ namespace eval ::arcs_test {
         set path [liberty::write_gen [file join $scratch tb6.lib] [gdata]]
         second::lib_value $path tb {Z OE three_state_enable "" timing cell_rise}
     } -returnCodes error -match glob -result {second: *: 0 tables cell_rise of Z from OE (three_state_enable ), not one}
+
+    # --- setup and hold (cell.tcl's constraints): the stimulus, the verdict and the 2 x 2 bisection.
+    variable setup {pin RST edge fall related HIT_N related_edge rise order before start {Q 0 s 0 sn 1} want {Q 1}}
+    variable hold {pin RST edge fall related HIT_N related_edge rise order after start {Q 0 s 0 sn 1} want {Q 0}}
+    # Slews 0.06 and 0.12 ns: ramps 0.1 and 0.2 ns; d = 0.05 ns; reference time 3.0 + 0.1 + 0.2
+    # + 0.05 = 3.35 ns; the end 3.35 + 0.05 + 0.3 + trial_settle (4 ns) = 7.7 ns.
+    test cons-1.1 {setup: RST's 50% point d before HIT_N's, RST falling, HIT_N rising} -body {
+        set st [arcs::cons_stimulus $setup 0.05 0.06 0.12 1.2]
+        list [lmap v [dict get $st pin] {format %.4g $v}] [lmap v [dict get $st related] {format %.4g $v}] \
+            [format %.4g [dict get $st te]] [format %.4g [dict get $st tend]]
+    } -result {{0 1.2 3.25 1.2 3.35 0} {0 0 3.25 0 3.45 1.2} 3.35 7.7}
+    test cons-1.2 {hold: RST's 50% point d after HIT_N's} -body {
+        set st [arcs::cons_stimulus $hold 0.05 0.06 0.12 1.2]
+        lmap v [dict get $st pin] {format %.4g $v}
+    } -result {0 1.2 3.35 1.2 3.45 0}
+    test cons-1.3 {a negative d: setup's RST after HIT_N, the reference time as for +d} -body {
+        set st [arcs::cons_stimulus $setup -0.05 0.06 0.12 1.2]
+        list [lmap v [dict get $st pin] {format %.4g $v}] [format %.4g [dict get $st te]]
+    } -result {{0 1.2 3.35 1.2 3.45 0} 3.35}
+    test cons-1.4 {a garbled d, a zero slew, an unknown order or edge fail} -body {
+        list [catch {arcs::cons_stimulus $setup x 0.06 0.12 1.2} a] $a \
+            [catch {arcs::cons_stimulus $setup 0.1 0 0.12 1.2} b] $b \
+            [catch {arcs::cons_stimulus [dict replace $setup order during] 0.1 0.06 0.12 1.2} c] $c \
+            [catch {arcs::cons_stimulus [dict replace $setup related_edge up] 0.1 0.06 0.12 1.2} e] $e
+    } -result {1 {arcs: constraint trial: 'x' is not a number} 1 {arcs: constraint trial: slews 0 and 0.12 ns must be above zero} 1 {arcs: constraint order is 'during', not before or after} 1 {arcs: constraint related_edge is 'up', not rise or fall}}
+    test cons-2.1 {a trial works with Q 0.119 V short of 1.2 V, not 0.121 V short} -body {
+        list [arcs::cons_pass $setup {Q 1.081} 1.2] [arcs::cons_pass $setup {Q 1.079} 1.2] \
+            [arcs::cons_pass $hold {Q 0.119} 1.2] [arcs::cons_pass $hold {Q 0.121} 1.2]
+    } -result {1 0 1 0}
+    test cons-2.2 {an output in between is no work, either way} -body {
+        list [arcs::cons_pass $setup {Q 0.6} 1.2] [arcs::cons_pass $hold {Q 0.6} 1.2]
+    } -result {0 0}
+    test cons-2.3 {every output of want must be at its level, in either order} -body {
+        set s [dict replace $setup want {Q 1 QN 0}]
+        list [arcs::cons_pass $s {Q 1.2 QN 0.0} 1.2] [arcs::cons_pass $s {Q 1.2 QN 1.2} 1.2] \
+            [arcs::cons_pass $s {Q 0.0 QN 0.0} 1.2]
+    } -result {1 0 0}
+    test cons-2.4 {a missing or garbled level, no want, a want level of 2 fail} -body {
+        list [catch {arcs::cons_pass $setup {} 1.2} a] $a [catch {arcs::cons_pass $setup {Q abc} 1.2} b] $b \
+            [catch {arcs::cons_pass [dict remove $setup want] {Q 1.2} 1.2} c] $c \
+            [catch {arcs::cons_pass [dict replace $setup want {Q 2}] {Q 1.2} 1.2} e] $e
+    } -result {1 {arcs: constraint trial gives no level of Q} 1 {arcs: constraint trial: level of Q 'abc' is not a number} 1 {arcs: constraint has no 'want'} 1 {arcs: want level of Q is '2', not 0 or 1}}
+
+    # arcs::constraint with the trial replaced by a model: setup works for d >= 0.1 + 0.3 s1 +
+    # 0.2 s2 ns (s1 RST's slew, s2 HIT_N's: unequal, so rows and columns show), hold for
+    # d >= -(that) + 0.0008 ns. The cell is a synthetic hit latch under build/unit/arcs/root.
+    proc model {s1 s2 order d} {
+        set lim [expr {0.1 + 0.3 * $s1 + 0.2 * $s2}]
+        if {$order eq "after"} { set lim [expr {0.0008 - $lim}] }
+        lappend ::arcs_test::tries [list $s1 $s2 $d]
+        return [expr {$d >= $lim}]
+    }
+    proc with_model {body} {
+        variable scratch
+        set r [file join $scratch root]
+        file mkdir [file join $r cells hl]
+        set f [open [file join $r cells hl cell.tcl] w]
+        puts $f "set cell \[dict create name hl layout x sizes {} ports {HIT_N RST Q VDD VSS}\
+            pins {HIT_N input RST input Q output VDD power VSS ground}\
+            constraints {setup {$::arcs_test::setup} hold {$::arcs_test::hold}\
+            bad {[dict replace $::arcs_test::setup pin Q]}}\]"
+        close $f
+        rename ::arcs::cons_trial ::arcs_test::real_trial
+        proc ::arcs::cons_trial {def s corner netlist s1 s2 dir d} {
+            ::arcs_test::model $s1 $s2 [dict get $s order] $d
+        }
+        set saved $::arcs::root
+        set ::arcs::root $r
+        set ::arcs_test::tries {}
+        try {
+            uplevel 1 $body
+        } finally {
+            set ::arcs::root $saved
+            rename ::arcs::cons_trial {}
+            rename ::arcs_test::real_trial ::arcs::cons_trial
+        }
+    }
+    # Each value within 1 ps above its limit: the table's rows are RST's slew, its columns HIT_N's.
+    proc near {values order} {
+        set out {}
+        foreach row $values s1 {0.0186 2.5074} {
+            foreach v $row s2 {0.0186 2.5074} {
+                set lim [expr {0.1 + 0.3 * $s1 + 0.2 * $s2}]
+                if {$order eq "after"} { set lim [expr {0.0008 - $lim}] }
+                lappend out [expr {$v >= $lim - 1e-4 && $v - $lim <= 0.0011}]
+            }
+        }
+        return $out
+    }
+    test cons-3.1 {setup: the 2 x 2 table, each point within 1 ps above its limit, RST's slew on the rows} -body {
+        with_model {
+            set r [arcs::constraint hl typ_1p20V_25C none setup [file join $scratch cons setup]]
+        }
+        list [dict get $r name] [near [dict get $r values] before] [expr {[dict get $r runs] == [llength $tries]}]
+    } -result {setup {1 1 1 1} 1}
+    test cons-3.2 {hold: negative values, each within 1 ps above its limit} -body {
+        with_model {
+            set r [arcs::constraint hl typ_1p20V_25C none hold [file join $scratch cons hold]]
+        }
+        list [near [dict get $r values] after] [expr {[lindex [dict get $r values] 0 0] < 0}]
+    } -result {{1 1 1 1} 1}
+    test cons-3.3 {each point starts from its neighbour's result: its first try is that result + 100 ps} -body {
+        with_model {
+            set r [arcs::constraint hl typ_1p20V_25C none setup [file join $scratch cons setup2]]
+        }
+        # The first point starts from 0 (first try 0.1 ns); each next point's first try is the
+        # point before + 0.1 ns (its first bracket's upper end), in the order of the rows.
+        set firsts {}
+        set seen {}
+        foreach tr $tries {
+            lassign $tr s1 s2 d
+            if {"$s1 $s2" ni $seen} { lappend seen "$s1 $s2"; lappend firsts $d }
+        }
+        set v [concat {*}[dict get $r values]]
+        list [format %.4f [lindex $firsts 0]] \
+            [lmap f [lrange $firsts 1 end] p [lrange $v 0 end-1] {expr {abs($f - $p - 0.1) < 1e-4}}] $seen
+    } -result {0.1000 {1 1 1} {{0.0186 0.0186} {0.0186 2.5074} {2.5074 0.0186} {2.5074 2.5074}}}
+    test cons-3.4 {a constraint whose pin is not an input fails; an unknown name fails} -body {
+        with_model {
+            set a [catch {arcs::constraint hl typ_1p20V_25C none bad [file join $scratch cons bad]} ma]
+            set b [catch {arcs::constraint hl typ_1p20V_25C none none [file join $scratch cons none]} mb]
+        }
+        list $a $ma $b $mb
+    } -result {1 {arcs: hl: constraint bad: 'Q' is not an input} 1 {arcs: hl: no constraints entry 'none'; known: setup hold bad}}
+    test cons-3.5 {a constraint without its related pin fails} -body {
+        arcs::spec [dict create name hl constraints [list s [dict remove $setup related]]] s constraints
+    } -returnCodes error -result {arcs: hl: constraints entry s has no 'related'}
 
     cleanupTests
 }

@@ -213,6 +213,36 @@ namespace eval ::char_test {
         runs::table [ff_tree ffbad x] f1 k1
     } -returnCodes error -match glob -result {runs: *recovery*cons.dict gives no count of runs}
 
+    # A latch: leak (2 states), one table of seven rows, one pulse width of 5 runs and a setup and
+    # a hold (cell.tcl's constraints) of 40 and 45 runs, each job 1.0 s: 11 jobs, 2 + 7 + 5 + 40 +
+    # 45 = 99 runs, 11.0 s.
+    proc latch_tree {name {hold 45}} {
+        write [file join $name cells l1 cell.tcl] \
+            "set cell {name l1 kind latch layout x sizes {} ports {} leakage {a {} {} b {} {}}\
+            tables {t {}} pulses {p {}} constraints {setup {} hold {}}}\n"
+        set jobs [list leak setup hold p]
+        for {set r 1} {$r <= 7} {incr r} { lappend jobs t$r }
+        write [file join $name build char l1 k1 p pulse.dict] "name p\nvalues {}\nruns 5\n"
+        write [file join $name build char l1 k1 setup cons.dict] "name setup\nvalues {}\nruns 40\n"
+        write [file join $name build char l1 k1 hold cons.dict] "name hold\nvalues {}\nruns $hold\n"
+        foreach job $jobs {
+            write [file join $name build char l1 k1 $job.cpu] "0.75 0.25\n"
+        }
+        return [file join $::char_test::scratch $name]
+    }
+
+    test runs-6 {a latch counts each setup and hold job's runs} -body {
+        lindex [split [runs::table [latch_tree latch] l1 k1] \n] 2
+    } -result {| l1 | k1 | 99 | 11.0 | 0.11 |}
+
+    test runs-7 {a setup or hold job without its result fails; one with a garbled count fails} -body {
+        set r [latch_tree latchnohold]
+        file delete [file join $r build char l1 k1 hold cons.dict]
+        set a [catch {runs::table $r l1 k1} ma]
+        set b [catch {runs::table [latch_tree latchbad x] l1 k1} mb]
+        list $a [string match "runs: no constraint result *hold/cons.dict" $ma] $b [string match "runs: *hold/cons.dict gives no count of runs" $mb]
+    } -result {1 1 1 1}
+
     cleanupTests
 }
 namespace delete ::char_test

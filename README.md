@@ -11,7 +11,7 @@ written as sources, never extracted; it proves them in the column.
 Two commands do all the set-up, from the project's root:
 
     make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, datasheets, then the routed column slice block (build/)
-    make test     # the unit tests, the schematic loop case, the second-run case, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
+    make test     # the unit tests, the schematic loop case, the second-run case, the arcs' second run, the Liberty read by Yosys and OpenSTA, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
 
 `make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
 characterisation (char/). `make block` runs the column slice block through OpenROAD-flow-scripts
@@ -22,7 +22,10 @@ tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up and down at tt, ss a
 when the r1 loop's centre is off VDD/2 by more than 20 mV at tt. The second-run case
 (tests/cases/run_second.tcl) reads the r1 thresholds at tt again from a slow transient ramp, on the
 extracted netlist and on the CDL, and fails when either differs from its DC sweep by more than
-5 mV. The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
+5 mV. The Liberty check (scripts/libtools.tcl, `make check-libtools`) fails when Yosys, reading
+every file of lib/ as ORFS's synthesis does (the second time without -lib), stops with an error,
+or when OpenSTA's report_power on block/serac_slice.v with block/constraint.sdc and no global
+activity does not exit 0 with a figure in each row, at either corner. The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
 rows are not 96 CoreSite sites wide, when the final netlist lacks an instance of
 block/serac_slice.v, holds it in another cell or holds a SERAC cell more, or when a serac_tcnt_1's
 VDDC or VSSC pin is off its net, another instance is on VDDC or VSSC, or their block pins lie
@@ -32,7 +35,7 @@ uses and then runs these two commands.
 
 ## Tools the project needs
 
-Magic, ngspice, KLayout, Netgen, OpenROAD, Yosys, Icarus Verilog (iverilog, for a unit test of the Verilog models) and `signoff`, all on PATH, the ihp-sg13g2 kit in
+Magic, ngspice, KLayout, Netgen, OpenROAD, Yosys, OpenSTA (`sta`, for the Liberty check), Icarus Verilog (iverilog, for a unit test of the Verilog models) and `signoff`, all on PATH, the ihp-sg13g2 kit in
 `$PDK_ROOT`, and OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`. Tcl 8.6 with tcltest runs the unit tests; bash times the characterisation jobs.
 
 `signoff` is the project's sign-off command (`signoff help`). It judges what the project builds:
@@ -108,13 +111,15 @@ serac_tcnt_1's job, is 30 sites. serac_tcnt_1 is a static C2MOS master-slave of 
 W 0.15 um, L 0.13 um (cells/serac_tcnt_1/serac_tcnt_1.cdl). Its Liberty has an ff group
 (next_state IQN, clocked_on CLK, clear CLR), clock and clear arcs, recovery, removal and minimum
 pulse widths, leakage per state, and energies counted from all four supplies (char/seq.tcl,
-char/libff.tcl). serac_hitlatch_1 (11 devices, all W 0.15 um) has a Liberty latch group (preset
-"!HIT_N", clear "RST", clear_preset_var1 L); serac_tbuf_2 (12 devices, a NAND/NOR pre-driver and
+char/libff.tcl). serac_hitlatch_1 (11 devices, all W 0.15 um) has a Liberty latch group with
+enable "(!HIT_N) | RST" and data_in "!RST" (the same state function: HIT_N rising closes the
+latch), with setup and hold of RST falling against HIT_N rising; serac_tbuf_2 (12 devices, a NAND/NOR pre-driver and
 one output device on each side) has three_state "!OE" with enable and disable arcs and Z's
 capacitance with the driver off (char/arcs.tcl, char/libgen.tcl). The kit's counterparts are
-sg13g2_dlhrq_1 (15 sites) and sg13g2_ebufn_2 (10 sites). The latch's Liberty stops a Yosys read
-without -lib ("no data_in and/or enable"), which ORFS's synthesis makes: a block that uses it
-skips synthesis (SYNTH_NETLIST_FILES). The remaining cells of the plan are rows of
+sg13g2_dlhrq_1 (15 sites) and sg13g2_ebufn_2 (10 sites). Yosys reads the latch's Liberty without
+-lib, as ORFS's synthesis does, and OpenSTA's report_power runs on the slice with it and no global
+activity (`make check-libtools`); the slice still skips synthesis (SYNTH_NETLIST_FILES), since
+its netlist is structural. The remaining cells of the plan are rows of
 `signoff/pending`.
 
 Each Schmitt cell has a Liberty file of its own per corner, lib/CORNER/CELL.lib, whose
@@ -160,13 +165,13 @@ sg13g2_dfrbpq_1 + sg13g2_inv_1, and states the operating condition VDDC <= VDD +
 | cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (the schematic, written as source, never extracted), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), tcnt.tcl, hitlatch.tcl and tbuf.tcl (the toggle bit's, the hit latch's and the driver's), draw.tcl |
 | scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views; lefcuts.tcl puts the via cuts, which Magic leaves out, into the LEF |
-| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances), countcharge.tcl (the counting bench's charge per count against a hand calculation), second_arcs.tcl (a second simulation of the figures that signoff's arcs check leaves out) |
+| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances), countcharge.tcl (the counting bench's charge per count against a hand calculation), second_arcs.tcl (a second simulation of the figures that signoff's arcs check leaves out), libtools.tcl (Yosys's and OpenSTA's reads of lib/) |
 | char/ | the characteriser, Magic Tcl jobs: char.tcl (one job), dc.sp and row.sp (the decks of a combinational cell), seq.tcl (the jobs and decks of a flip-flop), arcs.tcl (those of a latch or a tri-state driver, one table at a time), write_lib.tcl, liberty.tcl, libff.tcl and libgen.tcl (Liberty), libread.tcl (the Liberty reader), write_verilog.tcl and verilog.tcl (Verilog), datasheet.tcl (datasheets), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
 | lef/, lib/CORNER/, verilog/, datasheets/ | committed views, written by the scripts above (datasheets by char/datasheet.tcl) and compared with the rebuilt ones by signoff's rebuilt check |
 | benches/ | hyst.sp (the hysteresis bench), count.sp (the counting bench) and tbuf.sp (the driver against the kit's), which signoff runs on the extracted cells at every corner |
 | block/ | the column slice block: serac_slice.v (structural, SERAC cells only), config.mk (ORFS), constraint.sdc, pdn.tcl (its power grid), dont_touch.tcl, check_pg.tcl |
 | signoff/ | serac.toml and pending |
-| tests/ | unit tests (tests/unit), the power-grid check's cases (tests/block), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), planted faults (tests/faults: n2_drain_cut.patch, feedback_w_halved.tcl, clk_clr_swapped.patch) |
+| tests/ | unit tests (tests/unit), the power-grid check's cases (tests/block), stimulus decks (tests/cases), files from elsewhere (tests/fixtures), planted faults (tests/faults: n2_drain_cut.patch, feedback_w_halved.tcl, clk_clr_swapped.patch; hitlatch_preset_clear.patch, the planted case of tests/unit/libtools.test) |
 | docs/review.md | each design finding and the test or run that covers it |
 
 `make mag` writes every cell's .mag again from its draw.tcl; a unit test fails when a committed

@@ -25,9 +25,9 @@ polarity section says how a hit is counted.
 
 | item | value | why |
 |---|---|---|
-| synthesis | none: SYNTH_NETLIST_FILES = block/serac_slice.v | ORFS's synthesis reads every Liberty a second time without -lib, and Yosys refuses the hit latch there ("no data_in and/or enable"; design review of plan step 4, finding T2) |
+| synthesis | none: SYNTH_NETLIST_FILES = block/serac_slice.v | the netlist is structural. ORFS's synthesis reads the library: see "Synthesis and power with the latch's enable form" below (with the hit latch's former preset and clear, Yosys refused it there, "no data_in and/or enable"; design review of plan step 4, finding T2) |
 | SERAC views | ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS of the six cells, from build/ | on ihp-sg13g2, LIB_FILES takes ADDITIONAL_TYP_LIBS (finding S1) |
-| power activity | PLATFORM_TCL = block/activity.tcl: a global activity | OpenSTA's report_power stopped on signal 11 in its activity propagation at the hit latch's latch group, which has no data function (first run with the latch) |
+| power activity | none set: no PLATFORM_TCL, no global activity; OpenSTA propagates the inputs' activity (block/constraint.sdc) through every cell | the hit latch's latch group has enable "(!HIT_N) \| RST" and data_in "!RST". With its former preset and clear, report_power stopped on signal 11 in the activity propagation, and block/activity.tcl set a global activity (now removed) |
 | no exchange of a SERAC cell | MATCH_CELL_FOOTPRINT = 1; dont_touch on every SERAC instance (block/dont_touch.tcl); SERAC cells in DONT_USE_CELLS | finding S1 |
 | supply pins of dont_touch instances | block/dont_touch.tcl joins VDD, VSS, VDDC and VSSC before it marks the instances | global_connect skips a dont_touch instance (ODB-0383; finding T3) |
 | port buffers | none (DONT_BUFFER_PORTS = 1) | a kit buffer in front of the front end would switch with no loop |
@@ -88,6 +88,39 @@ VDD/VSS pair at x = 1.4 and 3.2 um, then `make check-block` and `signoff run --o
 
 signoff's routed check does not judge the block's timing, antennas or density ("the block's
 timing, antennas and density are not checked here").
+
+## Synthesis and power with the latch's enable form
+
+The hit latch's Liberty now has a latch group with enable "(!HIT_N) | RST" and data_in "!RST"
+(docs/characterisation.md), and block/config.mk sets no global activity.
+
+`make -j3 block` on 2026-12-23 (NUM_CORES 8, the machine shared with two other characterisation
+and CI runs, load average about 8), with block/activity.tcl and PLATFORM_TCL removed: the flow ran
+to the end, and every step's report_power and the final IR-drop analysis ran without a global
+activity. 246.1 s wall, 628.9 s user + 11.6 s sys (bash's time of `make -j3 block`: the flow and
+check_pg.tcl). Detailed route: 0 violations; 0 antenna violations; worst slack 8.95 ns; check_power_grid
+passed on VDD, VSS, VDDC and VSSC.
+
+| figure | this run (activity propagated) | fresh-clone `.ci/run` of 31bd60f, 2026-12-23 (block/activity.tcl: 1e7 transitions/s, duty 0.5, on every pin) | from |
+|---|---|---|---|
+| total power, typ_1p20V_25C | 3.22 uW | 9.84 uW | 6_finish.rpt, "finish report_power"; 6_report.log, "Total power" of the IR report |
+| internal / switching / leakage | 1.80 uW / 1.43 uW / 2.47 nW | 3.65 uW / 6.19 uW / 2.46 nW | 6_finish.rpt |
+| sequential cells (hit latch, counter bits) | 0.128 uW | 1.86 uW | 6_finish.rpt, row Sequential |
+
+The inputs' activity is OpenSTA's default where no set_power_activity is given, on the virtual
+clock of block/constraint.sdc (10 ns), propagated through the cells; the figure is a static
+estimate from the Liberty, not a simulated workload (the counting bench, benches/count.sp, is the
+simulated one).
+
+ORFS's synthesis reads the library. A probe of the synth step alone (`make -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk SYNTH_NETLIST_FILES= synth`, work folder
+build/try/synth/, 2026-12-23, 4.2 s wall) ran yosys on block/serac_slice.v with every Liberty of
+the platform and of SERAC read twice, as scripts/synth_stdcells.tcl does, the second time without
+-lib: no error, and 1_2_yosys.v holds the 21 SERAC instances (1 serac_hitlatch_1, 8
+serac_tcnt_1, 9 serac_tbuf_2, 3 Schmitt cells). The slice keeps SYNTH_NETLIST_FILES: its
+netlist is structural. `make check-libtools` (in `make test`) reads every committed Liberty the
+same way and runs report_power on the slice with no global activity at both corners
+(scripts/libtools.tcl).
 
 ## Found on the way
 

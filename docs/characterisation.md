@@ -225,14 +225,53 @@ input that switches and its edge, the other inputs' levels, the start state (hel
 initial operating point), the output and its edge, and for a disabled output a resistor to the
 other rail. char/arcs.tcl runs one job per table and input slew (seven copies, the seven loads of
 index_2), one per pulse width (bisection to 1 ps, 1 fF on the output, as for the toggle bit), one
-for leakage (an operating point per state, from node sets) and, for the driver, one for Z's
-capacitance with the driver off (a source ramps Z with OE = 0). char/libgen.tcl writes the
-Liberty from cell.tcl's `liberty` description.
+per setup or hold (`constraints`, below), one for leakage (an operating point per state, from node
+sets) and, for the driver, one for Z's capacitance with the driver off (a source ramps Z with OE =
+0). char/libgen.tcl writes the Liberty from cell.tcl's `liberty` description.
 
-| cell | tables | pulse widths | other |
-|---|---|---|---|
-| serac_hitlatch_1 | preset (HIT_N falls, Q rises), clear (RST rises, Q falls), release (RST falls with HIT_N low, Q rises: a combinational arc with when "!HIT_N") | HIT_N low, RST high | leakage, 5 states |
-| serac_tbuf_2 | A rising and falling with OE = 1; OE rising with A high and low (three_state_enable, Z from the other rail); OE falling with a 10 kohm resistor from Z to the other rail (three_state_disable, Z's 50% crossing) | none | leakage, 4 states; Z's off capacitance |
+| cell | tables | pulse widths | setup and hold | other |
+|---|---|---|---|---|
+| serac_hitlatch_1 | preset (HIT_N falls, Q rises: falling_edge, the latch opening), clear (RST rises, Q falls: combinational, data 0 through the latch that RST holds open), release (RST falls with HIT_N low, Q rises: combinational with when "!HIT_N") | HIT_N low, RST high | RST falling against HIT_N rising (setup_rising, hold_rising; fall_constraint), 2 x 2 | leakage, 5 states |
+| serac_tbuf_2 | A rising and falling with OE = 1; OE rising with A high and low (three_state_enable, Z from the other rail); OE falling with a 10 kohm resistor from Z to the other rail (three_state_disable, Z's 50% crossing) | none | none | leakage, 4 states; Z's off capacitance |
+
+The hit latch's Liberty is a latch group with enable "(!HIT_N) | RST" and data_in "!RST": the latch
+is open while HIT_N is low or RST is high and takes !RST, the state function of the set-reset
+latch (HIT_N low sets Q, RST high clears it and dominates). RST is its data pin, and HIT_N rising
+closes it. Its former form, preset "!HIT_N", clear "RST", clear_preset_var1 L, stopped OpenSTA
+3.1's report_power on signal 11 and Yosys's read without -lib ("no data_in and/or enable");
+`make check-libtools` (scripts/libtools.tcl) runs both tools on lib/ at both corners, and its
+planted case (tests/faults/hitlatch_preset_clear.patch, tests/unit/libtools.test) puts the former
+group back and fails both.
+
+Setup and hold (char/arcs.tcl, arcs::constraint) are made as the toggle bit's recovery and removal:
+one copy, 1 fF on Q, from HIT_N low and RST high (Q = 0, held by .ic); RST falls and HIT_N rises,
+RST's 50% point d ns before HIT_N's (setup: works when Q ends within 10% of VDD) or d ns after it
+(hold: works when Q stays within 10% of 0 V); each run ends 4 ns after the later ramp at the
+trials' 2 ps step (10 ps maximum). At each point of the 2 x 2 table (index_1 RST's slew, index_2
+HIT_N's, 0.0186 and 2.5074 ns) the least d that works, by bisection (seq::bisect: a first window
+of 100 ps around the start, widened by doubling where needed, halved to 1 ps), each point from
+its neighbour's result, the first from 0. RST released before the setup sets Q; released after
+the hold, Q stays 0: the race that the circuit has in any form. The two meet within 1 ps (setup
++ hold is 0.7 to 0.8 ps at every point): no window wider than the 1 ps resolution in which Q ends
+at neither level.
+
+| corner | RST slew ns | HIT_N slew ns | setup ps | hold ps |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.0186 | 0.0186 | 117.2 | -116.4 |
+| typ_1p20V_25C | 0.0186 | 2.5074 | 585.9 | -585.2 |
+| typ_1p20V_25C | 2.5074 | 0.0186 | 500.0 | -499.2 |
+| typ_1p20V_25C | 2.5074 | 2.5074 | 939.8 | -939.1 |
+| slow_1p08V_125C | 0.0186 | 0.0186 | 220.3 | -219.5 |
+| slow_1p08V_125C | 0.0186 | 2.5074 | 900.0 | -899.2 |
+| slow_1p08V_125C | 2.5074 | 0.0186 | 815.6 | -814.8 |
+| slow_1p08V_125C | 2.5074 | 2.5074 | 1326.6 | -1325.8 |
+
+From the committed lib/ files, written by `make -j3 lib verilog datasheets` on 2026-12-23 (the run
+of the CPU table below). signoff's arcs check simulates the table's first point of each at both
+corners: at typ the setup "works at 123.2 ps and is disturbed at 82.04 ps", the hold "works at
+-110.4 ps and is disturbed at -151.3 ps" (`signoff run --only liberty,arcs,logic,rebuilt`,
+2026-12-23). A first draft of the Liberty with 100 ps for both failed there: the setup "still
+fails at 106 ps", and the hold "works at 70 ps", too much.
 
 Figures from the committed lib/ files (`make -j4 lib` on 2026-12-22; the datasheets have the
 rest), at the grid's middle point (0.3294 ns, 64.8 fF) unless named:
@@ -250,18 +289,23 @@ is of 0.15 um devices, which 64.8 fF loads heavily; in the slice it drives one s
 input. The driver's goal is held by benches/tbuf.sp (both cells on one input, on their
 extracted netlists) and its spec row, not by these tables.
 
-signoff's arcs check passed 166 of 166 items on the five cells (`signoff run --only
-liberty,arcs,logic` after that build); it noted as not simulated the energies of the latch's
-HIT_N, RST and Q, its RST to Q arc with when "!HIT_N", the driver's OE energy ("no allowed input
-sequence shows them") and every three_state_disable entry. scripts/second_arcs.tcl (`make
-check-arcs`, in `make test`) simulates six of them once more at the middle grid point, with a
-deck of its own (one copy, a 1 ps maximum step throughout, no breakpoint source):
+signoff's arcs check passed 176 of 176 items on the six cells (`signoff run --only
+liberty,arcs,logic,rebuilt` after the build of 2026-12-23; liberty 74 of 74, logic 29 of 29,
+rebuilt 33 of 33). It noted as not simulated the energies of the latch's HIT_N and RST, the
+driver's OE energy ("no allowed input sequence shows them") and every three_state_disable entry.
+With the latch's former preset and clear it also left out Q's energy and the RST to Q arc with
+when "!HIT_N" (`signoff run --only arcs` with the Liberty and Verilog of 31bd60f in build/,
+2026-12-23: 166 of 166 items); with the
+enable form it simulates both (items energy/Q, "rise_power plus fall_power from RST", and
+delay/RST-Q@!HIT_N/rise, "the table gives 1106 ps ...; ngspice 1110 ps" at typ).
+scripts/second_arcs.tcl (`make check-arcs`, in `make test`) simulates the entries that it still
+leaves out once more at the middle grid point, with a deck of its own (one copy, a 1 ps maximum
+step throughout, no breakpoint source); the release delay and Q's energy related to RST are no
+longer among them. `make check-arcs`, 2026-12-23:
 
 | cell | table | figure | typ: Liberty / second run | slow: Liberty / second run |
 |---|---|---|---|---|
-| serac_hitlatch_1 | release | delay ns | 1.14782 / 1.14831 | 2.04293 / 2.04300 |
 | serac_hitlatch_1 | preset | Q's energy related to HIT_N, pJ | 0.00584573 / 0.00591015 | 0.0047955 / 0.00481662 |
-| serac_hitlatch_1 | clear | Q's energy related to RST, pJ | 0.00423692 / 0.00423181 | 0.00350011 / 0.00349854 |
 | serac_tbuf_2 | dis_fall | disable delay, Z falling, ns | 0.491835 / 0.491887 | 0.471218 / 0.471415 |
 | serac_tbuf_2 | dis_rise | disable delay, Z rising, ns | 0.625001 / 0.625188 | 0.671183 / 0.671473 |
 | serac_tbuf_2 | en_rise | Z's energy related to OE, pJ | 0.0068766 / 0.00685907 | 0.00536044 / 0.00534362 |
@@ -271,11 +315,18 @@ signoff/pending says so. The second run shares the characteriser's definitions (
 disable's resistor, the energy's windows and subtractions), so it checks the numbers, not the
 definitions; signoff simulates the definitions of every other arc.
 
-Runs and CPU seconds of that build (char/runs.tcl; four jobs at a time on 8 cores):
+Runs and CPU seconds (char/runs.tcl): before, the build of that table (four jobs at a time on 8
+cores, 2026-12-22); after, `make -j3 lib verilog datasheets` on 2026-12-23 (three jobs at a time
+on the same 8 cores, shared with two other runs of the characteriser and a CI run, load average
+about 6 to 8): 742 runs and 1685.5 CPU-s for the six cells at two corners, 528.7 s wall. The
+hit latch's setup and hold add 91 runs per corner; every other job of the library is as before,
+and every other Liberty file, Verilog model and datasheet came out byte for byte as committed.
 
-| cell | corner | ngspice runs | CPU s |
-|---|---|---|---|
-| serac_hitlatch_1 | typ_1p20V_25C | 52 | 41.8 |
-| serac_hitlatch_1 | slow_1p08V_125C | 52 | 42.8 |
-| serac_tbuf_2 | typ_1p20V_25C | 47 | 76.1 |
-| serac_tbuf_2 | slow_1p08V_125C | 47 | 72.9 |
+| cell | corner | ngspice runs before | CPU s before | ngspice runs after | CPU s after | of which setup (runs, CPU s) | hold (runs, CPU s) |
+|---|---|---|---|---|---|---|---|
+| serac_hitlatch_1 | typ_1p20V_25C | 52 | 41.8 | 143 | 76.4 | 44, 16.0 | 47, 16.0 |
+| serac_hitlatch_1 | slow_1p08V_125C | 52 | 42.8 | 143 | 85.8 | 44, 22.9 | 47, 21.7 |
+| serac_tbuf_2 | typ_1p20V_25C | 47 | 76.1 | 47 | 88.9 | | |
+| serac_tbuf_2 | slow_1p08V_125C | 47 | 72.9 | 47 | 78.1 | | |
+
+The driver's jobs did not change; its CPU seconds differ by the machine's load.

@@ -58,3 +58,12 @@ read-out driver cover them, and T3 as the column slice covers it.
 | T4 | A 40-count bench never clocks bits 6 and 7 and never wraps. | benches/count.sp: a clear, then 296 rising edges at 5 ns (one full wrap, 255 to 0, where all eight bits ripple, and 40 more), then the clock held high for 1 us and low for 1 us; spec rows count_edges and count_hold, each exactly 40 at every corner. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: spec passed 8 of 8, count_edges and count_hold 40 at typ_1p20V_25C and slow_1p08V_125C (build/signoff/serac/spec/values.csv); the ff run of docs/characterisation.md, section "Counting bench", also read 40 and 40. | covered |
 | T5 | The power-up condition was written backwards. | The README (section "Operating condition of the counter supply") and datasheets/serac_tcnt_1.md (section "Operating condition") state VDDC <= VDD + 0.3 V at all times, at power-up too; char/datasheet.tcl writes the latter from the CDL's terminals, and tests/unit/datasheet.test (case 5.1) fails without it. | covered |
 | fault 2 | Swapped CLK and CLR of serac_tcnt_1 must be caught by logic, not by LVS. | [[fault]] `clk_clr_swapped` (tests/faults/clk_clr_swapped.patch): the labels CLK and CLR trade places with their port numbers in the .mag, and every CDL device terminal on one moves to the other; its build remakes the GDS, LEF and extraction; `fails = "logic"`. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: signoff's faults check passed 3 of 3; clk_clr_swapped was caught by logic (serac_tcnt_1 at typ_1p20V_25C, Q: 9 of 19 steps differ; after CLK = 0, CLR = 1 the cell's Q read 1.200 V where the model says 0), LVS of the patched copy still matching. | covered |
+
+## Review of the issues after plan step 4
+
+Findings of the *SERAC design review*, section "Review of the issues after plan step 4", as the
+repairs to the central cells' views and costs cover them.
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| U5 | The latch's enable form needs a setup and hold that nothing makes, and the fallback misfiled a refusal as a tool's fault. | serac_hitlatch_1's Liberty is a latch group with enable "(!HIT_N) \| RST" and data_in "!RST" (cells/serac_hitlatch_1/cell.tcl); HIT_N's arc is falling_edge, RST's arcs combinational, the release with when "!HIT_N". char/arcs.tcl (arcs::constraint, jobs `setup` and `hold`, `make lib`) makes setup_rising and hold_rising of RST falling against HIT_N rising as 2 x 2 fall_constraint tables, by bisection to 1 ps from each neighbour's result, as the toggle bit's recovery and removal: at typ 117.2 / -116.4 ps at the smallest slews, 44 and 47 runs, 16.0 CPU-s each (`make -j3 lib verilog datasheets`, 2026-12-23; docs/characterisation.md). `signoff run --only liberty,arcs,logic,rebuilt` after that build, 2026-12-23: liberty 74 of 74, logic 29 of 29, arcs 176 of 176 (the setup "works at 123.2 ps and is disturbed at 82.04 ps", the hold "works at -110.4 ps and is disturbed at -151.3 ps" at typ), rebuilt 33 of 33; signoff asked for no entry the project lacked, and no 'tool:' row was needed for this form. `make check-libtools` (scripts/libtools.tcl, in `make test`): Yosys reads every file of lib/ as ORFS's synthesis does, without -lib the second time, and OpenSTA's report_power on block/serac_slice.v with no global activity exits 0 with a figure in each row, at both corners; tests/unit/libtools.test plants the former preset and clear group (tests/faults/hitlatch_preset_clear.patch) and both tools fail on it (Yosys's "no data_in and/or enable", sta exit 139), and has cases for a garbled, empty and missing input. The flow reports power from the Liberty: `make -j3 block`, 2026-12-23, with no PLATFORM_TCL (block/activity.tcl removed), 3.22 uW at typ (docs/block.md). Unit cases: tests/unit/arcs.test (cons-*: the stimulus in both orders, the 10% limit either way, the 2 x 2 bisection with a model trial, garbled input; gen-2.*: the 2 x 2 Liberty lines), tests/unit/verilog.test (10.*: the gated model, iverilog against the set-reset form), tests/unit/datasheet.test (7.23 to 7.26), tests/unit/char.test (runs-6, runs-7). | covered |
