@@ -3,9 +3,10 @@
 #                the routed column slice block (make block)
 #   make lib     Liberty (and the extraction and characterisation it needs)
 #   make block   the column slice through ORFS (block/), all flow output under build/block/
-#   make test    unit tests, the schematic loop case, the second-run case, the block's own checks and
-#                the power-grid check's cases, then signoff run signoff/serac.toml, then the counting
-#                bench's and the toggle bit's energy figures against hand calculations (make check-count)
+#   make test    unit tests, the schematic loop case, the second-run case, the load index check, the
+#                block's own checks and the power-grid check's cases, then signoff run
+#                signoff/serac.toml, then the counting bench's and the toggle bit's energy figures
+#                against hand calculations (make check-count)
 #   make case-count-ff, make check-count-charge   one-off runs of the counting bench outside
 #                signoff (not part of make test; see their rules)
 # Each Magic step runs in batch mode with stdin from /dev/null; every script exits 1 on an error.
@@ -57,7 +58,7 @@ BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
         check-second check-block datasheets signoff clean case-count-ff check-count-charge check-count \
-        check-arcs check-pg-cases
+        check-arcs check-pg-cases check-loadindex
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
@@ -197,8 +198,8 @@ $(COMB_LIBS): build/lib/%.lib: $$(foreach r,$(ROWS),build/char/$$(call libcell,$
 char-runs: $(LIBS)
 	@$(TCLSH) char/runs.tcl $(CELLS) -- $(CORNERS)
 
-# Verilog from the typical Liberty, specify delays at the grid's middle point.
-build/verilog/%.v: build/lib/typ_1p20V_25C/%.lib char/write_verilog.tcl char/verilog.tcl char/libread.tcl
+# Verilog from the typical Liberty, specify delays at the library's stated point (0.3294 ns, 23.4 fF).
+build/verilog/%.v: build/lib/typ_1p20V_25C/%.lib char/write_verilog.tcl char/verilog.tcl char/libread.tcl char/setup.tcl
 	@mkdir -p $(@D)
 	CELL=$* LIB=$< OUT=$(@D) $(MAGIC) char/write_verilog.tcl </dev/null >$(@D)/$*.log 2>&1 \
 	    || { cat $(@D)/$*.log; exit 1; }
@@ -254,7 +255,7 @@ mag:
 # Each step prints its own wall and CPU time (user + sys, children included).
 STEPTIME = TIMEFORMAT="time $@: %R s wall, %U s user, %S s sys"; time
 
-test: unit check-centre check-second check-arcs check-block check-pg-cases signoff check-count
+test: unit check-centre check-second check-arcs check-loadindex check-block check-pg-cases signoff check-count
 
 # Unit tests; tests/unit/netcap.test compares build/pex with build/extracted per net.
 unit: views extracted
@@ -277,6 +278,14 @@ check-second: check-centre build/extracted/serac_stinv_r1_1.spice \
 check-arcs: $(foreach k,$(CORNERS),$(ARC_CELLS:%=build/lib/$k/%.lib)) $(ARC_CELLS:%=build/extracted/%.spice) \
             scripts/second_arcs.tcl
 	@for k in $(CORNERS); do $(STEPTIME) $(TCLSH) scripts/second_arcs.tcl $$k || exit 1; done
+
+# Each output's load index against the typical Liberty (char/loadindex.tcl; SERAC architecture,
+# section 6): every table of the pin has the index_2 that cell.tcl's load_end gives, its
+# max_capacitance is the last point, and its greatest transition there at 0.3294 ns lies within
+# 5% of 2.5074 ns (at 0.3 pF: at most 5% above it). It prints the end that the Liberty gives.
+check-loadindex: $(CELLS:%=build/lib/typ_1p20V_25C/%.lib) $(CELLS:%=cells/%/cell.tcl) char/loadindex.tcl \
+                 char/setup.tcl char/libread.tcl
+	@$(STEPTIME) $(TCLSH) char/loadindex.tcl build/lib/typ_1p20V_25C $(CELLS)
 
 # Own checks of the routed block (scripts/blockcheck.tcl): the core is 96 sites wide in the final
 # DEF's ROW lines; the final netlist holds every instance of block/serac_slice.v with the very

@@ -20,22 +20,29 @@
 # {OUT LEVEL}}: a pulse of PIN to LEVEL and back, which works when OUT ends at LEVEL.
 #
 # One row of a table: the input's slew at index_1 point ROW, seven copies of the cell on one
-# source, one load of index_2 each on OUT (other outputs open), each copy with supplies of its
-# own. The input ramps at 1 ns (window 1: the table's edge) and back after the window (window 2).
+# source, one load of OUT's own index each (setup::output_loads; other outputs open), each copy
+# with supplies of its own. The input ramps at 1 ns (window 1: the table's edge) and back after the window (window 2).
 #   delay, transition   ns: input 50% to OUT at its crossing; OUT 20 to 80% (or 80 to 20%)
 #   energy              pJ: window 1 from every supply (V x charge), less LEAK (W) times the
 #                       window, less the load's C V^2 where OUT rises
 #   back_energy         pJ: window 2 of copy 1, less leakage (the back edge)
 #   cap                 pF: the input source's charge over window 1, over 7 copies and VDD
-# Each copy must sit within 10% of OUT's new rail at the end of window 1.
+# Each copy must sit within 1% of OUT's new rail at the end of window 1.
 # Every error starts with "arcs:", "seq:" or "spice:".
 
 namespace eval arcs {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-    variable settle_ns {typ_1p20V_25C 20.0 slow_1p08V_125C 30.0}
+    # Settling after window 1's edge, ns, per corner; each copy must be within 1% of its rail at
+    # the end (window_share). With 20 and 30 ns windows, on each output's own load index, the
+    # slowest copy came within 1% 13.3 ns after the ramp at typ_1p20V_25C and 13.7 ns at
+    # slow_1p08V_125C: serac_tbuf_2's disable at 0.3 pF, pulled by its 10 kohm resistor; the
+    # hit latch's Q at 132 fF took 6.3 and 11.3 ns (rows 1 and 7 of every table, 2026-12-23).
+    variable settle_ns {typ_1p20V_25C 18.0 slow_1p08V_125C 18.0}
     variable quiet 5.0
     variable settled_share 0.10
+    # A table run's output at the end of window 1, share of the supply (as seq::window_share).
+    variable window_share 0.01
 }
 source [file join $arcs::here seq.tcl]
 
@@ -132,7 +139,7 @@ proc arcs::table {cell corner netlist name row leak rundir} {
     set def [serac::cell_def $root $cell]
     set s [spec $def $name tables]
     set slew [seq::check_row $row]
-    set loads [setup::index_2]
+    set loads [setup::output_loads $def [dict get $s out]]
     set n [llength $loads]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
@@ -147,7 +154,8 @@ proc arcs::table {cell corner netlist name row leak rundir} {
     set v1 [expr {$rise ? $vdd : 0}]
     set lines [seq::deck_head $def $corner $netlist "table $name, row $row: $pin [dict get $s edge]s, slew $slew ns"]
     lappend lines [seq::pwl VIN in [list 0 $v0 $w1 $v0 [expr {$w1 + $tr}] $v1 $w2 $v1 [expr {$w2 + $tr}] $v0]]
-    lappend lines {*}[seq::fine [list $w1 [expr {$w1 + $tr + $seq::fine_ns}] $w2 [expr {$w2 + $tr + $seq::fine_ns}]] $seq::fine_spacing]
+    # Fine steps through window 1 alone: the table's edge. Window 2 gives only copy 1's energy.
+    lappend lines {*}[seq::fine [list $w1 [expr {$w1 + $tr + $seq::fine_ns}]] $seq::fine_spacing]
     set nets [dict create $pin in]
     dict for {p level} [dict get $s side] {
         if {$level ni {0 1}} { error "arcs: side level of $p is '$level', not 0 or 1" }
@@ -195,7 +203,7 @@ proc arcs::table {cell corner netlist name row leak rundir} {
 }
 
 proc arcs::table_figures {m def s vdd loads wins leak slew row} {
-    variable settled_share
+    variable settled_share; variable window_share
     set n [llength $loads]
     set orise [expr {[dict get $s out_edge] eq "rise"}]
     set want [expr {$orise ? $vdd : 0.0}]
@@ -204,8 +212,8 @@ proc arcs::table_figures {m def s vdd loads wins leak slew row} {
     set w2 [expr {[lindex $wins 1] * 1e-9}]
     for {set k 1} {$k <= $n} {incr k} {
         set v [spice::value $m end_$k]
-        if {abs($v - $want) > $settled_share * $vdd} {
-            error "arcs: copy $k is at $v V at the end of window 1, not within 10% of $want V"
+        if {abs($v - $want) > $window_share * $vdd} {
+            error "arcs: copy $k is at $v V at the end of window 1, not within 1% of $want V"
         }
         foreach key {d s} {
             set x [spice::value $m ${key}_$k]

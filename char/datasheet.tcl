@@ -45,15 +45,17 @@ namespace eval datasheet {
     # The hit latch's and the read-out driver's kit counterparts.
     variable kit_latch sg13g2_dlhrq_1
     variable kit_tbuf sg13g2_ebufn_2
-    # A flip-flop's points {slew ns, load pF}: delays at the grid's middle, energy at the middle
-    # slew and the smallest load.
-    variable ff_point {0.3294 0.0648}
+    # A flip-flop's points {slew ns, load pF}: delays at the library's stated point (setup::stated,
+    # 0.3294 ns and 23.4 fF, a point of every output's load index), energy at the middle slew and
+    # the smallest load. The latch's page reads its delays at the stated point too.
+    variable ff_point {}
     variable ff_energy {0.3294 0.001}
     # Row height, um, and the limit of a counter supply against the body supply of its devices, V.
     variable height 3.78
     variable margin 0.3
-    # The stated grid points {slew ns, load pF}: the 2nd slew with the 2nd load, and the middle.
-    variable points {{0.0966 0.0234} {0.3294 0.0648}}
+    # The grid points {slew ns, load pF} of a Schmitt cell's and the driver's pages: the 2nd slew
+    # with the 2nd load, and the library's stated point (set below from setup::stated).
+    variable points {{0.0966 0.0234}}
     variable figures {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     variable site 0.48
     # The picture: the plot's lower left corner and side (pixels), pixels per volt (set by svg),
@@ -66,6 +68,8 @@ namespace eval datasheet {
     variable jump 0.01
 }
 source [file join $datasheet::here setup.tcl]
+set datasheet::ff_point [setup::stated]
+set datasheet::points [list {0.0966 0.0234} [setup::stated]]
 source [file join $datasheet::here thresholds.tcl]
 source [file join $datasheet::here libread.tcl]
 source [file join $datasheet::root scripts cell.tcl]
@@ -1047,7 +1051,7 @@ proc datasheet::ff_markdown {cell def net kitpins data} {
             f %.1f [dict get $p $g] 1e3}]]
     }
     lappend o [table {cell arc corner "cell_rise ps" "cell_fall ps" "rise_transition ps" "fall_transition ps"} $rows] ""
-    lappend o "At $pt: clock slew and load on the output, the middle point of the grid. $cell and\
+    lappend o "At $pt: clock slew and load on the output, the library's stated point. $cell and\
         $kit_ff: these points of their Liberty's tables; $cell's tables load one output and leave\
         the other open. The pair's $qn: $kit_ff's $kck -> $kq at $ps ns with $kq loaded by\
         $kit_cell's $ia (its capacitance), then $kit_cell's $ia -> $iy at the transition of $kq so\
@@ -1671,7 +1675,7 @@ proc datasheet::latch_markdown {cell def net kitnet data} {
         }
     }
     lappend o [table {cell arc corner "delay ps" "transition ps"} $rows] ""
-    lappend o "At $pt: the input's slew and the load on the output, the middle point of the grid.\
+    lappend o "At $pt: the input's slew and the load on the output, the library's stated point.\
         Each cell's Liberty: cell_rise and rise_transition of the set arcs (timing types preset and\
         rising_edge) and of $cell's combinational arc with when, cell_fall and fall_transition of the\
         clear arcs." ""
@@ -2017,7 +2021,8 @@ proc datasheet::tbuf_markdown {cell def net kitnet data} {
         "fall_transition ps" "energy fJ"} $rows] ""
     lappend o "Each cell's Liberty: the combinational arc from $a (the kit's $ka), at the slew and load\
         columns as the section above reads them. Energy: rise_power + fall_power related to $a, read as pJ; the\
-        load's C V^2 is in neither. Points: the grid's second slew with its second load, and its middle." ""
+        load's C V^2 is in neither. Points: the grid's second slew with its second load, and the\
+        library's stated point." ""
     lappend o "## $en to $z: enable and disable" ""
     set rows {}
     set ks [expr {[dict get $k en_low] ? "falls" : "rises"}]

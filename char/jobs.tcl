@@ -2,7 +2,8 @@
 # runs one job under Magic, and the unit tests call the figure procs under tclsh.
 #
 #   char::dc CELL CORNER NETLIST RUNDIR        -> dict vih_rise vih_fall (V) leak_low leak_high (W)
-#   char::row CELL CORNER NETLIST ROW DC RUNDIR -> dict of one table row (ns, pF, pJ)
+#   char::row CELL CORNER NETLIST ROW DC RUNDIR -> dict of one table row (ns, pF, pJ), on the
+#                                               output's load index (setup::output_loads)
 #   char::row_figures MEASURES VDD LOADS TIMES LEAK -> the same dict, from a run's measures
 #   char::write_dict PATH DICT / char::read_dict PATH KEYS
 #
@@ -13,16 +14,24 @@
 namespace eval char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-    # Settling after each input ramp, ns: the slowest output of the grid (serac_stinv_r4_1 at
-    # slow_1p08V_125C, 300 fF) is within 0.01% of its rail 20 ns after its ramp ends (prototype
-    # runs while the deck was written); each run checks 1% at the end of each window.
-    variable settle 20.0
+    # Settling after each input ramp, ns, per corner; each run checks 1% at the end of each
+    # window. At each output's own load index the slowest copy came within 1% of its rail 7.1 ns
+    # after its ramp at typ_1p20V_25C and 10.8 ns at slow_1p08V_125C (serac_stinv_r0p25_1, rows
+    # 1 and 7, 241 fF; runs with 20 ns windows while the index was written, 2026-12-23).
+    variable settle_ns {typ_1p20V_25C 10.0 slow_1p08V_125C 15.0}
     variable start 0.2
     variable settled_share 0.01
+    # Breakpoint spacing through each ramp and 2 ns after it, ns (seq::fine): on row 4 of
+    # serac_stinv_r0p25_1 at typ_1p20V_25C, at 1 fF, 20 ps gave a fall transition of 56.6 ps and a
+    # fall delay of 159.2 ps against 56.9 and 159.1 ps at a fixed 10 ps step (the first form of
+    # this deck); 40 ps gave 58.0 and 158.3 ps. CPU 1.6 s against 2.6 s (runs while this was
+    # written, 2026-12-23).
+    variable fine_spacing 0.02
 }
 source [file join $char::here setup.tcl]
 source [file join $char::here spice.tcl]
 source [file join $char::here thresholds.tcl]
+source [file join $char::here seq.tcl]
 source [file join $char::root scripts cell.tcl]
 
 # The one input, one output, the power and the ground pin of a cell's definition.
@@ -101,10 +110,14 @@ proc char::dc {cell corner netlist rundir} {
     return $loop
 }
 
-# Times of a row's run, ns, from its input slew (20 to 80%, ns).
-proc char::row_times {slew} {
-    variable settle
+# Times of a row's run, ns, from its input slew (20 to 80%, ns) and its corner.
+proc char::row_times {slew corner} {
+    variable settle_ns
     variable start
+    if {![dict exists $settle_ns $corner]} {
+        error "char: no settling time for corner '$corner'"
+    }
+    set settle [dict get $settle_ns $corner]
     set tramp [expr {$slew / 0.6}]
     set window [expr {$tramp + $settle}]
     set t1 $start
@@ -117,6 +130,7 @@ proc char::row_times {slew} {
 proc char::row {cell corner netlist row dc rundir} {
     variable here
     variable root
+    variable fine_spacing
     set def [serac::cell_def $root $cell]
     if {![file readable $netlist]} {
         error "char: no netlist $netlist"
@@ -126,11 +140,11 @@ proc char::row {cell corner netlist row dc rundir} {
         error "char: row '$row' is not 1 to [llength $slews]"
     }
     set slew [lindex $slews [expr {$row - 1}]]
-    set loads [setup::index_2]
+    set loads [setup::output_loads $def [dict get [pins $def] output]]
     set vdd [dict get [setup::corner $corner] vdd]
     set vr [dict get $dc vih_rise]
     set vf [dict get $dc vih_fall]
-    set t [row_times $slew]
+    set t [row_times $slew $corner]
     set half [expr {$vdd / 2.0}]
     set lo [expr {0.2 * $vdd}]
     set hi [expr {0.8 * $vdd}]
@@ -169,6 +183,12 @@ proc char::row {cell corner netlist row dc rundir} {
     dict set map T3 [format $f6 [dict get $t t3]]
     dict set map TSTOP [format $f6 [dict get $t tstop]]
     dict set map COPIES [join $copies \n]
+    # Fine steps through each ramp and 2 ns after it (seq::fine), tran's maximum step elsewhere.
+    set t1 [dict get $t t1]; set t2 [dict get $t t2]; set tr [dict get $t tramp]
+    dict set map FINE [join [seq::fine [list $t1 [expr {$t1 + $tr + $seq::fine_ns}] \
+        $t2 [expr {$t2 + $tr + $seq::fine_ns}]] $fine_spacing] \n]
+    dict set map STEP [format $f6 $seq::step]
+    dict set map TMAX [format $f6 $seq::tmax]
     dict set map MEASURES [join $measures \n]
     set deck [spice::fill [file join $here row.sp] $map [file join $rundir row.sp]]
     set names {qa_rise qa_fall}

@@ -11,19 +11,23 @@
 #                in_place_swap_mode match_footprint never swaps a SERAC cell with a kit cell
 #   inputs       the input pin names, in the order written
 #   output       the output pin name
+#   index_2      the output's load index (pF): as many increasing points above zero as the grid's
+#                index_2 has (setup::output_loads gives it); the tables' index_2, and its last
+#                point is the output's max_capacitance
 #   function     the output's function, Liberty syntax, e.g. !A; its names must be inputs
 #   vih_rise     VIH+ (V): written as input_threshold_pct_rise = 100 * vih_rise / vdd
 #   vih_fall     VIH- (V): written as input_threshold_pct_fall = 100 * vih_fall / vdd
 #   arcs         a list of dicts {related PIN sense SENSE tables TABLES}; SENSE is
 #                positive_unate, negative_unate or non_unate; TABLES holds exactly cell_rise,
 #                cell_fall, rise_transition, fall_transition, rise_power and fall_power, each a
-#                list of 7 rows of 7 numbers: row i at index_1 (input slew, ns) i, column j at
-#                index_2 (load, pF) j of setup.tcl's grid. Every input has exactly one arc.
+#                list of 7 rows of 7 numbers: row i at index_1 (input slew, ns) i of setup.tcl's
+#                grid, column j at point j of index_2 (load, pF). Every input has exactly one arc.
 #   capacitance  a dict PIN -> {rise C fall C} (pF), one entry for each input, no other pin
 #   leakage      a list of {WHEN VALUE} (pW), one per input state, each WHEN given once
 #
 # The file follows the kit's sg13g2_stdcell_typ_1p20V_25C.lib: its units, its 7 x 7 templates
-# (TIMING_DELAY_7x7ds1, POWER_7x7ds1, here with the grid of setup.tcl), its pin attributes. It has
+# (TIMING_DELAY_7x7ds1, POWER_7x7ds1, here with the grid of setup.tcl), its pin attributes. Each
+# table carries its own index_1 and index_2, as the kit's do; index_2 is its output's. It has
 # no date and no time, so that a rebuilt file equals the committed one byte for byte. Numbers are
 # written with %.6g, the input thresholds (% of the corner's supply) with 4 decimals.
 #
@@ -37,7 +41,7 @@
 
 namespace eval liberty {
     variable here [file dirname [file normalize [info script]]]
-    variable keys {corner cell area footprint inputs output function vih_rise vih_fall arcs
+    variable keys {corner cell area footprint inputs output index_2 function vih_rise vih_fall arcs
         capacitance leakage}
     # The four timing tables and the two energy tables of an arc, in the order written.
     variable timing_tables {cell_rise rise_transition cell_fall fall_transition}
@@ -45,10 +49,9 @@ namespace eval liberty {
     variable senses {positive_unate negative_unate non_unate}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable name {^[A-Za-z_][A-Za-z0-9_]*$}
-    # Pin limits of the kit's inverters (sg13g2_inv_1): max_transition on inputs, max and min
-    # capacitance on outputs.
+    # Pin limits of the kit's inverters (sg13g2_inv_1): max_transition on inputs, min_capacitance
+    # on outputs. An output's max_capacitance is the last point of its load index.
     variable max_transition 2.5074
-    variable max_capacitance 0.3
     variable min_capacitance 0.001
     # The process figure of the kit's operating_conditions (process : 1).
     variable process 1
@@ -114,6 +117,24 @@ proc liberty::function_names {function} {
         error "liberty: function '$function' has unbalanced parentheses"
     }
     return [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
+}
+
+# An output's load index V (pF): as many points as the grid's index_2, each a finite number above
+# zero, increasing. Returns them as doubles.
+proc liberty::load_index {v what} {
+    set n2 [llength [::setup::index_2]]
+    if {[catch {llength $v} n] || $n != $n2} {
+        error "liberty: $what is not a list of $n2 loads"
+    }
+    set out {}
+    foreach x $v {
+        set d [positive $x "a load of $what"]
+        if {[llength $out] && $d <= [lindex $out end]} {
+            error "liberty: $what does not increase: [join $v {, }]"
+        }
+        lappend out $d
+    }
+    return $out
 }
 
 # One table M: 7 rows of 7 finite numbers; POSITIVE 1 requires every value above zero.
@@ -199,6 +220,7 @@ proc liberty::check {data} {
     if {$output in $inputs} {
         error "liberty: output pin $output is also an input"
     }
+    set index_2 [load_index [dict get $data index_2] "index_2 of $output"]
     set function [dict get $data function]
     foreach used [function_names $function] {
         if {$used ni $inputs} {
@@ -343,7 +365,7 @@ proc liberty::check {data} {
     }
 
     return [dict create corner $corner vdd $vdd temp $temp cell $cell area $area \
-        footprint $footprint inputs $inputs output $output function $function \
+        footprint $footprint inputs $inputs output $output index_2 $index_2 function $function \
         pct_rise $pct_rise pct_fall $pct_fall arcs $checked capacitance $capacitance \
         leakage $leakage]
 }
@@ -357,12 +379,12 @@ proc liberty::index_text {values} {
     return [join $out ", "]
 }
 
-# A table group at indent PAD.
-proc liberty::table_text {name template rows pad} {
+# A table group at indent PAD, on index_1 of the grid and the output's load index INDEX2.
+proc liberty::table_text {name template rows pad index2} {
     set lines {}
     lappend lines "$pad$name ($template) \{"
     lappend lines "$pad  index_1 (\"[index_text [::setup::index_1]]\");"
-    lappend lines "$pad  index_2 (\"[index_text [::setup::index_2]]\");"
+    lappend lines "$pad  index_2 (\"[index_text $index2]\");"
     lappend lines "$pad  values ( \\"
     set strings {}
     foreach row $rows {
@@ -443,7 +465,6 @@ proc liberty::text {d} {
     variable timing_tables
     variable power_tables
     variable max_transition
-    variable max_capacitance
     variable min_capacitance
     variable delay_template
     variable power_template
@@ -475,7 +496,7 @@ proc liberty::text {d} {
     lappend o "      direction : \"output\";"
     lappend o "      function : \"[dict get $d function]\";"
     lappend o "      min_capacitance : [fmt $min_capacitance];"
-    lappend o "      max_capacitance : [fmt $max_capacitance];"
+    lappend o "      max_capacitance : [fmt [lindex [dict get $d index_2] end]];"
     foreach arc [dict get $d arcs] {
         set tables [dict get $arc tables]
         lappend o "      timing () \{"
@@ -483,7 +504,7 @@ proc liberty::text {d} {
         lappend o "        timing_sense : [dict get $arc sense];"
         lappend o "        timing_type : combinational;"
         foreach key $timing_tables {
-            lappend o [table_text $key $delay_template [dict get $tables $key] "        "]
+            lappend o [table_text $key $delay_template [dict get $tables $key] "        " [dict get $d index_2]]
         }
         lappend o "      \}"
     }
@@ -492,7 +513,7 @@ proc liberty::text {d} {
         lappend o "      internal_power () \{"
         lappend o "        related_pin : \"[dict get $arc related]\";"
         foreach key $power_tables {
-            lappend o [table_text $key $power_template [dict get $tables $key] "        "]
+            lappend o [table_text $key $power_template [dict get $tables $key] "        " [dict get $d index_2]]
         }
         lappend o "      \}"
     }

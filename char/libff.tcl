@@ -10,6 +10,9 @@
 #   clock clear q qn             pin names: the clock (rising edge), the clear (active high), the
 #                                outputs IQ and IQN of the ff group
 #   next_state                   the ff's next_state, e.g. IQN for a toggle
+#   index_2                      dict PIN -> load index (pF) of q and of qn, each as for
+#                                liberty::write: the index_2 of that output's tables, whose last
+#                                point is its max_capacitance
 #   clk_q                        dict of 7 x 7 tables, clock to q: cell_rise cell_fall
 #                                rise_transition fall_transition rise_power fall_power
 #   clk_qn                       the same without the power tables, clock to qn
@@ -34,9 +37,9 @@
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 
 namespace eval liberty {
-    variable ff_keys {corner cell area footprint clock clear q qn next_state clk_q clk_qn clr_q
-        clr_qn clock_power clear_power capacitance recovery removal mpw_clock_high mpw_clock_low
-        mpw_clear leakage}
+    variable ff_keys {corner cell area footprint clock clear q qn next_state index_2 clk_q clk_qn
+        clr_q clr_qn clock_power clear_power capacitance recovery removal mpw_clock_high
+        mpw_clock_low mpw_clear leakage}
     variable cons_template CONSTRAINT_2x2
     variable mpw_template mpw_CONSTRAINT_2x1
     variable passive_template passive_POWER_7x1ds1
@@ -130,6 +133,14 @@ proc liberty::check_ff {data} {
         }
     }
     dict set d next_state $ns
+    set ix [dict get $data index_2]
+    if {[catch {dict size $ix}] || [lsort [dict keys $ix]] ne [lsort [list [dict get $d q] [dict get $d qn]]]} {
+        error "liberty: index_2 must be given for [dict get $d q] and [dict get $d qn] alone"
+    }
+    foreach key {q qn} {
+        set p [dict get $d $key]
+        dict set d index_2 $p [load_index [dict get $ix $p] "index_2 of $p"]
+    }
     set t {cell_rise cell_fall rise_transition fall_transition}
     dict set d clk_q [tables7 [dict get $data clk_q] [concat $t rise_power fall_power] $t "clock to q"]
     dict set d clk_qn [tables7 [dict get $data clk_qn] $t $t "clock to qn"]
@@ -217,8 +228,8 @@ proc liberty::group_text {name template index1 index2 rows pad} {
 proc liberty::text_ff {d} {
     variable delay_template; variable power_template; variable cons_template; variable mpw_template
     variable passive_template; variable cons_index; variable max_transition
-    variable max_capacitance; variable min_capacitance
-    set i1 [::setup::index_1]; set i2 [::setup::index_2]
+    variable min_capacitance
+    set i1 [::setup::index_1]
     set cell [dict get $d cell]
     set ck [dict get $d clock]; set cl [dict get $d clear]; set q [dict get $d q]; set qn [dict get $d qn]
     set o [head_lines $d 50 50 "/* $cell at [dict get $d corner]\
@@ -250,9 +261,10 @@ proc liberty::text_ff {d} {
     # Outputs.
     foreach pin [list $q $qn] fn {IQ IQN} ck_key {clk_q clk_qn} cl_key {clr_q clr_qn} \
             cl_sense {negative_unate positive_unate} cl_type {clear preset} {
+        set i2 [dict get $d index_2 $pin]
         lappend o "    pin ($pin) \{" "      direction : \"output\";" "      function : \"$fn\";" \
             "      min_capacitance : [fmt $min_capacitance];" \
-            "      max_capacitance : [fmt $max_capacitance];"
+            "      max_capacitance : [fmt [lindex $i2 end]];"
         set tb [dict get $d $ck_key]
         lappend o "      timing () \{" "        related_pin : \"$ck\";" \
             "        timing_sense : non_unate;" "        timing_type : rising_edge;"

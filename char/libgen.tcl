@@ -18,7 +18,9 @@
 #                setup.tcl, a rise_constraint or fall_constraint of type min_pulse_width 2 values on
 #                the constraint index),
 #                power (a list of {related PIN|"" tables {rise_power|fall_power ROWS ...}}: 7 x 7
-#                on an output, 7 values on an input)
+#                on an output, 7 values on an input),
+#                index_2 (an output only: its load index, pF, as for liberty::write: the index_2 of
+#                its tables; its attrs must hold max_capacitance, equal to the index's last point)
 #   leakage    a list of {WHEN VALUE} (pW), each WHEN once
 # Delays and transitions must be above zero, pulse widths too; energies may have any sign. Every
 # error starts with "liberty:"; a failed call leaves no OUT.
@@ -66,6 +68,19 @@ proc liberty::check_gen {data} {
         lappend names $name
         set dir [dict get $p direction]
         if {$dir ni {input output}} { error "liberty: pin $name has direction '$dir'" }
+        if {$dir eq "output"} {
+            if {![dict exists $p index_2]} { error "liberty: output $name has no index_2" }
+            set i2 [load_index [dict get $p index_2] "index_2 of $name"]
+            dict set p index_2 $i2
+            set attrs [dict get $p attrs]
+            if {[catch {dict get $attrs max_capacitance} mc] || ![string is double -strict $mc]
+                    || abs($mc - [lindex $i2 end]) > 1e-9} {
+                error "liberty: output $name: max_capacitance is '[expr {[dict exists $attrs max_capacitance] ? $mc : ""}]',\
+                    not the last point of its index_2, [fmt [lindex $i2 end]] pF"
+            }
+        } elseif {[dict exists $p index_2]} {
+            error "liberty: input $name has an index_2"
+        }
         set timing {}
         foreach t [dict get $p timing] {
             set related [dict get $t related]
@@ -129,7 +144,7 @@ proc liberty::check_gen {data} {
 proc liberty::text_gen {d} {
     variable delay_template; variable power_template; variable mpw_template
     variable passive_template; variable cons_index
-    set i1 [::setup::index_1]; set i2 [::setup::index_2]
+    set i1 [::setup::index_1]
     set cell [dict get $d cell]
     set o [head_lines $d 50 50 "/* $cell at [dict get $d corner]\
         ([dict get [::setup::corner [dict get $d corner]] section], [fmt [dict get $d vdd]] V,\
@@ -157,6 +172,7 @@ proc liberty::text_gen {d} {
     }
     set p8 "        "
     foreach p [dict get $d pins] {
+        set i2 [expr {[dict exists $p index_2] ? [dict get $p index_2] : ""}]
         lappend o "    pin ([dict get $p name]) \{" "      direction : \"[dict get $p direction]\";"
         foreach {k v} [dict get $p attrs] {
             lappend o "      $k : [expr {[string is double -strict $v] ? [fmt $v] : $v}];"

@@ -7,7 +7,7 @@
 #   libread::unique_group BODY NAME WHAT PATH -> the one group NAME of BODY, or ""
 #   libread::numbers ARGS WHAT PATH LINE  -> the numbers of a complex attribute's arguments
 #   libread::table GROUP WHAT PATH KEYS   -> the indices KEYS and the values of a table group
-#   libread::middle GROUP WHAT PATH       -> the middle point of a two-index table group
+#   libread::at GROUP SLEW LOAD WHAT PATH -> a two-index table group at one of its points
 #
 # The reader takes what Liberty files hold: groups `name (args) { ... }`, simple attributes
 # `name : value ;`, complex attributes `name (args) ;`, quoted strings, /* */ comments and
@@ -21,8 +21,7 @@
 # values attribute: one string of index_2 values for each index_1 point, or, with index_1 alone,
 # one string of index_1 values. A missing or repeated index or values, an empty index, a count
 # of rows or values that does not match the indices, and an index or table value that is not a
-# finite number fail. The middle point of a table needs an odd number of points on each index:
-# the 4th of 7 on the kit's grid.
+# finite number fail. A table is read at a point only where that point is on both of its indices.
 #
 # Every error starts with "libread:" and names the file, and the line where it can. The procs are
 # those of the global namespace ::libread, whatever namespace the file is sourced from.
@@ -325,22 +324,28 @@ proc ::libread::table {group what path {keys {index_1 index_2}}} {
     return [dict create index_1 [dict get $ix index_1] index_2 [dict get $ix index_2] rows $table]
 }
 
-# A two-index table group (cell_rise, cell_fall, ...): dict slew, load (the middle index values),
-# value (the middle value), i, j (the middle point, from 0), n1, n2 (the point counts).
-proc ::libread::middle {group what path} {
+# A two-index table group (cell_rise, cell_fall, ...) at the point SLEW (ns, on index_1) and LOAD
+# (pF, on index_2), each of which must be a point of the table's own index (within 1e-9): dict
+# slew, load, value, i, j (the point, from 0), n1, n2 (the point counts).
+proc ::libread::at {group slew load what path} {
     set line [lindex $group 4]
     set t [table $group $what $path {index_1 index_2}]
-    foreach key {index_1 index_2} {
-        set n [llength [dict get $t $key]]
-        if {$n % 2 == 0} {
-            error "libread: $path line $line: $what $key has $n points, an even number, so no\
-                middle point"
+    set pos {}
+    foreach key {index_1 index_2} want [list $slew $load] {
+        set k -1
+        set i 0
+        foreach v [dict get $t $key] {
+            if {abs($v - $want) <= 1e-9} { set k $i; break }
+            incr i
         }
+        if {$k < 0} {
+            error "libread: $path line $line: $what $key has no point $want\
+                ([join [dict get $t $key] {, }])"
+        }
+        lappend pos $k
     }
-    set n1 [llength [dict get $t index_1]]
-    set n2 [llength [dict get $t index_2]]
-    set i [expr {($n1 - 1) / 2}]
-    set j [expr {($n2 - 1) / 2}]
+    lassign $pos i j
     return [dict create slew [lindex [dict get $t index_1] $i] load [lindex [dict get $t index_2] $j] \
-        value [lindex [dict get $t rows] $i $j] i $i j $j n1 $n1 n2 $n2]
+        value [lindex [dict get $t rows] $i $j] i $i j $j \
+        n1 [llength [dict get $t index_1]] n2 [llength [dict get $t index_2]]]
 }

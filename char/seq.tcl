@@ -31,15 +31,22 @@ namespace eval seq {
     # Constraint grid, ns: the kit's CONSTRAINT_4x4 end points, the smallest and largest slew
     # that max_transition allows; a 2 x 2 table (design review, finding O2).
     variable cons_index {0.0186 2.5074}
-    # Settling after an edge, ns, per corner. The slowest output of the grid is Q at 300 fF,
-    # charged through the slave's two series 0.15 um devices; every copy must be within 10% of
-    # its rail at the end of each window, which each run checks.
-    variable settle_ns {typ_1p20V_25C 45.0 slow_1p08V_125C 70.0}
+    # Settling after an edge, ns, per corner; every copy must be within 1% of its rail at the end
+    # of each window, which each run checks (window_share). The slowest point is the last load of
+    # an output's own index (setup::output_loads), where its transition at the middle slew is
+    # about 2.5 ns at typ_1p20V_25C: with 45 and 70 ns windows, the slowest copy of serac_tcnt_1
+    # (Q at 65 fF, Q_N at 128.3 fF) came within 1% of its rail 6.5 ns after the ramp at
+    # typ_1p20V_25C and 11.5 ns at slow_1p08V_125C (clk and clr rows 1, 4 and 7, 2026-12-23).
+    # On the kit's `_1` index (300 fF) these windows were 45 and 70 ns.
+    variable settle_ns {typ_1p20V_25C 10.0 slow_1p08V_125C 16.0}
     # Window after an input edge that switches no output, ns beyond the ramp: the inner nodes
     # settle within it.
     variable quiet 5.0
     # Settling after a constraint trial's last edge, ns.
     variable trial_settle 4.0
+    # A recovery or removal trial starts from its operating point (clear high, clock low) and its
+    # first edge starts this long after 0, ns.
+    variable trial_lead 1.0
     # Load on each output in a constraint trial, pF: the grid's smallest (index_2). Unloaded, the
     # clock's high pulse width at typ_1p20V_25C read 202.3 ps, and signoff's arcs check found the
     # cell failing at 212.4 ps with 1 fF on Q and on Q_N (a first run).
@@ -58,6 +65,10 @@ namespace eval seq {
     variable resolution 0.001
     variable widen_max 32
     variable settled_share 0.10
+    # A table run's outputs at the end of each window, share of the supply: within 1% of their
+    # rails, as in char/row.sp, so that a window cut short fails, and the charge that a load still
+    # draws after the window (at most 1% of C VDD) stays small beside the edge's energy.
+    variable window_share 0.01
 }
 source [file join $seq::here setup.tcl]
 source [file join $seq::here spice.tcl]
@@ -216,6 +227,11 @@ proc seq::fine {spans spacing} {
     return [list "VFINE fine 0 PWL(0n 0 [join $pts] [format %.4fn [expr {$b + 1.0}]] 0)" "RFINE fine 0 1k"]
 }
 
+# The head of every deck of char/seq.tcl and char/arcs.tcl. KLU (.option klu) solves the matrix:
+# on clk row 4 of serac_tcnt_1 at slow_1p08V_125C (14 copies) ngspice's rusage gave a factor time
+# of 1.04 s with KLU against 3.16 s with its own sparse solver, 8.97 against 12.48 s in all, and
+# on one recovery trial (one copy) 0.98 against 1.19 s (mean of three runs); the same time points
+# and the same measures to the last digit printed (runs while this was written, 2026-12-23).
 proc seq::deck_head {def corner netlist title} {
     set c [setup::corner $corner]
     return [list "* $title" \
@@ -225,7 +241,7 @@ proc seq::deck_head {def corner netlist title} {
         ".lib cornerMOSlv.lib [dict get $c section]" \
         ".include [file normalize $netlist]" \
         ".temp [dict get $c temp]" \
-        ".option seed=1 trtol=1" ""]
+        ".option klu seed=1 trtol=1" ""]
 }
 
 proc seq::write_deck {path lines} {
@@ -237,6 +253,27 @@ proc seq::write_deck {path lines} {
     return $path
 }
 
+# The load index of each output, dict q and qn (pF): setup::output_loads of the cell's definition.
+proc seq::output_loads {def roles} {
+    return [dict create q [setup::output_loads $def [dict get $roles q]] \
+        qn [setup::output_loads $def [dict get $roles qn]]]
+}
+
+# The number of loads of LOADS (dict q and qn), which must be the same for both outputs.
+proc seq::load_count {loads} {
+    foreach key {q qn} {
+        if {![dict exists $loads $key]} {
+            error "seq: no load index for $key"
+        }
+    }
+    set n [llength [dict get $loads q]]
+    if {$n == 0 || [llength [dict get $loads qn]] != $n} {
+        error "seq: the load indices of q and qn have [llength [dict get $loads q]] and\
+            [llength [dict get $loads qn]] points; a row needs the same number, above zero"
+    }
+    return $n
+}
+
 proc seq::check_row {row} {
     set slews [setup::index_1]
     if {![string is integer -strict $row] || $row < 1 || $row > [llength $slews]} {
@@ -245,8 +282,9 @@ proc seq::check_row {row} {
     return [lindex $slews [expr {$row - 1}]]
 }
 
-# One row of the clock tables: the clock's slew at index_1 point ROW, the seven loads of index_2
-# on Q (copies 1 to 7, Q_N open) and on Q_N (copies 8 to 14, Q open). The clear is held high at
+# One row of the clock tables: the clock's slew at index_1 point ROW, the seven loads of Q's own
+# index (setup::output_loads) on Q (copies 1 to 7, Q_N open) and the seven of Q_N's on Q_N (copies
+# 8 to 14, Q open). The clear is held high at
 # the start and released with a fast edge; then four clock edges: rising (Q 0 -> 1), falling,
 # rising (Q 1 -> 0), falling, each with a window of ramp + settle.
 #   cell_rise/rise_transition of Q: first rising edge; cell_fall/fall_transition: second.
@@ -263,7 +301,7 @@ proc seq::clk_row {cell corner netlist row leak rundir} {
     set roles [roles $def]
     set settle [settle_for $corner]
     set slew [check_row $row]
-    set loads [setup::index_2]
+    set loads [output_loads $def $roles]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
     # Windows 1 and 3 (rising clock, the outputs switch) last ramp + settle; windows 2 and 4
@@ -278,16 +316,18 @@ proc seq::clk_row {cell corner netlist row leak rundir} {
     lappend lines [pwl VCLR clr [list 0 $vdd $t0 $vdd [expr {$t0 + 0.05}] 0]]
     lappend lines [pwl VCLK clk [list 0 0 $w1 0 [expr {$w1 + $tr}] $vdd $w2 $vdd [expr {$w2 + $tr}] 0 \
         $w3 0 [expr {$w3 + $tr}] $vdd $w4 $vdd [expr {$w4 + $tr}] 0]]
+    # Fine steps through the windows where the outputs switch (1 and 3); on the falling clock no
+    # output moves, and the energy and charge integrals of windows 2 and 4 follow tran's own step.
     set spans {}
-    foreach w [list $w1 $w2 $w3 $w4] { lappend spans $w [expr {$w + $tr + $fine_ns}] }
+    foreach w [list $w1 $w3] { lappend spans $w [expr {$w + $tr + $fine_ns}] }
     lappend lines {*}[fine $spans $fine_spacing]
     set half [expr {$vdd / 2.0}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set meas {}
     set names {}
-    set n [llength $loads]
+    set n [load_count $loads]
     for {set k 1} {$k <= 2 * $n} {incr k} {
         set onq [expr {$k <= $n}]
-        set load [lindex $loads [expr {($k - 1) % $n}]]
+        set load [lindex [dict get $loads [expr {$onq ? "q" : "qn"}]] [expr {($k - 1) % $n}]]
         lappend lines {*}[copy $def $roles $k [dict create clock clk clear clr q q$k qn qn$k] $vdd]
         lappend lines "CL$k [expr {$onq ? "q$k" : "qn$k"}] 0 ${load}p"
         set out [expr {$onq ? "q$k" : "qn$k"}]
@@ -317,10 +357,11 @@ proc seq::clk_row {cell corner netlist row leak rundir} {
     return [clk_figures $m $roles $vdd $loads $wins $leak $slew $row]
 }
 
-# The figures of a clock row from its measures (see seq::clk_row).
+# The figures of a clock row from its measures (see seq::clk_row). LOADS is a dict: q and qn, the
+# load index of each output (pF).
 proc seq::clk_figures {m roles vdd loads wins leak slew row} {
-    variable settled_share
-    set n [llength $loads]
+    variable window_share
+    set n [load_count $loads]
     set r [dict create slew $slew row $row loads $loads]
     foreach key {q_rise q_fall q_rise_tr q_fall_tr qn_rise qn_fall qn_rise_tr qn_fall_tr q_rise_power q_fall_power} {
         dict set r $key {}
@@ -328,7 +369,7 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
     foreach w {1 2 3 4} { set wsec($w) [expr {[lindex $wins [expr {$w - 1}]] * 1e-9}] }
     for {set k 1} {$k <= 2 * $n} {incr k} {
         set onq [expr {$k <= $n}]
-        set load [expr {[lindex $loads [expr {($k - 1) % $n}]] * 1e-12}]
+        set load [expr {[lindex [dict get $loads [expr {$onq ? "q" : "qn"}]] [expr {($k - 1) % $n}]] * 1e-12}]
         foreach key {d1 d2 s1 s2} {
             set v [spice::value $m ${key}_$k]
             if {$v <= 0} {
@@ -342,8 +383,8 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
         set second [expr {$onq ? 0.0 : $vdd}]
         foreach w {1 2 3 4} want [list $first $first $second $second] {
             set v [spice::value $m end_${k}_$w]
-            if {abs($v - $want) > $settled_share * $vdd} {
-                error "seq: copy $k is at $v V at the end of window $w, not within 10% of $want V"
+            if {abs($v - $want) > $window_share * $vdd} {
+                error "seq: copy $k is at $v V at the end of window $w, not within 1% of $want V"
             }
         }
         if {$onq} {
@@ -389,8 +430,8 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
     set roles [roles $def]
     set settle [settle_for $corner]
     set slew [check_row $row]
-    set loads [setup::index_2]
-    set n [llength $loads]
+    set loads [output_loads $def $roles]
+    set n [load_count $loads]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
     # Window 1 (the clear rises, the outputs switch) lasts ramp + settle; windows 2 to 4 (no
@@ -407,9 +448,8 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
     set lines [deck_head $def $corner $netlist "clr row $row: clear slew $slew ns"]
     lappend lines [pwl VCLR clr [list 0 0 $w1 0 [expr {$w1 + $tr}] $vdd $w2 $vdd [expr {$w2 + $tr}] 0 \
         $w3 0 [expr {$w3 + $tr}] $vdd $w4 $vdd [expr {$w4 + $tr}] 0]]
-    set spans {}
-    foreach w [list $w1 $w2 $w3 $w4] { lappend spans $w [expr {$w + $tr + $fine_ns}] }
-    lappend lines {*}[fine $spans $fine_spacing]
+    # Fine steps through window 1 alone, where the outputs switch.
+    lappend lines {*}[fine [list $w1 [expr {$w1 + $tr + $fine_ns}]] $fine_spacing]
     lappend lines "VCKH ckh 0 $vdd" "VCKL ckl 0 0"
     set ics {}
     set half [expr {$vdd / 2.0}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
@@ -418,7 +458,7 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
         set group [expr {($k - 1) / $n}]
         set onq [expr {$group % 2 == 0}]
         set clk [expr {$group < 2 ? "ckh" : "ckl"}]
-        set load [lindex $loads [expr {($k - 1) % $n}]]
+        set load [lindex [dict get $loads [expr {$onq ? "q" : "qn"}]] [expr {($k - 1) % $n}]]
         lappend lines {*}[copy $def $roles $k [dict create clock $clk clear clr q q$k qn qn$k] $vdd]
         lappend ics {*}[initial $def $roles $k [expr {$clk eq "ckh"}] 1 $vdd]
         set out [expr {$onq ? "q$k" : "qn$k"}]
@@ -447,10 +487,10 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
 }
 
 # The figures of a clear row from its measures (see seq::clr_row). Where two clock states give
-# a delay, the larger is taken, and with it its transition and energy.
+# a delay, the larger is taken, and with it its transition and energy. LOADS as for clk_figures.
 proc seq::clr_figures {m roles vdd loads wins leak slew row} {
-    variable settled_share
-    set n [llength $loads]
+    variable settled_share; variable window_share
+    set n [load_count $loads]
     set r [dict create slew $slew row $row loads $loads]
     foreach key {q_fall q_fall_tr qn_rise qn_rise_tr q_clear_power} {
         dict set r $key {}
@@ -467,8 +507,8 @@ proc seq::clr_figures {m roles vdd loads wins leak slew row} {
         }
         foreach w {1 2 3 4} {
             set v [spice::value $m end_${k}_$w]
-            if {abs($v - $after) > $settled_share * $vdd} {
-                error "seq: copy $k is at $v V at the end of window $w, not within 10% of $after V"
+            if {abs($v - $after) > $window_share * $vdd} {
+                error "seq: copy $k is at $v V at the end of window $w, not within 1% of $after V"
             }
         }
         foreach key {d s} {
@@ -628,12 +668,22 @@ proc seq::kinds {} {
 
 # The stimulus of one trial: clock and clear points, the time to read Q, and the level wanted.
 proc seq::trial_stimulus {kind d s1 s2 vdd} {
-    variable trial_settle
+    variable trial_settle; variable trial_lead
     set f [expr {0.0186 / 0.6}]
     set r1 [expr {$s1 / 0.6}]
     set r2 [expr {$s2 / 0.6}]
-    # The event's reference time: far enough that any ramp has ended before.
-    set te [expr {3.0 + $r1 + $r2 + abs($d)}]
+    # The event's reference time: far enough that any ramp has ended before. A recovery or
+    # removal trial has no set-up phase: its first edge starts trial_lead after 0, and the run
+    # ends trial_settle after the later edge's end. (A first form started every trial's event
+    # at 3 ns + both ramps + |d| and ended it both ramps + |d| + 4 ns later: up to 24.9 ns a
+    # trial at 2.5074 ns against 12.3 ns now.)
+    if {$kind in {recovery removal}} {
+        set te [expr {$trial_lead + max(abs($d) + $r1 / 2, $r2 / 2)}]
+        set tend [expr {$te + abs($d) + ($r1 + $r2) / 2 + $trial_settle}]
+    } else {
+        set te [expr {3.0 + $r1 + $r2 + abs($d)}]
+        set tend [expr {$te + abs($d) + $r1 + $r2 + $trial_settle}]
+    }
     switch -- $kind {
         recovery {
             # clear falls (slew s1) with its midpoint at te - d; clock rises (slew s2) at te.
@@ -671,7 +721,6 @@ proc seq::trial_stimulus {kind d s1 s2 vdd} {
             error "seq: unknown constraint kind '$kind'"
         }
     }
-    set tend [expr {$te + abs($d) + $r1 + $r2 + $trial_settle}]
     return [dict create clock $clk clear $clr tend $tend want $want]
 }
 

@@ -17,10 +17,12 @@
 # then | (Liberty Reference Manual, pin group, function attribute), Verilog binds & before ^, so
 # every binary operation is written in parentheses; !!X is written X. The specify block has one
 # path per timing arc, (A => Y) = (rise, fall), with rise = cell_rise and fall = cell_fall read at
-# the middle point of the table's own index_1 (input slew) and index_2 (load): the 4th of 7 points
-# on the kit's grid, 0.3294 ns and 0.0648 pF. Every cell_rise and cell_fall of the cell must have
-# the same middle point, which the header states. Delays are in ns; `timescale 1ns/1ps rounds
-# them to 1 ps. Every delay written is a value of its table, as signoff's liberty check wants.
+# the library's stated point (setup::stated; SERAC architecture, section 6): input slew 0.3294 ns,
+# a point of every table's own index_1, and load 0.0234 pF, a point of every output's own index_2,
+# whatever its end. The outputs of one cell may have load indices of their own; the stated point
+# is on each of them, and the header states it. A table that lacks it fails. Delays are in ns;
+# `timescale 1ns/1ps rounds them to 1 ps. Every delay written is a value of its table, as
+# signoff's liberty check wants.
 #
 # A three-state output (a pin with three_state, the condition under which it floats) is written
 # assign Z = OE ? A : 1'bz; for three_state "!OE" (a negated pin), and assign Z = C ? 1'bz : F;
@@ -57,7 +59,7 @@
 #     table of the releasing edge (fall_constraint for a clear on CLR, rise_constraint for one on
 #     !CLR); min_pulse_width of a pin against itself -> $width(posedge PIN, ...) from
 #     rise_constraint (a high pulse) and $width(negedge PIN, ...) from fall_constraint.
-# Delays are read as above, at the middle point. Each constraint table is read at its first
+# Delays are read as above, at the stated point. Each constraint table is read at its first
 # point, the smallest slew on each index (the tables are 2 x 2 and 1 x 2, with no middle): every
 # index must increase, every constraint table must have the same first point on index_1, and every
 # two-index one the same on index_2; the header states them. A pulse width must be above zero;
@@ -84,11 +86,11 @@
 # A missing file, garbled Liberty, no cell CELL (or two), a cell with no timing arc, an output
 # without function, a pin that is neither input nor output, an arc without cell_rise or
 # cell_fall, a table without index_1 or index_2, a table whose point count does not match its
-# indices, an even number of index points, an index or table value that is not a finite number,
-# a cell_rise or cell_fall not above zero at the middle point, a timing group with a `when'
-# (state-dependent paths and checks are not written, but for a latch's release arc), a cell with
-# ff_bank, latch_bank, statetable, bus or bundle groups or with both ff and latch groups, and a
-# function with any other character or a name that is not an input all fail. In a combinational
+# indices, a delay table whose indices lack the stated point, an index or table value that is not
+# a finite number, a cell_rise or cell_fall not above zero at the stated point, a timing group
+# with a `when' (state-dependent paths and checks are not written, but for a latch's release
+# arc), a cell with ff_bank, latch_bank, statetable, bus or bundle groups or with both ff and latch
+# groups, and a function with any other character or a name that is not an input all fail. In a combinational
 # cell a timing type other than combinational, three_state_enable and three_state_disable fails;
 # so do a three_state with any other character or naming anything but an input, an enable or
 # disable arc on an output without three_state or from a pin that three_state does not name, a
@@ -117,8 +119,11 @@
 
 namespace eval verilog {
     variable name {^[A-Za-z_][A-Za-z0-9_]*$}
+    # The point {slew ns, load pF} at which delays are read; read_cell sets it.
+    variable point {}
 }
 source [file join [file dirname [file normalize [info script]]] libread.tcl]
+namespace eval :: [list source [file join [file dirname [file normalize [info script]]] setup.tcl]]
 
 # ---------------------------------------------------------------------------------------------
 # The function: Liberty -> Verilog.
@@ -225,11 +230,12 @@ proc verilog::fn_not {tv pv function inputs names} {
 # ---------------------------------------------------------------------------------------------
 # The tables.
 
-# The middle point of a delay table (libread::middle), which must be above zero.
+# A delay table at the stated point (libread::at), which must be above zero there.
 proc verilog::delay {group what path} {
-    set m [libread::middle $group $what $path]
+    variable point
+    set m [libread::at $group {*}$point $what $path]
     if {[dict get $m value] <= 0} {
-        error "verilog: $path line [lindex $group 4]: $what at the middle point is\
+        error "verilog: $path line [lindex $group 4]: $what at the stated point is\
             [dict get $m value], not above zero"
     }
     return $m
@@ -375,7 +381,7 @@ proc verilog::ff_output {path line out function ff {kind ff}} {
 }
 
 # The arcs to the outputs of an ff cell: a list of path dicts from, to, type, sense, edge, data
-# (Verilog), line, and cell_rise and cell_fall (libread::middle; one of them for clear and preset).
+# (Verilog), line, and cell_rise and cell_fall (verilog::delay; one of them for clear and preset).
 proc verilog::ff_paths {path cell ff outputs pins functions} {
     lassign [dict get $ff clock] clock cedge
     set wanted [expr {$cedge eq "posedge" ? "rising_edge" : "falling_edge"}]
@@ -802,10 +808,17 @@ proc verilog::ff_checks {path cell ff inputs pins} {
 # The writer.
 
 # Read cell CELL of the Liberty file LIB: dict library, pins (list of {name direction}),
-# functions (dict output -> Verilog expression, Liberty text), paths (list of dicts), point (the
-# middle point), and for an ff cell ff (read_ff), checks and cpoint (ff_checks).
-proc verilog::read_cell {lib cell} {
+# functions (dict output -> Verilog expression, Liberty text), paths (list of dicts), point (dict
+# slew, load: the point AT {slew ns, load pF} at which the delays are read, setup::stated unless
+# given), and for an ff cell ff (read_ff), checks and cpoint (ff_checks).
+proc verilog::read_cell {lib cell {at ""}} {
     variable name
+    variable point
+    set point [expr {$at eq "" ? [::setup::stated] : $at}]
+    if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+            || ![string is double -strict [lindex $point 1]]} {
+        error "verilog: the stated point '$point' is not {slew load}"
+    }
     set top [libread::parse $lib]
     set libs [libread::find $top group library]
     if {[llength $libs] != 1 || [llength $top] != 1} {
@@ -1014,35 +1027,12 @@ proc verilog::read_cell {lib cell} {
     if {![llength $paths]} {
         error "verilog: $lib: cell $cell has no timing arc"
     }
-    # One stated point for the whole cell: that of the first table read.
-    set first ""
-    foreach d $paths {
-        foreach key {cell_rise cell_fall en_cell_rise en_cell_fall dis_cell_rise dis_cell_fall} {
-            if {![dict exists $d $key]} {
-                continue
-            }
-            set m [dict get $d $key]
-            if {$first eq ""} {
-                set first $m
-            } elseif {[dict get $m slew] != [dict get $first slew]
-                || [dict get $m load] != [dict get $first load]} {
-                set label [string map {en_cell_rise "cell_rise of three_state_enable"
-                    en_cell_fall "cell_fall of three_state_enable"
-                    dis_cell_rise "cell_rise of three_state_disable"
-                    dis_cell_fall "cell_fall of three_state_disable"} $key]
-                error "verilog: $lib line [dict get $d line]: $label of [dict get $d from] ->\
-                    [dict get $d to] has its middle point at [dict get $m slew] ns,\
-                    [dict get $m load] pF, not at [dict get $first slew] ns,\
-                    [dict get $first load] pF as the first table"
-            }
-        }
-    }
     set ordered {}
     foreach pin [concat $outputs $inputs] {
         lappend ordered [list $pin [expr {$pin in $outputs ? "output" : "input"}]]
     }
     set d [dict create library $library pins $ordered functions $functions paths $paths \
-        point $first]
+        point [dict create slew [lindex $point 0] load [lindex $point 1]]]
     dict set d seq $seq
     if {$seq ne ""} {
         dict set d ff $ff
@@ -1052,12 +1042,12 @@ proc verilog::read_cell {lib cell} {
     return $d
 }
 
-proc verilog::write {lib cell out} {
+proc verilog::write {lib cell out {at ""}} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
         error "verilog: cell name '$cell' is not a plain name"
     }
     file delete -force $out
-    set d [read_cell $lib $cell]
+    set d [read_cell $lib $cell $at]
     set point [dict get $d point]
     set kind [dict get $d seq]
     set seq [expr {$kind ne ""}]
@@ -1076,11 +1066,10 @@ proc verilog::write {lib cell out} {
     set o {}
     lappend o "// $cell: Verilog model generated by char/write_verilog.tcl from the Liberty file\
         [file tail $lib] (library [dict get $d library]); do not edit."
-    lappend o "// Path delays (ns): cell_rise and cell_fall at the middle point of each table, input\
-        slew [dict get $point slew] ns"
-    lappend o "// (index_1, point [expr {[dict get $point i] + 1}] of [dict get $point n1]) and load\
-        [dict get $point load] pF (index_2, point [expr {[dict get $point j] + 1}] of\
-        [dict get $point n2])."
+    lappend o "// Path delays (ns): cell_rise and cell_fall of each table at the library's stated\
+        point,"
+    lappend o "// input slew [dict get $point slew] ns (index_1) and load [dict get $point load] pF\
+        (index_2, a point of every output's load index)."
     if {$seq} {
         lappend o "// A clear arc has cell_fall alone, a preset arc cell_rise alone: that one value\
             stands for both."

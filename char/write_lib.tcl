@@ -20,7 +20,8 @@ set script char/write_lib.tcl
 # The Liberty of a latch or tristate cell from the results of char/arcs.tcl in BASE, as cell.tcl's
 # `liberty` describes it: state (the latch group, or ""), and for each pin, in order, a dict:
 #   direction, attrs (written as given; the word OFFCAP stands for the output's capacitance with
-#   its driver off, from the offcap job), timing (each {related type sense when from}: FROM names
+#   its driver off, from the offcap job, and MAXCAP for the last point of the output's load index,
+#   setup::output_loads), timing (each {related type sense when from}: FROM names
 #   one or two tables of `tables`; a table whose output rises gives cell_rise and
 #   rise_transition, one that falls cell_fall and fall_transition), power (each {related from}: the tables' energies as rise_power or
 #   fall_power by the output's edge), cap (the table whose row 4 gives the input's capacitance),
@@ -39,8 +40,8 @@ proc write_gen {cell corner def base} {
             set path [file join $base $name$row row.dict]
             set r [char::read_dict $path {slew loads delay transition energy back_energy cap}]
             if {[dict get $r slew] != [lindex [setup::index_1] [expr {$row - 1}]]
-                    || [dict get $r loads] ne [setup::index_2]} {
-                error "$path: slew or loads are not the grid's row $row"
+                    || [dict get $r loads] ne [setup::output_loads $def [dict get $spec out]]} {
+                error "$path: slew or loads are not the grid's row $row on [dict get $spec out]'s load index"
             }
             foreach k {delay transition energy} { dict lappend t $k [dict get $r $k] }
             dict lappend t back [dict get $r back_energy]
@@ -54,6 +55,8 @@ proc write_gen {cell corner def base} {
         foreach {k v} [dict get $p attrs] {
             if {$v eq "OFFCAP"} {
                 set v [dict get [char::read_dict [file join $base offcap offcap.dict] {cap}] cap]
+            } elseif {$v eq "MAXCAP"} {
+                set v [lindex [setup::output_loads $def $pin] end]
             }
             lappend attrs $k $v
         }
@@ -90,7 +93,11 @@ proc write_gen {cell corner def base} {
             foreach {k name} [dict get $p back] { dict set pt $k [dict get $tables $name back] }
             lappend power [dict create related "" tables $pt]
         }
-        lappend pins [dict create name $pin direction [dict get $p direction] attrs $attrs             timing $timing power $power]
+        set pd [dict create name $pin direction [dict get $p direction] attrs $attrs timing $timing power $power]
+        if {[dict get $p direction] eq "output"} {
+            dict set pd index_2 [setup::output_loads $def $pin]
+        }
+        lappend pins $pd
     }
     set leakage {}
     foreach state [dict get $leak states] {
@@ -128,10 +135,12 @@ proc write_ff {cell corner def base} {
             cap_rise cap_fall}]
         set r [char::read_dict [file join $base clr$row row.dict] {slew loads q_fall q_fall_tr qn_rise \
             qn_rise_tr q_clear_power clear_rise_power clear_fall_power cap_rise cap_fall}]
+        set loads [seq::output_loads $def $roles]
         foreach x [list $c $r] path [list clk$row clr$row] {
             if {[dict get $x slew] != [lindex [setup::index_1] [expr {$row - 1}]]
-                || [dict get $x loads] ne [setup::index_2]} {
-                error "[file join $base $path row.dict]: slew or loads are not the grid's row $row"
+                || [dict get $x loads q] ne [dict get $loads q] || [dict get $x loads qn] ne [dict get $loads qn]} {
+                error "[file join $base $path row.dict]: slew or loads are not the grid's row $row on\
+                    the outputs' load indices"
             }
         }
         foreach {key src} {cell_rise q_rise cell_fall q_fall rise_transition q_rise_tr \
@@ -174,6 +183,8 @@ proc write_ff {cell corner def base} {
         footprint [dict get $def footprint] \
         clock [dict get $roles clock] clear [dict get $roles clear] q [dict get $roles q] qn [dict get $roles qn] \
         next_state [dict get $ff next_state] \
+        index_2 [dict create [dict get $roles q] [setup::output_loads $def [dict get $roles q]] \
+            [dict get $roles qn] [setup::output_loads $def [dict get $roles qn]]] \
         clk_q $clk_q clk_qn $clk_qn clr_q $clr_q clr_qn $clr_qn \
         clock_power [dict create fall_power $clock_fall] \
         clear_power [dict create rise_power $clear_rise fall_power $clear_fall] \
@@ -242,8 +253,9 @@ if {[catch {
     for {set row 1} {$row <= $nrows} {incr row} {
         set r [char::read_dict [file join $base row$row row.dict] [concat $keys slew loads cap_rise cap_fall]]
         if {[dict get $r slew] != [lindex [setup::index_1] [expr {$row - 1}]]
-            || [dict get $r loads] ne [setup::index_2]} {
-            error "[file join $base row$row row.dict]: slew or loads are not the grid's row $row"
+            || [dict get $r loads] ne [setup::output_loads $def $out_pin]} {
+            error "[file join $base row$row row.dict]: slew or loads are not the grid's row $row on\
+                $out_pin's load index"
         }
         foreach key $keys {
             dict lappend tables $key [dict get $r $key]
@@ -257,7 +269,7 @@ if {[catch {
         corner $corner cell $cell \
         area [format %.4f [expr {$sites * 0.48 * 3.78}]] \
         footprint [dict get $def footprint] \
-        inputs [list $in] output $out_pin function $function \
+        inputs [list $in] output $out_pin index_2 [setup::output_loads $def $out_pin] function $function \
         vih_rise [dict get $dc vih_rise] vih_fall [dict get $dc vih_fall] \
         arcs [list [dict create related $in sense [lindex $arcs 0 2] tables $tables]] \
         capacitance [dict create $in $cap] \

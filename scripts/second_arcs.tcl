@@ -22,8 +22,10 @@ source [file join $root char arcs.tcl]
 source [file join $root char libread.tcl]
 
 namespace eval second {
-    variable slew 0.3294
-    variable load 0.0648
+    # The library's stated point (setup::stated): 0.3294 ns and 23.4 fF, a point of every output's
+    # load index.
+    variable slew [lindex [setup::stated] 0]
+    variable load [lindex [setup::stated] 1]
     variable window 30.0
     # cell, table, what: the Liberty entry checked, as {pin related type|"" when|"" group table}.
     variable points {

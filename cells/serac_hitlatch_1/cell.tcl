@@ -12,6 +12,13 @@ set cell [dict create \
     layout    hitlatch \
     sites     7 \
     sizes     {w 0.15 l 0.13}]
+# load_end: the last point of Q's load index, pF (SERAC architecture, section 6): the load at which
+# Q's transition at 0.3294 ns reaches 2.5074 ns at typ_1p20V_25C, or 0.3 pF if that comes first;
+# setup::loads spreads the index's seven points from it. Probe: the Liberty of `make -j3 lib` at
+# 31bd60f (2026-12-23), on the kit's `_1` index, read by char/loadindex.tcl: Q's rise_transition
+# from RST (release), the greatest of Q's, is 2.0569 ns at 0.108 pF and 3.4099 ns at 0.18 pF, so
+# 0.1320 pF. `make check-loadindex` checks the Liberty against it.
+dict set cell load_end {Q 0.1320}
 # kind latch: a set-reset latch, no clock; set HIT_N (active low), reset RST (active high, it
 # dominates).
 # Circuit: the storage node s = !((HIT_N & sn) | RST), an AOI21; sn = !s, an inverter, closes the
@@ -64,7 +71,7 @@ dict set cell leakage {
 dict set cell liberty {
     state {latch {clear {"RST"} preset {"!HIT_N"} clear_preset_var1 L}}
     pins {
-        Q {direction output attrs {function {"IQ"} min_capacitance 0.001 max_capacitance 0.3}
+        Q {direction output attrs {function {"IQ"} min_capacitance 0.001 max_capacitance MAXCAP}
            timing {{related HIT_N type preset sense negative_unate from preset}
                    {related RST type clear sense negative_unate from clear}
                    {related RST type combinational sense negative_unate when !HIT_N from release}}

@@ -12,6 +12,13 @@ set cell [dict create \
     layout    stinv \
     sites     12 \
     sizes     {wn0 0.74 wn1 0.74 wn2 2.96 fn2 4 wp0 0.96 wp1 0.96 wp2 3.84 fp2 4}]
+# load_end: the last point of each output's load index, pF (SERAC architecture, section 6): the load
+# at which the output's transition at 0.3294 ns reaches 2.5074 ns at typ_1p20V_25C, or 0.3 pF if
+# that comes first; setup::loads spreads the index's seven points from it. Probe: the Liberty of
+# `make -j3 lib` at 31bd60f (2026-12-23), on the kit's `_1` index, read by char/loadindex.tcl: Y's
+# rise_transition, the greater, is 1.8925 ns at 0.18 pF and 3.1080 ns at 0.3 pF, so 0.2407 pF. `make
+# check-loadindex` checks the Liberty against it.
+dict set cell load_end {Y 0.2407}
 # thresholds schmitt: A switches Y at VIH+ on a rising edge and at VIH- on a falling one; both are
 # measured on the extracted netlist at each corner and are the Liberty file's input thresholds.
 # footprint: the Liberty cell_footprint, the cell's own, so that a resizer told to match footprints

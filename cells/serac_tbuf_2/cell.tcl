@@ -13,6 +13,14 @@ set cell [dict create \
     layout    tbuf \
     sites     10 \
     sizes     {l 0.13 mni 0.74 mpi 0.50 mna 0.74 mpa 0.50 mpo 1.12 mno 0.32 mpz 1.50 mnz 1.48}]
+# load_end: the last point of Z's load index, pF (SERAC architecture, section 6): the load at which
+# Z's transition at 0.3294 ns reaches 2.5074 ns at typ_1p20V_25C, or 0.3 pF if that comes first;
+# setup::loads spreads the index's seven points from it. Probe: the Liberty of `make -j3 lib` at
+# 31bd60f (2026-12-23), on the kit's `_1` index, read by char/loadindex.tcl: Z's greatest
+# transition (rise_transition of the enable, the disable's left out) is 0.8997 ns at 0.3 pF, so Z
+# keeps the kit's `_1` index to 0.3 pF (sg13g2_ebufn_2's ends at 0.6045 pF). `make
+# check-loadindex` checks the Liberty against it.
+dict set cell load_end {Z 0.3}
 # kind tristate: Z is driven while OE = 1 and off while OE = 0; the enable and disable arcs and
 # Z's capacitance with the driver off are the characteriser's (SERAC architecture, section 6).
 # footprint: the Liberty cell_footprint, the cell's own.
@@ -94,7 +102,7 @@ dict set cell liberty {
     pins {
         Z {direction output
            attrs {function {"A"} three_state {"!OE"} capacitance OFFCAP rise_capacitance OFFCAP
-                  fall_capacitance OFFCAP min_capacitance 0.001 max_capacitance 0.3}
+                  fall_capacitance OFFCAP min_capacitance 0.001 max_capacitance MAXCAP}
            timing {{related A type combinational sense positive_unate from {a_rise a_fall}}
                    {related OE type three_state_enable sense positive_unate from {en_rise en_fall}}
                    {related OE type three_state_disable sense negative_unate from {dis_rise dis_fall}}}

@@ -14,6 +14,16 @@ set cell [dict create \
     layout    tcnt \
     sites     15 \
     sizes     {w 0.15 l 0.13}]
+# load_end: the last point of each output's load index, pF (SERAC architecture, section 6): the load
+# at which the output's transition at 0.3294 ns reaches 2.5074 ns at typ_1p20V_25C, or 0.3 pF if
+# that comes first; setup::loads spreads the index's seven points from it. Q and Q_N differ in
+# drive: Q is the slave's storage node, pulled through two 0.15 um devices in series, and Q_N is
+# driven by one inverter. Probe: the Liberty of `make -j3 lib` at 31bd60f (2026-12-23), on the
+# kit's `_1` index, read by char/loadindex.tcl: Q's rise_transition from CLK, the greatest of Q's,
+# is 2.4994 ns at 64.8 fF and 4.0573 ns at 0.108 pF, so 0.0650 pF; Q_N's rise_transition from CLK
+# is 2.1246 ns at 0.108 pF and 3.4806 ns at 0.18 pF, so 0.1283 pF. `make check-loadindex` checks
+# the Liberty against them.
+dict set cell load_end {Q 0.0650 Q_N 0.1283}
 # kind ff: a flip-flop with an asynchronous clear, characterised by char/seq.tcl; clock CLK
 # (rising edge), clear CLR (active high); ff: Q is the Liberty ff group's IQ and Q_N its IQN, and
 # the next state is IQN, so Q toggles.

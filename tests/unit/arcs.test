@@ -39,11 +39,11 @@ namespace eval ::arcs_test {
         set r [arcs::table_figures [m end_1 0.0 qin 2.4e-15] $def [dict get $def tables dn] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4]
         format %.5f [dict get $r energy]
     } -result 0.23999
-    test fig-1.3 {an output 0.121 V short of its rail at the window's end fails} -body {
-        arcs::table_figures [m end_1 1.079] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
-    } -returnCodes error -result {arcs: copy 1 is at 1.079 V at the end of window 1, not within 10% of 1.2 V}
-    test fig-1.4 {an output 0.119 V short of its rail passes} -body {
-        dict get [arcs::table_figures [m end_1 1.081] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4] delay
+    test fig-1.3 {an output 0.0121 V short of its rail at the window's end, just past 1%, fails} -body {
+        arcs::table_figures [m end_1 1.1879] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
+    } -returnCodes error -result {arcs: copy 1 is at 1.1879 V at the end of window 1, not within 1% of 1.2 V}
+    test fig-1.4 {an output 0.0119 V short of its rail, just inside 1%, passes} -body {
+        dict get [arcs::table_figures [m end_1 1.1881] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4] delay
     } -result 0.1
     test fig-1.5 {an input charge of the wrong sign fails} -body {
         arcs::table_figures [m qin 2.4e-15] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
@@ -78,7 +78,8 @@ namespace eval ::arcs_test {
     }
     proc gdata {args} {
         set z [dict create name Z direction output \
-            attrs {function "\"A\"" three_state "\"!OE\"" capacitance 0.004} \
+            attrs {function "\"A\"" three_state "\"!OE\"" capacitance 0.004 max_capacitance 0.3} \
+            index_2 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3} \
             timing [list [dict create related A type combinational sense positive_unate when "" \
                           tables [dict create cell_rise [t7 1] rise_transition [t7 2] cell_fall [t7 3] fall_transition [t7 4]]] \
                          [dict create related OE type three_state_disable sense negative_unate when "" \
@@ -140,6 +141,32 @@ namespace eval ::arcs_test {
         dict set d pins [lreplace [dict get $d pins] 1 1 $a]
         liberty::write_gen [file join $scratch tb4.lib] $d
     } -returnCodes error -result {liberty: A timing from A rise_constraint is not above zero: 0}
+    test gen-1.6 {an output without index_2, or with a max_capacitance off its last point, fails} -body {
+        set d [gdata]
+        set z [lindex [dict get $d pins] 0]
+        set d1 $d; dict set d1 pins [lreplace [dict get $d pins] 0 0 [dict remove $z index_2]]
+        set z2 $z; dict set z2 attrs [string map {"max_capacitance 0.3" "max_capacitance 0.2999"} [dict get $z attrs]]
+        set d2 $d; dict set d2 pins [lreplace [dict get $d pins] 0 0 $z2]
+        set z3 $z; dict set z3 attrs [string map {"max_capacitance 0.3" ""} [dict get $z attrs]]
+        set d3 $d; dict set d3 pins [lreplace [dict get $d pins] 0 0 $z3]
+        list [catch {liberty::write_gen [file join $scratch tb7.lib] $d1} m1] $m1 \
+            [catch {liberty::write_gen [file join $scratch tb8.lib] $d2} m2] $m2 \
+            [catch {liberty::write_gen [file join $scratch tb9.lib] $d3} m3] $m3
+    } -result {1 {liberty: output Z has no index_2} 1 {liberty: output Z: max_capacitance is '0.2999', not the last point of its index_2, 0.3 pF} 1 {liberty: output Z: max_capacitance is '', not the last point of its index_2, 0.3 pF}}
+    test gen-1.7 {an output's tables carry its own index_2; an input with an index_2 fails} -body {
+        set d [gdata]
+        set z [lindex [dict get $d pins] 0]
+        dict set z index_2 {0.001 0.0234 0.0287 0.0352 0.0432 0.053 0.065}
+        dict set z attrs [string map {"max_capacitance 0.3" "max_capacitance 0.065"} [dict get $z attrs]]
+        dict set d pins [lreplace [dict get $d pins] 0 0 $z]
+        set path [liberty::write_gen [file join $scratch tb10.lib] $d]
+        set f [open $path]; set text [read $f]; close $f
+        set a [lindex [dict get $d pins] 1]
+        dict set a index_2 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+        dict set d pins [lreplace [dict get $d pins] 1 1 $a]
+        list [regexp -all {index_2 \("0.001, 0.0234, 0.0287, 0.0352, 0.0432, 0.053, 0.065"\)} $text] \
+            [catch {liberty::write_gen [file join $scratch tb11.lib] $d} m] $m
+    } -result {8 1 {liberty: input A has an index_2}}
     test gen-1.5 {a missing key fails} -body {
         liberty::write_gen [file join $scratch tb5.lib] [dict remove [gdata] state]
     } -returnCodes error -result {liberty: DATA has no key 'state'}

@@ -36,10 +36,14 @@ namespace eval ::liberty_test {
             rise_power [grid 0.005] fall_power [grid 0.006]]
     }
 
+    # The load index of Y: setup::loads 0.2591, serac_stinv_r1_1's.
+    variable ix {0.001 0.0234 0.0379 0.0611 0.0989 0.1601 0.2591}
+
     # The good data of serac_stinv_r1_1 at typ_1p20V_25C.
     proc good {} {
+        variable ix
         return [dict create corner typ_1p20V_25C cell serac_stinv_r1_1 area 10.8864 \
-            footprint serac_stinv_r1 inputs A output Y function !A \
+            footprint serac_stinv_r1 inputs A output Y index_2 $ix function !A \
             vih_rise 0.7765 vih_fall 0.4315 \
             arcs [list [dict create related A sense negative_unate tables [tables]]] \
             capacitance {A {rise 0.0029 fall 0.0028}} leakage {{!A 43.5} {A 65.2}}]
@@ -176,7 +180,7 @@ namespace eval ::liberty_test {
         list $pins [attr $y function] [attr $y max_capacitance] [attr $y min_capacitance] \
             [attr $a max_transition] [attr $a capacitance] [attr $a rise_capacitance] \
             [attr $a fall_capacitance] [llength [libread::find $cell group pg_pin]]
-    } -result {{Y output A input} !A 0.3 0.001 2.5074 0.00285 0.0029 0.0028 0}
+    } -result {{Y output A input} !A 0.2591 0.001 2.5074 0.00285 0.0029 0.0028 0}
 
     test liberty-1.7 {the arc: related pin, sense, type and each table in its place} -body {
         set y [group [cell_body [path good.lib]] pin Y]
@@ -187,13 +191,14 @@ namespace eval ::liberty_test {
         foreach {body key} [list $t cell_rise $t cell_fall $t rise_transition $t fall_transition \
             $p rise_power $p fall_power] {
             set g [lindex [libread::find $body group $key] 0]
-            # template, row 0 column 6, row 6 column 0, equal to the data
+            # template, row 0 column 6, row 6 column 0, equal to the data, its index_2 Y's own
             set v [values [lindex $g 3]]
+            set i2 [split [string map {{ } {}} [lindex [libread::find [lindex $g 3] complex index_2] 0 2 0]] ,]
             lappend out [lindex $g 2 0] [lindex $v 0 6] [lindex $v 6 0] \
-                [expr {$v == [dict get [tables] $key]}]
+                [expr {$v == [dict get [tables] $key]}] [expr {$i2 eq $::liberty_test::ix}]
         }
         set out
-    } -result {A negative_unate combinational A TIMING_DELAY_7x7ds1 0.106 0.16 1 TIMING_DELAY_7x7ds1 0.206 0.26 1 TIMING_DELAY_7x7ds1 0.306 0.36 1 TIMING_DELAY_7x7ds1 0.406 0.46 1 POWER_7x7ds1 0.011 0.065 1 POWER_7x7ds1 0.012 0.066 1}
+    } -result {A negative_unate combinational A TIMING_DELAY_7x7ds1 0.106 0.16 1 1 TIMING_DELAY_7x7ds1 0.206 0.26 1 1 TIMING_DELAY_7x7ds1 0.306 0.36 1 1 TIMING_DELAY_7x7ds1 0.406 0.46 1 1 POWER_7x7ds1 0.011 0.065 1 1 POWER_7x7ds1 0.012 0.066 1 1}
 
     test liberty-1.8 {first line says the file is generated; no date, no time, no .part left} -body {
         set text [slurp [path good.lib]]
@@ -214,7 +219,7 @@ namespace eval ::liberty_test {
     } -result -0.0004
 
     # --- missing keys -----------------------------------------------------------------------
-    foreach key {corner cell area footprint inputs output function vih_rise vih_fall arcs
+    foreach key {corner cell area footprint inputs output index_2 function vih_rise vih_fall arcs
         capacitance leakage} {
         test liberty-2.$key "data without '$key' fails" -body {
             set d [good]
@@ -230,6 +235,21 @@ namespace eval ::liberty_test {
     test liberty-2.notdict {data that is not a dict fails} -body {
         liberty::write [path notdict.lib] {corner typ_1p20V_25C cell}
     } -returnCodes error -result "liberty: DATA is not a dict"
+
+    # --- the output's load index ------------------------------------------------------------
+    test liberty-2.ix1 {an index of six loads fails} -body {
+        liberty::write [path ix6.lib] [with index_2 [lrange $ix 0 5]]
+    } -returnCodes error -result "liberty: index_2 of Y is not a list of 7 loads"
+    test liberty-2.ix2 {an index that does not increase fails} -body {
+        liberty::write [path ixdown.lib] [with index_2 {0.001 0.0234 0.0611 0.0379 0.0989 0.1601 0.2591}]
+    } -returnCodes error -result "liberty: index_2 of Y does not increase: 0.001, 0.0234, 0.0611, 0.0379, 0.0989, 0.1601, 0.2591"
+    test liberty-2.ix3 {a repeated load fails} -body {
+        liberty::write [path ixrep.lib] [with index_2 {0.001 0.0234 0.0234 0.0611 0.0989 0.1601 0.2591}]
+    } -returnCodes error -match glob -result "liberty: index_2 of Y does not increase: *"
+    test liberty-2.ix4 {a load of 0 or a garbled one fails} -body {
+        list [catch {liberty::write [path ix0.lib] [with index_2 {0 0.0234 0.0379 0.0611 0.0989 0.1601 0.2591}]} m1] $m1 \
+            [catch {liberty::write [path ixg.lib] [with index_2 {0.001 0.0234 x 0.0611 0.0989 0.1601 0.2591}]} m2] $m2
+    } -result {1 {liberty: a load of index_2 of Y is not above zero: 0} 1 {liberty: a load of index_2 of Y is not a finite number: 'x'}}
 
     # --- tables that are not 7 x 7 ---------------------------------------------------------
     test liberty-3.1 {a 7 x 6 table fails} -body {

@@ -67,9 +67,10 @@ namespace eval ::libread_test {
         return [lindex $top 0 3 0]
     }
 
-    # libread::middle of the table TEXT, written to NAME.
-    proc middle_of {name text} {
-        return [libread::middle [group_of $name $text] "cell_rise" [path $name]]
+    # libread::at of the table TEXT, written to NAME, at SLEW and LOAD (default: the library's
+    # stated point, 0.3294 ns and 0.0234 pF).
+    proc at_of {name text {slew 0.3294} {load 0.0234}} {
+        return [libread::at [group_of $name $text] $slew $load "cell_rise" [path $name]]
     }
 
     # --- statements ----------------------------------------------------------------------------
@@ -84,7 +85,7 @@ namespace eval ::libread_test {
         set t [table cell_rise $kit1 $kit2 [grid 1.0 7 7]]
         set t [string map [list "      index_1 (\"[join $kit1 {, }]\");" \
             "/* a comment\n   over two lines */\n      index_1 (\"0.0186, 0.0966, 0.174, \\\n0.3294, 0.6408, 1.263, 2.5074\" \\\n );"] $t]
-        set m [middle_of cont.lib $t]
+        set m [at_of cont.lib $t 0.3294 0.0648]
         list [dict get $m slew] [dict get $m load] [dict get $m value]
     } -result {0.3294 0.0648 1.33}
 
@@ -122,19 +123,24 @@ namespace eval ::libread_test {
     } -match glob -result {1.7e308 1 {libread: *x.lib line 9: cell_rise values: '1e309' is not a finite number}}
 
     # --- tables --------------------------------------------------------------------------------
-    test libread-2.1 {the middle of a 7 x 7 table on the kit's grid: row 4, column 4} -body {
+    test libread-2.1 {the stated point of a 7 x 7 table on the kit's grid: row 4, column 2} -body {
         variable kit1
         variable kit2
-        middle_of seven.lib [table cell_rise $kit1 $kit2 [grid 1.0 7 7]]
-    } -result {slew 0.3294 load 0.0648 value 1.33 i 3 j 3 n1 7 n2 7}
+        at_of seven.lib [table cell_rise $kit1 $kit2 [grid 1.0 7 7]]
+    } -result {slew 0.3294 load 0.0234 value 1.31 i 3 j 1 n1 7 n2 7}
 
-    test libread-2.2 {the middle of a 5 x 3 table: its own indices} -body {
-        middle_of five.lib [table cell_rise {0.01 0.02 0.5 0.7 0.9} {0.001 0.05 0.2} [grid 1.0 5 3]]
+    test libread-2.2 {a point of a 5 x 3 table: its own indices} -body {
+        at_of five.lib [table cell_rise {0.01 0.02 0.5 0.7 0.9} {0.001 0.05 0.2} [grid 1.0 5 3]] 0.5 0.05
     } -result {slew 0.5 load 0.05 value 1.21 i 2 j 1 n1 5 n2 3}
 
-    test libread-2.3 {a 1 x 1 table (one point, an odd number) is its own middle} -body {
-        middle_of one.lib [table cell_rise {0.1} {0.01} {{0.5}}]
+    test libread-2.3 {a 1 x 1 table at its one point} -body {
+        at_of one.lib [table cell_rise {0.1} {0.01} {{0.5}}] 0.1 0.01
     } -result {slew 0.1 load 0.01 value 0.5 i 0 j 0 n1 1 n2 1}
+
+    test libread-2.3b {the stated point on an index that ends at 65 fF: column 2 still} -body {
+        variable kit1
+        at_of own.lib [table cell_rise $kit1 {0.001 0.0234 0.0287 0.0352 0.0432 0.053 0.065} [grid 1.0 7 7]]
+    } -result {slew 0.3294 load 0.0234 value 1.31 i 3 j 1 n1 7 n2 7}
 
     test libread-2.4 {a table of one index: index_1 and one row of values} -body {
         set g [group_of mpw.lib [table rise_constraint {0.0186 2.5074} "" {{0.08 2.1}}]]
@@ -188,21 +194,29 @@ namespace eval ::libread_test {
         libread::table $g "cell_rise of A -> Y" [path twoidx.lib]
     } -returnCodes error -match glob -result "libread: *twoidx.lib line 2: cell_rise of A -> Y has more than one index_1*"
 
-    test libread-2.18 {an even number of index_1 points fails (no middle)} -body {
+    test libread-2.18 {a slew that is not a point of index_1 fails} -body {
         variable kit2
-        middle_of even.lib [table cell_rise {0.01 0.1 0.5 1.0 2.0 2.5} $kit2 [grid 1.0 6 7]]
-    } -returnCodes error -match glob -result "libread: *even.lib line *: cell_rise index_1 has 6 points, an even number, so no middle point"
+        at_of noslew.lib [table cell_rise {0.01 0.1 0.5 1.0 2.0 2.5} $kit2 [grid 1.0 6 7]]
+    } -returnCodes error -match glob -result "libread: *noslew.lib line *: cell_rise index_1 has no point 0.3294 (0.01, 0.1, 0.5, 1.0, 2.0, 2.5)"
 
-    test libread-2.19 {an even number of index_2 points fails (no middle)} -body {
+    test libread-2.19 {a load that is not a point of index_2 fails} -body {
         variable kit1
-        middle_of even2.lib [table cell_rise $kit1 {0.001 0.01 0.1 0.3} [grid 1.0 7 4]]
-    } -returnCodes error -match glob -result "libread: *even2.lib line *: cell_rise index_2 has 4 points, an even number, so no middle point"
+        at_of noload.lib [table cell_rise $kit1 {0.001 0.01 0.1 0.3} [grid 1.0 7 4]]
+    } -returnCodes error -match glob -result "libread: *noload.lib line *: cell_rise index_2 has no point 0.0234 (0.001, 0.01, 0.1, 0.3)"
 
-    test libread-2.20 {the middle of a table is read, not judged: 0 and a negative value pass} -body {
-        set a [middle_of zero.lib [table cell_rise {0.1 0.2 0.3} {0.1} {{1} {0} {3}}]]
-        set b [middle_of negative.lib [table cell_rise {0.1 0.2 0.3} {0.1} {{1} {-2} {3}}]]
+    test libread-2.20 {a table is read at a point, not judged: 0 and a negative value pass} -body {
+        set a [at_of zero.lib [table cell_rise {0.1 0.2 0.3} {0.1} {{1} {0} {3}}] 0.2 0.1]
+        set b [at_of negative.lib [table cell_rise {0.1 0.2 0.3} {0.1} {{1} {-2} {3}}] 0.2 0.1]
         list [dict get $a value] [dict get $b value]
     } -result {0 -2}
+
+    test libread-2.21 {a point 1e-9 off an index point is that point; 2e-9 off is none} -body {
+        variable kit1
+        variable kit2
+        set t [table cell_rise $kit1 $kit2 [grid 1.0 7 7]]
+        list [dict get [at_of near.lib $t 0.3294 [expr {0.0234 + 0.9e-9}]] value] \
+            [catch {at_of near2.lib $t 0.3294 [expr {0.0234 + 2e-9}]}]
+    } -result {1.31 1}
 
     # --- a missing or garbled file -------------------------------------------------------------
     test libread-3.1 {a missing Liberty file fails and names it} -body {

@@ -104,23 +104,36 @@ namespace eval ::seq_test {
         return [dict merge $m $args]
     }
     test clk-1.1 {a clock row's figures, worked by hand} -body {
-        set r [seq::clk_figures [clk_m] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4]
+        set r [seq::clk_figures [clk_m] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4]
         list [dict get $r q_rise] [dict get $r q_fall] [dict get $r qn_fall] [dict get $r qn_rise] \
             [format %.5f [dict get $r q_rise_power]] [format %.5f [dict get $r q_fall_power]] \
             [format %.5f [dict get $r clock_fall_power]] \
             [format %.6g [dict get $r cap_rise]] [format %.6g [dict get $r cap_fall]]
     } -result {0.1 0.2 0.05 0.06 0.22559 0.11999 0.07199 0.00125 0.000833333}
-    test clk-1.2 {an output 0.121 V short of its rail at a window's end fails} -body {
-        seq::clk_figures [clk_m end_1_2 1.079] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
-    } -returnCodes error -result {seq: copy 1 is at 1.079 V at the end of window 2, not within 10% of 1.2 V}
+    test clk-1.2 {an output 0.0121 V short of its rail at a window's end, just past 1%, fails} -body {
+        seq::clk_figures [clk_m end_1_2 1.1879] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
+    } -returnCodes error -result {seq: copy 1 is at 1.1879 V at the end of window 2, not within 1% of 1.2 V}
+    test clk-1.2b {an output 0.0119 V short of its rail, just inside 1%, passes} -body {
+        dict get [seq::clk_figures [clk_m end_2_1 0.0119] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4] q_rise
+    } -result 0.1
+    test clk-1.6 {Q's energy takes Q's own load index: Q_N's other index changes nothing} -body {
+        set a [seq::clk_figures [clk_m] $roles2 1.2 {q {0.01} qn {0.5}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4]
+        set b [seq::clk_figures [clk_m] $roles2 1.2 {q {0.02} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4]
+        # 20 fF on Q: 2.4e-13 - 2.88e-14 - 1e-17 J = 0.21119 pJ.
+        list [format %.5f [dict get $a q_rise_power]] [format %.5f [dict get $b q_rise_power]] [dict get $a loads]
+    } -result {0.22559 0.21119 {q {0.01} qn {0.5}}}
+    test clk-1.7 {load indices of unequal length, or a missing one, fail} -body {
+        list [catch {seq::clk_figures [clk_m] $roles2 1.2 {q {0.01} qn {0.01 0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4} m1] $m1 \
+            [catch {seq::clk_figures [clk_m] $roles2 1.2 {q {0.01}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4} m2] $m2
+    } -result {1 {seq: the load indices of q and qn have 1 and 2 points; a row needs the same number, above zero} 1 {seq: no load index for qn}}
     test clk-1.3 {a delay that is not positive fails} -body {
-        seq::clk_figures [clk_m d2_2 -1e-12] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
+        seq::clk_figures [clk_m d2_2 -1e-12] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
     } -returnCodes error -result {seq: d2_2 is -1e-12 s; it must be positive}
     test clk-1.4 {a clock charge of the wrong sign fails} -body {
-        seq::clk_figures [clk_m qc_2 -3e-15] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
+        seq::clk_figures [clk_m qc_2 -3e-15] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
     } -returnCodes error -match glob -result {seq: the clock source's charge has the wrong sign*}
     test clk-1.5 {a missing measure fails} -body {
-        seq::clk_figures [dict remove [clk_m] q_vdd_1_3] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
+        seq::clk_figures [dict remove [clk_m] q_vdd_1_3] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 1e-9 0.3294 4
     } -returnCodes error -result {spice: missing measure q_vdd_1_3}
 
     # --- clr_figures: one load, four copies: 1 Q clock high, 2 Q_N clock high, 3 Q clock low,
@@ -142,17 +155,17 @@ namespace eval ::seq_test {
         return [dict merge $m $args]
     }
     test clr-1.1 {the clock-low copies are slower: their delays and energy are taken} -body {
-        set r [seq::clr_figures [clr_m] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 0.0 0.3294 4]
+        set r [seq::clr_figures [clr_m] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 0.0 0.3294 4]
         list [dict get $r q_fall] [dict get $r q_fall_tr] [dict get $r qn_rise] [dict get $r qn_rise_tr] \
             [format %.6g [dict get $r q_clear_power]] [format %.6g [dict get $r cap_rise]] \
             [format %.6g [dict get $r cap_fall]]
     } -result {0.3 0.03 0.4 0.04 0.0372 0.001 0.0005}
     test clr-1.2 {the clock-high copies slower, in the other order: theirs are taken} -body {
-        set r [seq::clr_figures [clr_m d_1 9e-10 d_2 8e-10] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 0.0 0.3294 4]
+        set r [seq::clr_figures [clr_m d_1 9e-10 d_2 8e-10] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 0.0 0.3294 4]
         list [dict get $r q_fall] [dict get $r q_fall_tr] [dict get $r qn_rise] [dict get $r qn_rise_tr]
     } -result {0.9 0.01 0.8 0.02}
     test clr-1.3 {a copy not set before the clear fails} -body {
-        seq::clr_figures [clr_m pre_3 1.0] $roles2 1.2 {0.01} {10.0 10.0 10.0 10.0} 0.0 0.3294 4
+        seq::clr_figures [clr_m pre_3 1.0] $roles2 1.2 {q {0.01} qn {0.02}} {10.0 10.0 10.0 10.0} 0.0 0.3294 4
     } -returnCodes error -result {seq: copy 3 is at 1.0 V before the clear, not within 10% of 1.2 V}
 
     # --- leak_figures: power V x -i of the supplies at VDD, and of an input source held at VDD.
@@ -197,6 +210,8 @@ namespace eval ::seq_test {
     proc ffdata {args} {
         set d [dict create corner typ_1p20V_25C cell tff area 34.0 footprint serac_tff \
             clock CLK clear CLR q Q qn Q_N next_state IQN \
+            index_2 [dict create Q {0.001 0.0234 0.0287 0.0352 0.0432 0.053 0.065} \
+                Q_N {0.001 0.0234 0.0329 0.0462 0.0649 0.0913 0.1283}] \
             clk_q [dict create cell_rise [t7 1] cell_fall [t7 2] rise_transition [t7 3] \
                 fall_transition [t7 4] rise_power [t7 5] fall_power [t7 6]] \
             clk_qn [dict create cell_rise [t7 7] cell_fall [t7 8] rise_transition [t7 9] fall_transition [t7 10]] \
@@ -229,6 +244,32 @@ namespace eval ::seq_test {
         }
         set out
     } -result {{IQ IQN} IQN recovery_rising {{-0.01, -0.11} {0.19, 0.1}}}
+    test ff-1.1b {each output has its own index_2 in every table and its last point as max_capacitance} -body {
+        set path [file join $scratch tff.lib]
+        set lib [lindex [libread::find [libread::parse $path] group library] 0 3]
+        set cell [lindex [libread::find $lib group cell] 0 3]
+        set out {}
+        foreach p [libread::find $cell group pin] {
+            set pb [lindex $p 3]
+            if {[libread::simple $pb direction d $path] ne "output"} continue
+            set idx {}
+            foreach g $pb {
+                if {[lindex $g 0] ne "group"} continue
+                foreach t [lindex $g 3] {
+                    set i2 [libread::find [lindex $t 3] complex index_2]
+                    if {[lindex $t 0] eq "group" && [llength $i2]} {
+                        lappend idx [string map {{ } {}} [lindex $i2 0 2 0]]
+                    }
+                }
+            }
+            lappend out [lindex $p 2] [libread::simple $pb max_capacitance m $path] [lsort -unique $idx] [llength $idx]
+        }
+        set out
+    } -result {Q 0.065 0.001,0.0234,0.0287,0.0352,0.0432,0.053,0.065 9 Q_N 0.1283 0.001,0.0234,0.0329,0.0462,0.0649,0.0913,0.1283 6}
+    test ff-1.1c {an index_2 for one output only, or a garbled one, fails} -body {
+        list [catch {liberty::write_ff [file join $scratch tffi.lib] [ffdata index_2 {Q {0.001 0.0234 0.0287 0.0352 0.0432 0.053 0.065}}]} m1] $m1 \
+            [catch {liberty::write_ff [file join $scratch tffj.lib] [ffdata index_2 {Q {0.001 0.0234 0.0287 0.0352 0.0432 0.053 0.065} Q_N {0.001 0.0234}}]} m2] $m2
+    } -result {1 {liberty: index_2 must be given for Q and Q_N alone} 1 {liberty: index_2 of Q_N is not a list of 7 loads}}
     test ff-1.2 {a missing key fails and writes nothing} -body {
         set path [file join $scratch tff2.lib]
         catch {liberty::write_ff $path [dict remove [ffdata] removal]} msg

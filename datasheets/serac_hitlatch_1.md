@@ -32,18 +32,18 @@ Area: each cell's Liberty (the same at both corners); serac_hitlatch_1 is 0.467 
 
 | cell | arc | corner | delay ps | transition ps |
 |---|---|---|---|---|
-| serac_hitlatch_1 | HIT_N -> Q (set, Q rises) | typ_1p20V_25C | 1162.0 | 1241.5 |
-| sg13g2_dlhrq_1 (kit) | GATE -> Q (D = 1, Q rises) | typ_1p20V_25C | 444.5 | 270.5 |
-| serac_hitlatch_1 | RST -> Q (clear, Q falls) | typ_1p20V_25C | 725.1 | 687.6 |
-| sg13g2_dlhrq_1 (kit) | RESET_B -> Q (clear, Q falls) | typ_1p20V_25C | 320.8 | 205.5 |
-| serac_hitlatch_1 | RST -> Q (released, HIT_N low: Q rises) | typ_1p20V_25C | 1147.8 | 1241.5 |
-| serac_hitlatch_1 | HIT_N -> Q (set, Q rises) | slow_1p08V_125C | 2044.2 | 2230.5 |
-| sg13g2_dlhrq_1 (kit) | GATE -> Q (D = 1, Q rises) | slow_1p08V_125C | 672.6 | 418.8 |
-| serac_hitlatch_1 | RST -> Q (clear, Q falls) | slow_1p08V_125C | 1191.7 | 1136.8 |
-| sg13g2_dlhrq_1 (kit) | RESET_B -> Q (clear, Q falls) | slow_1p08V_125C | 480.8 | 337.3 |
-| serac_hitlatch_1 | RST -> Q (released, HIT_N low: Q rises) | slow_1p08V_125C | 2042.9 | 2230.6 |
+| serac_hitlatch_1 | HIT_N -> Q (set, Q rises) | typ_1p20V_25C | 606.8 | 463.2 |
+| sg13g2_dlhrq_1 (kit) | GATE -> Q (D = 1, Q rises) | typ_1p20V_25C | 329.3 | 105.7 |
+| serac_hitlatch_1 | RST -> Q (clear, Q falls) | typ_1p20V_25C | 404.2 | 258.0 |
+| sg13g2_dlhrq_1 (kit) | RESET_B -> Q (clear, Q falls) | typ_1p20V_25C | 227.2 | 84.7 |
+| serac_hitlatch_1 | RST -> Q (released, HIT_N low: Q rises) | typ_1p20V_25C | 592.1 | 463.2 |
+| serac_hitlatch_1 | HIT_N -> Q (set, Q rises) | slow_1p08V_125C | 1038.7 | 832.4 |
+| sg13g2_dlhrq_1 (kit) | GATE -> Q (D = 1, Q rises) | slow_1p08V_125C | 492.5 | 163.5 |
+| serac_hitlatch_1 | RST -> Q (clear, Q falls) | slow_1p08V_125C | 663.5 | 427.6 |
+| sg13g2_dlhrq_1 (kit) | RESET_B -> Q (clear, Q falls) | slow_1p08V_125C | 326.1 | 135.0 |
+| serac_hitlatch_1 | RST -> Q (released, HIT_N low: Q rises) | slow_1p08V_125C | 1036.1 | 832.4 |
 
-At 0.3294 ns, 64.8 fF: the input's slew and the load on the output, the middle point of the grid. Each cell's Liberty: cell_rise and rise_transition of the set arcs (timing types preset and rising_edge) and of serac_hitlatch_1's combinational arc with when, cell_fall and fall_transition of the clear arcs.
+At 0.3294 ns, 23.4 fF: the input's slew and the load on the output, the library's stated point. Each cell's Liberty: cell_rise and rise_transition of the set arcs (timing types preset and rising_edge) and of serac_hitlatch_1's combinational arc with when, cell_fall and fall_transition of the clear arcs.
 
 ## Pulse widths
 
@@ -69,7 +69,7 @@ Each cell's Liberty: min_pulse_width of each pin at its asserting level (rise_co
 | sg13g2_dlhrq_1 (kit) | GATE | typ_1p20V_25C | 2.19 | 2.59 | 1.69 |
 | sg13g2_dlhrq_1 (kit) | RESET_B | typ_1p20V_25C | 2.95 | 3.03 | 2.88 |
 | sg13g2_dlhrq_1 (kit) | D | typ_1p20V_25C | 2.13 | 2.35 | 1.91 |
-| serac_hitlatch_1 | HIT_N | slow_1p08V_125C | 1.14 | 1.14 | 1.14 |
+| serac_hitlatch_1 | HIT_N | slow_1p08V_125C | 1.13 | 1.13 | 1.13 |
 | serac_hitlatch_1 | RST | slow_1p08V_125C | 1.64 | 1.64 | 1.64 |
 | sg13g2_dlhrq_1 (kit) | GATE | slow_1p08V_125C | 2.04 | 2.42 | 1.56 |
 | sg13g2_dlhrq_1 (kit) | RESET_B | slow_1p08V_125C | 2.72 | 2.74 | 2.71 |
@@ -102,9 +102,9 @@ Each cell's Liberty: cell_leakage_power and each leakage_power group of serac_hi
 
 | cell | corner | set: Q rise_power fJ | set released: pin's own fJ | clear: Q fall_power fJ | clear released: pin's own fJ | energy fJ |
 |---|---|---|---|---|---|---|
-| serac_hitlatch_1 | typ_1p20V_25C | 5.83 | -0.60 | 4.11 | 0.98 | 10.32 |
+| serac_hitlatch_1 | typ_1p20V_25C | 5.83 | -0.58 | 4.11 | 0.96 | 10.32 |
 | sg13g2_dlhrq_1 (kit) | typ_1p20V_25C | 9.21 | 15.49 | 7.69 | 0.11 | 32.50 |
-| serac_hitlatch_1 | slow_1p08V_125C | 4.75 | -0.48 | 3.39 | 0.78 | 8.44 |
+| serac_hitlatch_1 | slow_1p08V_125C | 4.75 | -0.46 | 3.39 | 0.77 | 8.44 |
 | sg13g2_dlhrq_1 (kit) | slow_1p08V_125C | 7.19 | 12.34 | 5.78 | 0.10 | 25.41 |
 
 One set and one clear: the set pin asserted (Q rises) and released, then the clear asserted (Q falls) and released. For serac_hitlatch_1: Q's rise_power related to HIT_N and fall_power related to RST at a slew of 0.3294 ns and the smallest load of the grid, 1.0 fF; and each pin's own internal_power of its release (HIT_N rise_power, RST fall_power) at 0.3294 ns, which switches no output. For sg13g2_dlhrq_1, with D at 1: Q's rise_power related to GATE and fall_power related to RESET_B at the same point, GATE's own fall_power and RESET_B's own rise_power. An own internal_power group is the one whose when holds in that state (the other pins as they are then), or the one without when where none holds. Read as pJ. The load's C V^2 is in none of these tables.

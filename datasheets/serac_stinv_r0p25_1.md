@@ -7,7 +7,7 @@ Function: Y = !A (the cell's Liberty, function of pin Y). The cell is a Schmitt 
 
 | pin | direction | capacitance fF, typ_1p20V_25C | capacitance fF, slow_1p08V_125C |
 |---|---|---|---|
-| A | input | 6.60 | 6.38 |
+| A | input | 6.57 | 6.36 |
 | Y | output | - | - |
 | VDD | power | - | - |
 | VSS | ground | - | - |
@@ -36,14 +36,14 @@ The delays of the Liberty run from these thresholds: from A at VIH+ (A rising) o
 
 | cell | corner | slew ns | load fF | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| serac_stinv_r0p25_1 | typ_1p20V_25C | 0.0966 | 23.4 | 398.5 | 252.6 | 307.0 | 185.6 | 76.85 |
+| serac_stinv_r0p25_1 | typ_1p20V_25C | 0.0966 | 23.4 | 399.9 | 252.7 | 307.0 | 185.5 | 77.10 |
 | sg13g2_inv_1 (kit) | typ_1p20V_25C | 0.0966 | 23.4 | 127.4 | 117.8 | 110.2 | 88.9 | 3.46 |
-| serac_stinv_r0p25_1 | typ_1p20V_25C | 0.3294 | 64.8 | 930.3 | 616.0 | 726.0 | 437.8 | 170.77 |
-| sg13g2_inv_1 (kit) | typ_1p20V_25C | 0.3294 | 64.8 | 363.3 | 337.2 | 310.4 | 257.6 | 3.41 |
-| serac_stinv_r0p25_1 | slow_1p08V_125C | 0.0966 | 23.4 | 615.7 | 413.3 | 477.5 | 309.7 | 60.99 |
+| serac_stinv_r0p25_1 | typ_1p20V_25C | 0.3294 | 23.4 | 473.8 | 329.8 | 307.4 | 185.7 | 100.33 |
+| sg13g2_inv_1 (kit) | typ_1p20V_25C | 0.3294 | 23.4 | 213.1 | 202.8 | 167.6 | 145.1 | 3.57 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | 0.0966 | 23.4 | 616.6 | 413.4 | 477.5 | 309.7 | 61.11 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | 0.0966 | 23.4 | 172.2 | 162.2 | 159.3 | 131.6 | 2.97 |
-| serac_stinv_r0p25_1 | slow_1p08V_125C | 0.3294 | 64.8 | 1406.8 | 976.0 | 1130.7 | 732.1 | 128.18 |
-| sg13g2_inv_1 (kit) | slow_1p08V_125C | 0.3294 | 64.8 | 488.5 | 460.3 | 435.3 | 367.8 | 2.87 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | 0.3294 | 23.4 | 688.6 | 488.9 | 478.2 | 310.1 | 70.27 |
+| sg13g2_inv_1 (kit) | slow_1p08V_125C | 0.3294 | 23.4 | 286.2 | 275.4 | 212.7 | 189.9 | 2.71 |
 
 Both cells: the same tables of their Liberty at the same grid points (the slew and load columns). Energy: rise_power + fall_power, read as pJ. The kit's delays run from A at its input_threshold_pct_rise and _fall (50% and 50% of VDD) to Y at 50%; serac_stinv_r0p25_1's from VIH+ or VIH-. The jobs are described in Characterisation, section Jobs; the same comparison at 0.0966 ns and 23.4 fF is in its section Figures.
 
@@ -66,9 +66,9 @@ Leakage: cell_leakage_power and each leakage_power group of each cell's Liberty.
 
 | cell | corner | A capacitance fF | rise_capacitance fF | fall_capacitance fF |
 |---|---|---|---|---|
-| serac_stinv_r0p25_1 | typ_1p20V_25C | 6.60 | 6.65 | 6.56 |
+| serac_stinv_r0p25_1 | typ_1p20V_25C | 6.57 | 6.63 | 6.51 |
 | sg13g2_inv_1 (kit) | typ_1p20V_25C | 2.87 | 2.92 | 2.82 |
-| serac_stinv_r0p25_1 | slow_1p08V_125C | 6.38 | 6.43 | 6.34 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | 6.36 | 6.41 | 6.32 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | 2.70 | 2.76 | 2.65 |
 
 Capacitance of pin A: each cell's Liberty; serac_stinv_r0p25_1's from the row job at 0.3294 ns.

@@ -7,7 +7,7 @@ Function: Y = !A (the cell's Liberty, function of pin Y). The cell is a Schmitt 
 
 | pin | direction | capacitance fF, typ_1p20V_25C | capacitance fF, slow_1p08V_125C |
 |---|---|---|---|
-| A | input | 6.52 | 6.26 |
+| A | input | 6.48 | 6.24 |
 | Y | output | - | - |
 | VDD | power | - | - |
 | VSS | ground | - | - |
@@ -36,14 +36,14 @@ The delays of the Liberty run from these thresholds: from A at VIH+ (A rising) o
 
 | cell | corner | slew ns | load fF | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| serac_stinv_r4_1 | typ_1p20V_25C | 0.0966 | 23.4 | 242.7 | 167.3 | 240.1 | 144.9 | 14.78 |
+| serac_stinv_r4_1 | typ_1p20V_25C | 0.0966 | 23.4 | 242.7 | 167.4 | 240.1 | 144.8 | 14.78 |
 | sg13g2_inv_1 (kit) | typ_1p20V_25C | 0.0966 | 23.4 | 127.4 | 117.8 | 110.2 | 88.9 | 3.46 |
-| serac_stinv_r4_1 | typ_1p20V_25C | 0.3294 | 64.8 | 628.8 | 444.5 | 628.1 | 378.5 | 28.62 |
-| sg13g2_inv_1 (kit) | typ_1p20V_25C | 0.3294 | 64.8 | 363.3 | 337.2 | 310.4 | 257.6 | 3.41 |
-| serac_stinv_r4_1 | slow_1p08V_125C | 0.0966 | 23.4 | 363.5 | 255.0 | 374.1 | 240.8 | 10.90 |
+| serac_stinv_r4_1 | typ_1p20V_25C | 0.3294 | 23.4 | 334.7 | 258.8 | 240.7 | 149.8 | 21.68 |
+| sg13g2_inv_1 (kit) | typ_1p20V_25C | 0.3294 | 23.4 | 213.1 | 202.8 | 167.6 | 145.1 | 3.57 |
+| serac_stinv_r4_1 | slow_1p08V_125C | 0.0966 | 23.4 | 363.4 | 255.0 | 374.1 | 240.7 | 10.89 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | 0.0966 | 23.4 | 172.2 | 162.2 | 159.3 | 131.6 | 2.97 |
-| serac_stinv_r4_1 | slow_1p08V_125C | 0.3294 | 64.8 | 919.2 | 655.6 | 978.6 | 629.4 | 18.14 |
-| sg13g2_inv_1 (kit) | slow_1p08V_125C | 0.3294 | 64.8 | 488.5 | 460.3 | 435.3 | 367.8 | 2.87 |
+| serac_stinv_r4_1 | slow_1p08V_125C | 0.3294 | 23.4 | 458.3 | 348.5 | 374.2 | 240.8 | 13.60 |
+| sg13g2_inv_1 (kit) | slow_1p08V_125C | 0.3294 | 23.4 | 286.2 | 275.4 | 212.7 | 189.9 | 2.71 |
 
 Both cells: the same tables of their Liberty at the same grid points (the slew and load columns). Energy: rise_power + fall_power, read as pJ. The kit's delays run from A at its input_threshold_pct_rise and _fall (50% and 50% of VDD) to Y at 50%; serac_stinv_r4_1's from VIH+ or VIH-. The jobs are described in Characterisation, section Jobs; the same comparison at 0.0966 ns and 23.4 fF is in its section Figures.
 
@@ -66,9 +66,9 @@ Leakage: cell_leakage_power and each leakage_power group of each cell's Liberty.
 
 | cell | corner | A capacitance fF | rise_capacitance fF | fall_capacitance fF |
 |---|---|---|---|---|
-| serac_stinv_r4_1 | typ_1p20V_25C | 6.52 | 6.56 | 6.48 |
+| serac_stinv_r4_1 | typ_1p20V_25C | 6.48 | 6.53 | 6.43 |
 | sg13g2_inv_1 (kit) | typ_1p20V_25C | 2.87 | 2.92 | 2.82 |
-| serac_stinv_r4_1 | slow_1p08V_125C | 6.26 | 6.30 | 6.23 |
+| serac_stinv_r4_1 | slow_1p08V_125C | 6.24 | 6.28 | 6.21 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | 2.70 | 2.76 | 2.65 |
 
 Capacitance of pin A: each cell's Liberty; serac_stinv_r4_1's from the row job at 0.3294 ns.

@@ -31,9 +31,9 @@ Area: each cell's Liberty (the same at both corners); serac_tbuf_2 is 1.000 of s
 | corner | load fF | Z rise_capacitance fF | kit index_2, Z rising, fF | Z fall_capacitance fF | kit index_2, Z falling, fF |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | 23.4 | 4.4993 | 27.8993 | 7.4036 | 30.8036 |
-| typ_1p20V_25C | 64.8 | 4.4993 | 69.2993 | 7.4036 | 72.2036 |
+| typ_1p20V_25C | 23.4 | 4.4993 | 27.8993 | 7.4036 | 30.8036 |
 | slow_1p08V_125C | 23.4 | 3.8647 | 27.2647 | 7.3832 | 30.7832 |
-| slow_1p08V_125C | 64.8 | 3.8647 | 68.6647 | 7.3832 | 72.1832 |
+| slow_1p08V_125C | 23.4 | 3.8647 | 27.2647 | 7.3832 | 30.7832 |
 
 sg13g2_ebufn_2's tables carry a load index of their own: index_2 is the load outside the cell plus Z's own capacitance, its rise_capacitance in the tables of Z rising (cell_rise, rise_transition, rise_power) and its fall_capacitance in those of Z falling; the page checks that each index_2 starts at the grid's first load, 1.0 fF, plus that capacitance. serac_tbuf_2's index_2 is the load the characteriser puts on Z, its own capacitance being in its extracted netlist. The two are compared at the same load outside the cell, the load column: serac_tbuf_2's tables at that grid point, the kit's at the load plus its Z capacitance, read linearly on index_2 between its two neighbouring points (the kit's loads past the first are the grid's doubled, so its grid positions hold twice the load and do not compare). So both cells drive the same bus.
 
@@ -43,14 +43,14 @@ sg13g2_ebufn_2's tables carry a load index of their own: index_2 is the load out
 |---|---|---|---|---|---|---|---|---|
 | serac_tbuf_2 | typ_1p20V_25C | 0.0966 | 23.4 | 128.1 | 115.7 | 79.3 | 47.9 | 18.73 |
 | sg13g2_ebufn_2 (kit) | typ_1p20V_25C | 0.0966 | 23.4 | 168.3 | 153.5 | 112.4 | 80.7 | 18.37 |
-| serac_tbuf_2 | typ_1p20V_25C | 0.3294 | 64.8 | 261.5 | 211.0 | 203.1 | 110.7 | 20.86 |
-| sg13g2_ebufn_2 (kit) | typ_1p20V_25C | 0.3294 | 64.8 | 350.7 | 305.1 | 277.9 | 194.0 | 18.64 |
-| serac_tbuf_2 | slow_1p08V_125C | 0.0966 | 23.4 | 185.8 | 167.0 | 122.2 | 76.1 | 15.14 |
+| serac_tbuf_2 | typ_1p20V_25C | 0.3294 | 23.4 | 177.3 | 162.8 | 82.9 | 54.4 | 21.71 |
+| sg13g2_ebufn_2 (kit) | typ_1p20V_25C | 0.3294 | 23.4 | 227.3 | 212.2 | 118.2 | 87.2 | 17.84 |
+| serac_tbuf_2 | slow_1p08V_125C | 0.0966 | 23.4 | 185.8 | 167.0 | 122.2 | 76.1 | 15.13 |
 | sg13g2_ebufn_2 (kit) | slow_1p08V_125C | 0.0966 | 23.4 | 245.1 | 222.3 | 173.3 | 129.5 | 10.55 |
-| serac_tbuf_2 | slow_1p08V_125C | 0.3294 | 64.8 | 389.0 | 315.5 | 311.9 | 177.6 | 15.48 |
-| sg13g2_ebufn_2 (kit) | slow_1p08V_125C | 0.3294 | 64.8 | 522.8 | 457.1 | 429.6 | 314.9 | 11.14 |
+| serac_tbuf_2 | slow_1p08V_125C | 0.3294 | 23.4 | 256.4 | 236.0 | 125.5 | 82.0 | 15.56 |
+| sg13g2_ebufn_2 (kit) | slow_1p08V_125C | 0.3294 | 23.4 | 329.7 | 307.1 | 179.0 | 135.8 | 10.22 |
 
-Each cell's Liberty: the combinational arc from A (the kit's A), at the slew and load columns as the section above reads them. Energy: rise_power + fall_power related to A, read as pJ; the load's C V^2 is in neither. Points: the grid's second slew with its second load, and its middle.
+Each cell's Liberty: the combinational arc from A (the kit's A), at the slew and load columns as the section above reads them. Energy: rise_power + fall_power related to A, read as pJ; the load's C V^2 is in neither. Points: the grid's second slew with its second load, and the library's stated point.
 
 ## OE to Z: enable and disable
 
@@ -58,12 +58,12 @@ Each cell's Liberty: the combinational arc from A (the kit's A), at the slew and
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | serac_tbuf_2 | OE rises / falls | typ_1p20V_25C | 0.0966 | 23.4 | 127.7 | 142.9 | 79.3 | 47.8 | 288.9 | 213.1 | 16.26 |
 | sg13g2_ebufn_2 (kit) | TE_B falls / rises | typ_1p20V_25C | 0.0966 | 23.4 | 127.5 | 174.5 | 114.8 | 78.4 | 74.3 | 27.6 | 8.28 |
-| serac_tbuf_2 | OE rises / falls | typ_1p20V_25C | 0.3294 | 64.8 | 262.5 | 230.9 | 202.2 | 107.2 | 625.0 | 491.8 | 16.77 |
-| sg13g2_ebufn_2 (kit) | TE_B falls / rises | typ_1p20V_25C | 0.3294 | 64.8 | 331.6 | 365.1 | 301.1 | 192.5 | 109.7 | 31.9 | 16.29 |
+| serac_tbuf_2 | OE rises / falls | typ_1p20V_25C | 0.3294 | 23.4 | 177.1 | 183.2 | 81.9 | 48.1 | 361.5 | 266.3 | 16.76 |
+| sg13g2_ebufn_2 (kit) | TE_B falls / rises | typ_1p20V_25C | 0.3294 | 23.4 | 175.0 | 218.5 | 140.1 | 79.5 | 109.7 | 31.9 | 7.69 |
 | serac_tbuf_2 | OE rises / falls | slow_1p08V_125C | 0.0966 | 23.4 | 187.5 | 213.2 | 122.2 | 77.8 | 326.1 | 209.4 | 13.11 |
 | sg13g2_ebufn_2 (kit) | TE_B falls / rises | slow_1p08V_125C | 0.0966 | 23.4 | 186.0 | 276.7 | 173.5 | 127.3 | 103.4 | 40.1 | 8.31 |
-| serac_tbuf_2 | OE rises / falls | slow_1p08V_125C | 0.3294 | 64.8 | 392.5 | 354.7 | 311.4 | 175.8 | 671.2 | 471.2 | 13.09 |
-| sg13g2_ebufn_2 (kit) | TE_B falls / rises | slow_1p08V_125C | 0.3294 | 64.8 | 473.7 | 599.6 | 441.6 | 314.0 | 156.2 | 40.1 | 14.39 |
+| serac_tbuf_2 | OE rises / falls | slow_1p08V_125C | 0.3294 | 23.4 | 259.5 | 275.9 | 124.0 | 78.0 | 421.3 | 276.3 | 13.08 |
+| sg13g2_ebufn_2 (kit) | TE_B falls / rises | slow_1p08V_125C | 0.3294 | 23.4 | 256.8 | 341.3 | 193.9 | 128.0 | 156.2 | 40.1 | 7.36 |
 
 Each cell's Liberty: the timing groups three_state_enable and three_state_disable from OE (the kit's TE_B). An enable's cell_rise is Z leaving z for 1 and its cell_fall for 0; a disable's cell_rise is Z leaving 0 for z and its cell_fall leaving 1, as OpenSTA's Liberty reader takes them. serac_tbuf_2's disable group holds cell_rise and cell_fall alone; the kit's disable transitions are not shown. Energy: rise_power + fall_power related to OE (the kit's TE_B), read as pJ. Loads as above.
 

@@ -37,16 +37,16 @@ Area: each cell's Liberty (the same at both corners); serac_tcnt_1 is 0.500 of t
 
 | cell | arc | corner | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|---|---|
-| serac_tcnt_1 | CLK -> Q | typ_1p20V_25C | 2020.7 | 1048.4 | 2499.4 | 1197.9 |
-| serac_tcnt_1 | CLK -> Q_N | typ_1p20V_25C | 1137.4 | 935.5 | 1307.5 | 729.6 |
-| sg13g2_dfrbpq_1 (kit) | CLK -> Q | typ_1p20V_25C | 438.6 | 400.5 | 269.0 | 202.1 |
-| pair (kit) | CLK -> Q_N (sg13g2_inv_1 Y) | typ_1p20V_25C | 458.6 | 430.7 | 267.1 | 199.2 |
-| serac_tcnt_1 | CLK -> Q | slow_1p08V_125C | 3701.0 | 1766.7 | 4598.3 | 2047.9 |
-| serac_tcnt_1 | CLK -> Q_N | slow_1p08V_125C | 2019.9 | 1558.6 | 2346.0 | 1206.3 |
-| sg13g2_dfrbpq_1 (kit) | CLK -> Q | slow_1p08V_125C | 656.4 | 615.3 | 415.4 | 333.9 |
-| pair (kit) | CLK -> Q_N (sg13g2_inv_1 Y) | slow_1p08V_125C | 693.5 | 658.6 | 412.6 | 329.3 |
+| serac_tcnt_1 | CLK -> Q | typ_1p20V_25C | 931.2 | 505.5 | 1003.1 | 488.6 |
+| serac_tcnt_1 | CLK -> Q_N | typ_1p20V_25C | 580.6 | 611.7 | 527.5 | 303.6 |
+| sg13g2_dfrbpq_1 (kit) | CLK -> Q | typ_1p20V_25C | 323.7 | 308.6 | 103.1 | 78.7 |
+| pair (kit) | CLK -> Q_N (sg13g2_inv_1 Y) | typ_1p20V_25C | 343.9 | 339.0 | 101.0 | 76.1 |
+| serac_tcnt_1 | CLK -> Q | slow_1p08V_125C | 1659.2 | 831.1 | 1849.7 | 836.2 |
+| serac_tcnt_1 | CLK -> Q_N | slow_1p08V_125C | 1010.1 | 1026.2 | 945.5 | 505.1 |
+| sg13g2_dfrbpq_1 (kit) | CLK -> Q | slow_1p08V_125C | 476.7 | 462.3 | 159.4 | 129.7 |
+| pair (kit) | CLK -> Q_N (sg13g2_inv_1 Y) | slow_1p08V_125C | 514.3 | 506.0 | 156.7 | 126.0 |
 
-At 0.3294 ns, 64.8 fF: clock slew and load on the output, the middle point of the grid. serac_tcnt_1 and sg13g2_dfrbpq_1: these points of their Liberty's tables; serac_tcnt_1's tables load one output and leave the other open. The pair's Q_N: sg13g2_dfrbpq_1's CLK -> Q at 0.3294 ns with Q loaded by sg13g2_inv_1's A (its capacitance), then sg13g2_inv_1's A -> Y at the transition of Q so found and 64.8 fF; Q_N falls when Q rises (cell_fall = Q cell_rise + sg13g2_inv_1 cell_fall) and rises when Q falls. Each table is read linearly on each index between the two neighbouring points, along the end segment outside the index. The points so used:
+At 0.3294 ns, 23.4 fF: clock slew and load on the output, the library's stated point. serac_tcnt_1 and sg13g2_dfrbpq_1: these points of their Liberty's tables; serac_tcnt_1's tables load one output and leave the other open. The pair's Q_N: sg13g2_dfrbpq_1's CLK -> Q at 0.3294 ns with Q loaded by sg13g2_inv_1's A (its capacitance), then sg13g2_inv_1's A -> Y at the transition of Q so found and 23.4 fF; Q_N falls when Q rises (cell_fall = Q cell_rise + sg13g2_inv_1 cell_fall) and rises when Q falls. Each table is read linearly on each index between the two neighbouring points, along the end segment outside the index. The points so used:
 
 | corner | sg13g2_inv_1 A capacitance fF | Q rise_transition ps | Q fall_transition ps | Q fall_transition from RESET_B ps |
 |---|---|---|---|---|
@@ -57,16 +57,16 @@ At 0.3294 ns, 64.8 fF: clock slew and load on the output, the middle point of th
 
 | cell | arc | corner | delay ps | transition ps |
 |---|---|---|---|---|
-| serac_tcnt_1 | CLR -> Q (falls) | typ_1p20V_25C | 672.0 | 705.1 |
-| serac_tcnt_1 | CLR -> Q_N (rises) | typ_1p20V_25C | 1155.3 | 1303.7 |
-| sg13g2_dfrbpq_1 (kit) | RESET_B -> Q (falls) | typ_1p20V_25C | 504.8 | 202.0 |
-| pair (kit) | RESET_B -> Q_N (sg13g2_inv_1 Y, rises) | typ_1p20V_25C | 563.0 | 267.1 |
-| serac_tcnt_1 | CLR -> Q (falls) | slow_1p08V_125C | 1032.1 | 1187.8 |
-| serac_tcnt_1 | CLR -> Q_N (rises) | slow_1p08V_125C | 1988.0 | 2336.7 |
-| sg13g2_dfrbpq_1 (kit) | RESET_B -> Q (falls) | slow_1p08V_125C | 753.4 | 333.9 |
-| pair (kit) | RESET_B -> Q_N (sg13g2_inv_1 Y, rises) | slow_1p08V_125C | 831.5 | 412.6 |
+| serac_tcnt_1 | CLR -> Q (falls) | typ_1p20V_25C | 357.4 | 236.8 |
+| serac_tcnt_1 | CLR -> Q_N (rises) | typ_1p20V_25C | 598.5 | 521.8 |
+| sg13g2_dfrbpq_1 (kit) | RESET_B -> Q (falls) | typ_1p20V_25C | 413.0 | 78.6 |
+| pair (kit) | RESET_B -> Q_N (sg13g2_inv_1 Y, rises) | typ_1p20V_25C | 448.3 | 101.0 |
+| serac_tcnt_1 | CLR -> Q (falls) | slow_1p08V_125C | 535.6 | 436.1 |
+| serac_tcnt_1 | CLR -> Q_N (rises) | slow_1p08V_125C | 980.8 | 933.7 |
+| sg13g2_dfrbpq_1 (kit) | RESET_B -> Q (falls) | slow_1p08V_125C | 600.3 | 129.5 |
+| pair (kit) | RESET_B -> Q_N (sg13g2_inv_1 Y, rises) | slow_1p08V_125C | 652.3 | 156.7 |
 
-At 0.3294 ns, 64.8 fF: the clear's slew and the load. serac_tcnt_1's clear delays are those of the slower of its two clock levels (the clr jobs). The pair's Q_N as for the clock, from sg13g2_dfrbpq_1's RESET_B -> Q.
+At 0.3294 ns, 23.4 fF: the clear's slew and the load. serac_tcnt_1's clear delays are those of the slower of its two clock levels (the clr jobs). The pair's Q_N as for the clock, from sg13g2_dfrbpq_1's RESET_B -> Q.
 
 ## Recovery, removal and pulse widths
 
@@ -87,11 +87,11 @@ At 0.3294 ns, 64.8 fF: the clear's slew and the load. serac_tcnt_1's clear delay
 | min_pulse_width | typ_1p20V_25C | CLR high, 0.0186 | 84.9 | RESET_B low, 0.0186 | 111.8 |
 | min_pulse_width | typ_1p20V_25C | CLR high, 2.5074 | 4179.0 | RESET_B low, 2.5074 | 4138.2 |
 | recovery | slow_1p08V_125C | CLR falls, 0.0186; CLK 0.0186 | -269.5 | RESET_B rises, 0.0186; CLK 0.0186 | 203.0 |
-| recovery | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | -885.2 | RESET_B rises, 0.0186; CLK 2.5074 | 0.8 |
+| recovery | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | -884.4 | RESET_B rises, 0.0186; CLK 2.5074 | 0.8 |
 | recovery | slow_1p08V_125C | CLR falls, 2.5074; CLK 0.0186 | 85.9 | RESET_B rises, 2.5074; CLK 0.0186 | 803.3 |
 | recovery | slow_1p08V_125C | CLR falls, 2.5074; CLK 2.5074 | -521.1 | RESET_B rises, 2.5074; CLK 2.5074 | 560.8 |
 | removal | slow_1p08V_125C | CLR falls, 0.0186; CLK 0.0186 | 270.3 | RESET_B rises, 0.0186; CLK 0.0186 | -166.3 |
-| removal | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | 885.9 | RESET_B rises, 0.0186; CLK 2.5074 | 28.9 |
+| removal | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | 885.2 | RESET_B rises, 0.0186; CLK 2.5074 | 28.9 |
 | removal | slow_1p08V_125C | CLR falls, 2.5074; CLK 0.0186 | -85.2 | RESET_B rises, 2.5074; CLK 0.0186 | -738.5 |
 | removal | slow_1p08V_125C | CLR falls, 2.5074; CLK 2.5074 | 521.9 | RESET_B rises, 2.5074; CLK 2.5074 | -510.6 |
 | min_pulse_width | slow_1p08V_125C | CLK high, 0.0186 | 445.3 | CLK high, 0.0186 | 143.9 |
@@ -107,12 +107,12 @@ Each cell's Liberty: the timing groups recovery_rising and removal_rising of the
 
 | cell | pin | corner | capacitance fF | rise_capacitance fF | fall_capacitance fF |
 |---|---|---|---|---|---|
-| serac_tcnt_1 | CLK | typ_1p20V_25C | 4.67 | 4.67 | 4.67 |
+| serac_tcnt_1 | CLK | typ_1p20V_25C | 4.67 | 4.67 | 4.66 |
 | serac_tcnt_1 | CLR | typ_1p20V_25C | 2.69 | 2.69 | 2.70 |
 | sg13g2_dfrbpq_1 (kit) | CLK | typ_1p20V_25C | 2.77 | 2.97 | 2.54 |
 | sg13g2_dfrbpq_1 (kit) | RESET_B | typ_1p20V_25C | 5.09 | 5.10 | 5.08 |
-| serac_tcnt_1 | CLK | slow_1p08V_125C | 4.62 | 4.63 | 4.61 |
-| serac_tcnt_1 | CLR | slow_1p08V_125C | 2.63 | 2.63 | 2.64 |
+| serac_tcnt_1 | CLK | slow_1p08V_125C | 4.66 | 4.64 | 4.68 |
+| serac_tcnt_1 | CLR | slow_1p08V_125C | 2.66 | 2.65 | 2.66 |
 | sg13g2_dfrbpq_1 (kit) | CLK | slow_1p08V_125C | 2.59 | 2.79 | 2.36 |
 | sg13g2_dfrbpq_1 (kit) | RESET_B | slow_1p08V_125C | 4.74 | 4.66 | 4.81 |
 
@@ -149,9 +149,9 @@ Each cell's Liberty. serac_tcnt_1's: the leak job, one operating point per state
 
 | cell | corner | Q rise_power fJ | Q fall_power fJ | CLK fall_power fJ | sg13g2_inv_1 fJ | sg13g2_inv_1 A charge fJ | energy per count fJ |
 |---|---|---|---|---|---|---|---|
-| serac_tcnt_1 | typ_1p20V_25C | 9.18 | 6.68 | 12.47 | - | - | 20.41 |
+| serac_tcnt_1 | typ_1p20V_25C | 9.16 | 6.67 | 12.83 | - | - | 20.74 |
 | pair (kit) | typ_1p20V_25C | 24.82 | 26.10 | 27.95 | 1.53 | 2.06 | 57.01 |
-| serac_tcnt_1 | slow_1p08V_125C | 7.66 | 5.54 | 10.13 | - | - | 16.73 |
+| serac_tcnt_1 | slow_1p08V_125C | 7.63 | 5.49 | 10.17 | - | - | 16.73 |
 | pair (kit) | slow_1p08V_125C | 19.45 | 20.44 | 20.18 | 1.31 | 1.58 | 43.01 |
 
 Energy per count: one clock cycle of a bit, which switches Q once, up or down. For serac_tcnt_1 and sg13g2_dfrbpq_1: the mean of Q's rise_power and fall_power related to the clock at a clock slew of 0.3294 ns and the smallest load of the grid, 1.0 fF, plus the clock pin's fall_power at 0.3294 ns (the falling clock switches no output), the mean over the two states of a counting bit (Q = 0 and Q = 1, the data input at !Q, the clear off): the internal_power group whose when holds in each, or the one group where none has a when; read as pJ. The clock pin's rise_power (a rising clock that leaves Q as it is) is not counted: each rising clock of a counting bit switches Q. The pair adds what serac_tcnt_1 holds inside, its Q_N stage: sg13g2_inv_1's A -> Y, the mean of its fall_power (Q rising) and rise_power (Q falling) at the transition of Q of the clock table above and 1.0 fF on Y; and the charge of A, its capacitance x VDD^2 on each rising Q, half that per count. The load's C V^2 is in none of these tables. Supplies: serac_tcnt_1's energy is V x charge of VDD, VSS, VDDC, VSSC (the clk jobs); the kit's of VDD and VSS.
