@@ -19,6 +19,10 @@ export PDK_ROOT
 NPROC     := $(shell nproc)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+# The characterisation's jobs (char/char.tcl) read no layout: Magic starts without the kit's
+# technology, 0.08 to 0.12 s of CPU a start against 0.31 to 0.41 s with $(MAGICRC) (three starts
+# each, 2026-12-23), in 224 jobs a build of six cells at two corners.
+CHARMAGIC := magic -dnull -noconsole -rcfile /dev/null
 TCLSH     ?= tclsh
 
 # Combinational cells (char/jobs.tcl) and flip-flops (char/seq.tcl) are characterised apart.
@@ -108,7 +112,7 @@ define charjob
 	@mkdir -p $(@D)
 	@echo "char: $1 $(call cellof,$*) $(call cornerof,$*) $2$3"
 	@TIMEFORMAT='%U %S'; { time JOB=$1 ROW=$2 KIND=$3 CELL=$(call cellof,$*) CORNER=$(call cornerof,$*) \
-	    $(MAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
+	    $(CHARMAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
 endef
 
 build/char/%/dc/dc.dict: build/extracted/$$(call cellof,$$*).spice cells/$$(call cellof,$$*)/cell.tcl \
@@ -148,7 +152,7 @@ define arcjob
 	@mkdir -p $(@D)
 	@echo "char: $1 $4 $5 $3$2"
 	@TIMEFORMAT='%U %S'; { time JOB=$1 ROW=$2 NAME=$3 CELL=$4 CORNER=$5 \
-	    $(MAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
+	    $(CHARMAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
 endef
 define arctablerule
 build/char/$1/$2/$3$4/row.dict: build/char/$1/$2/leak/leak.dict

@@ -35,10 +35,14 @@ namespace eval arcs {
     variable root [file dirname $here]
     # Settling after window 1's edge, ns, per corner; each copy must be within 1% of its rail at
     # the end (window_share). With 20 and 30 ns windows, on each output's own load index, the
-    # slowest copy came within 1% 13.3 ns after the ramp at typ_1p20V_25C and 13.7 ns at
-    # slow_1p08V_125C: serac_tbuf_2's disable at 0.3 pF, pulled by its 10 kohm resistor; the
-    # hit latch's Q at 132 fF took 6.3 and 11.3 ns (rows 1 and 7 of every table, 2026-12-23).
-    variable settle_ns {typ_1p20V_25C 18.0 slow_1p08V_125C 18.0}
+    # slowest copy came within 1% 6.3 ns after the ramp at typ_1p20V_25C and 11.3 ns at
+    # slow_1p08V_125C: the hit latch's Q at 132 fF; the driver's Z within 3.5 ns; its disable at
+    # 0.3 pF, pulled by its 10 kohm resistor, within 13.3 and 13.7 ns (rows 1 and 7 of every
+    # table, 2026-12-23).
+    variable settle_ns {typ_1p20V_25C 10.0 slow_1p08V_125C 16.0}
+    # A table with a pull resistor (a disabled output) waits at least pull_tau time constants of
+    # the resistor and the last load: 6 x 10 kohm x 0.3 pF = 18 ns for the driver's disable.
+    variable pull_tau 6.0
     variable quiet 5.0
     variable settled_share 0.10
     # A table run's output at the end of window 1, share of the supply (as seq::window_share).
@@ -134,6 +138,23 @@ proc arcs::settle_for {corner} {
     return [dict get $settle_ns $corner]
 }
 
+# Settling after a table's edge, ns: the corner's (settle_for), or, for a table with a pull
+# resistor, pull_tau time constants of the resistor and the last load of LOADS (pF) if that is
+# longer.
+proc arcs::table_settle {corner spec loads} {
+    variable pull_tau
+    set settle [settle_for $corner]
+    if {[dict exists $spec pull]} {
+        lassign [dict get $spec pull] level ohms
+        if {![string is double -strict $ohms] || $ohms <= 0} {
+            error "arcs: pull resistor '$ohms' is not a number of ohms above zero"
+        }
+        set tail [expr {$pull_tau * $ohms * [lindex $loads end] * 1e-3}]
+        if {$tail > $settle} { set settle $tail }
+    }
+    return $settle
+}
+
 proc arcs::table {cell corner netlist name row leak rundir} {
     variable root; variable quiet
     set def [serac::cell_def $root $cell]
@@ -143,7 +164,7 @@ proc arcs::table {cell corner netlist name row leak rundir} {
     set n [llength $loads]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
-    set wins [list [expr {$tr + [settle_for $corner]}] [expr {$tr + $quiet}]]
+    set wins [list [expr {$tr + [table_settle $corner $s $loads]}] [expr {$tr + $quiet}]]
     set w1 1.0
     set w2 [expr {$w1 + [lindex $wins 0]}]
     set w3 [expr {$w2 + [lindex $wins 1]}]

@@ -1,6 +1,6 @@
 # char.tcl: one characterisation job, for Magic in batch mode (SERAC architecture, section 6).
-#   JOB=dc CELL=<cell> CORNER=<corner> magic -dnull -noconsole \
-#       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc char/char.tcl </dev/null
+#   JOB=dc CELL=<cell> CORNER=<corner> magic -dnull -noconsole -rcfile /dev/null char/char.tcl </dev/null
+# (a job reads no layout, so Magic starts without the kit's technology: the Makefile's CHARMAGIC)
 #   JOB=row ROW=<1 to 7> CELL=<cell> CORNER=<corner> magic ... char/char.tcl </dev/null
 # A flip-flop (cell.tcl: kind ff) has the jobs of char/seq.tcl:
 #   JOB=leak, JOB=clk ROW=<1 to 7>, JOB=clr ROW=<1 to 7>, JOB=cons KIND=<kind of seq::kinds>

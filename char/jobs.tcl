@@ -21,7 +21,7 @@ namespace eval char {
     variable settle_ns {typ_1p20V_25C 10.0 slow_1p08V_125C 15.0}
     variable start 0.2
     variable settled_share 0.01
-    # Breakpoint spacing through each ramp and 2 ns after it, ns (seq::fine): on row 4 of
+    # Breakpoint spacing through each ramp and seq::fine_ns after it, ns (seq::fine): on row 4 of
     # serac_stinv_r0p25_1 at typ_1p20V_25C, at 1 fF, 20 ps gave a fall transition of 56.6 ps and a
     # fall delay of 159.2 ps against 56.9 and 159.1 ps at a fixed 10 ps step (the first form of
     # this deck); 40 ps gave 58.0 and 158.3 ps. CPU 1.6 s against 2.6 s (runs while this was
@@ -183,7 +183,8 @@ proc char::row {cell corner netlist row dc rundir} {
     dict set map T3 [format $f6 [dict get $t t3]]
     dict set map TSTOP [format $f6 [dict get $t tstop]]
     dict set map COPIES [join $copies \n]
-    # Fine steps through each ramp and 2 ns after it (seq::fine), tran's maximum step elsewhere.
+    # Fine steps through each ramp and seq::fine_ns (2 ns) after it (seq::fine), tran's maximum
+    # step elsewhere.
     set t1 [dict get $t t1]; set t2 [dict get $t t2]; set tr [dict get $t tramp]
     dict set map FINE [join [seq::fine [list $t1 [expr {$t1 + $tr + $seq::fine_ns}] \
         $t2 [expr {$t2 + $tr + $seq::fine_ns}]] $fine_spacing] \n]

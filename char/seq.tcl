@@ -54,9 +54,26 @@ namespace eval seq {
     # Transient step and maximum step, ns, for the table runs; constraint trials use a finer one.
     variable step 0.01
     variable tmax 0.2
-    # Span after each input ramp held at the fine step, ns: the edges of the lighter loads.
+    # Span after each input ramp held at the fine step, ns: the edges of the lighter loads. The
+    # tables of char/arcs.tcl and the Schmitt cells' rows (char/jobs.tcl) take fine_ns; the
+    # toggle bit's clk and clr rows take clock_fine_ns. Against 2 ns and 70 ns windows, 1 ns gave
+    # every delay within 0.08% and every transition within 0.94% (the heavier loads' edges,
+    # which end after the span, on tran's own step), 23.4 fF within 0.84%: clk rows 1 and 7 at
+    # slow_1p08V_125C, row 1 at typ_1p20V_25C and clr row 1 at slow_1p08V_125C; time points of
+    # clk row 1 at slow: 556 against 767. On the driver's tables 1 ns moved rise_power at 0.3 pF
+    # by up to 10.9%: there the load's C V^2 (432 fJ) dwarfs the cell's own 6 fJ, and the charge
+    # integral's step error stays in the difference; so those tables keep 2 ns (runs while this
+    # was written, 2026-12-23).
     variable fine_ns 2.0
+    variable clock_fine_ns 1.0
     variable fine_spacing 0.04
+    # Span after the falling clock's ramp of a clock row held at the fine step, ns. On clk row 4
+    # of serac_tcnt_1 at slow_1p08V_125C, against fine steps through all four windows and 70 ns
+    # windows: without fine steps in window 2, Q's fall transition (the next edge) read 1.2% off
+    # (2.5 ps), with 0.3 ns or more after the ramp 0.03%, as with 2 ns; rows 1 and 7 at slow and
+    # row 1 at typ, with 0.5 ns: every delay and transition within 0.06%, energies within 1.9%
+    # (runs while this was written, 2026-12-23).
+    variable quiet_fine_ns 0.5
     variable trial_step 0.002
     variable trial_max 0.01
     # Bisection: a first window of 0.1 ns around the start, widened by doubling up to 32 times;
@@ -297,6 +314,7 @@ proc seq::check_row {row} {
 #   14 copies and VDD.
 proc seq::clk_row {cell corner netlist row leak rundir} {
     variable quiet; variable step; variable tmax; variable fine_ns; variable fine_spacing; variable root
+    variable quiet_fine_ns; variable clock_fine_ns
     set def [serac::cell_def $root $cell]
     set roles [roles $def]
     set settle [settle_for $corner]
@@ -316,10 +334,12 @@ proc seq::clk_row {cell corner netlist row leak rundir} {
     lappend lines [pwl VCLR clr [list 0 $vdd $t0 $vdd [expr {$t0 + 0.05}] 0]]
     lappend lines [pwl VCLK clk [list 0 0 $w1 0 [expr {$w1 + $tr}] $vdd $w2 $vdd [expr {$w2 + $tr}] 0 \
         $w3 0 [expr {$w3 + $tr}] $vdd $w4 $vdd [expr {$w4 + $tr}] 0]]
-    # Fine steps through the windows where the outputs switch (1 and 3); on the falling clock no
-    # output moves, and the energy and charge integrals of windows 2 and 4 follow tran's own step.
-    set spans {}
-    foreach w [list $w1 $w3] { lappend spans $w [expr {$w + $tr + $fine_ns}] }
+    # Fine steps through the windows where the outputs switch (1 and 3), and through the falling
+    # clock's ramp of window 2 and quiet_fine_ns after it, where the master switches and sets the
+    # state that window 3 starts from; none in window 4, after which nothing is read but
+    # integrals, which follow tran's own step.
+    set spans [list $w1 [expr {$w1 + $tr + $clock_fine_ns}] $w2 [expr {$w2 + $tr + $quiet_fine_ns}] \
+        $w3 [expr {$w3 + $tr + $clock_fine_ns}]]
     lappend lines {*}[fine $spans $fine_spacing]
     set half [expr {$vdd / 2.0}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set meas {}
@@ -415,8 +435,8 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
 # One row of the clear tables: the clear's slew at index_1 point ROW. Four groups of seven copies:
 # loads on Q or on Q_N, with the clock held high or held low. Each copy starts at Q = 1 (.ic, see
 # below); then the clear rises with the row's slew
-# (window 1: Q falls, Q_N rises), falls (window 2), rises again with Q already 0 (window 3), and
-# falls (window 4).
+# (window 1: Q falls, Q_N rises), falls (window 2) and rises again with Q already 0 (window 3).
+# (A first form let it fall once more, a window 4 that no figure read.)
 #   cell_fall/fall_transition of Q and cell_rise/rise_transition of Q_N: window 1, the slower of
 #   the two clock states (a delay is that of the slowest side state).
 #   q_clear_power: energy of window 1 of the Q-loaded copies (the slower clock state's), less
@@ -425,7 +445,7 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
 #   cap_rise / cap_fall: the clear source's charge over windows 3 and 2 (no output switching,
 #   so no Miller charge of a switching output), over the 28 copies and VDD.
 proc seq::clr_row {cell corner netlist row leak rundir} {
-    variable quiet; variable step; variable tmax; variable fine_ns; variable fine_spacing; variable root
+    variable quiet; variable step; variable tmax; variable clock_fine_ns; variable fine_spacing; variable root
     set def [serac::cell_def $root $cell]
     set roles [roles $def]
     set settle [settle_for $corner]
@@ -434,9 +454,9 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
     set n [load_count $loads]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
-    # Window 1 (the clear rises, the outputs switch) lasts ramp + settle; windows 2 to 4 (no
+    # Window 1 (the clear rises, the outputs switch) lasts ramp + settle; windows 2 and 3 (no
     # output switches) ramp + quiet.
-    set wins [list [expr {$tr + $settle}] [expr {$tr + $quiet}] [expr {$tr + $quiet}] [expr {$tr + $quiet}]]
+    set wins [list [expr {$tr + $settle}] [expr {$tr + $quiet}] [expr {$tr + $quiet}]]
     # No set-up phase: each copy starts at Q = 1 from an initial operating point that holds its
     # storage nodes where cell.tcl's state says (.ic), with the clock held high or low; the clear
     # rises at 1 ns. (A set-up by a clear and a clock edge took 92.5 ns of simulation at typ
@@ -444,12 +464,12 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
     set w1 1.0
     set ts [list $w1]
     foreach w $wins { lappend ts [expr {[lindex $ts end] + $w}] }
-    lassign $ts w1 w2 w3 w4 w5
+    lassign $ts w1 w2 w3 w4
     set lines [deck_head $def $corner $netlist "clr row $row: clear slew $slew ns"]
     lappend lines [pwl VCLR clr [list 0 0 $w1 0 [expr {$w1 + $tr}] $vdd $w2 $vdd [expr {$w2 + $tr}] 0 \
-        $w3 0 [expr {$w3 + $tr}] $vdd $w4 $vdd [expr {$w4 + $tr}] 0]]
+        $w3 0 [expr {$w3 + $tr}] $vdd]]
     # Fine steps through window 1 alone, where the outputs switch.
-    lappend lines {*}[fine [list $w1 [expr {$w1 + $tr + $fine_ns}]] $fine_spacing]
+    lappend lines {*}[fine [list $w1 [expr {$w1 + $tr + $clock_fine_ns}]] $fine_spacing]
     lappend lines "VCKH ckh 0 $vdd" "VCKL ckl 0 0"
     set ics {}
     set half [expr {$vdd / 2.0}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
@@ -468,15 +488,15 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
             "meas tran d_$k trig v(clr) val=$half rise=1 targ v($out) val=$half $e=1" \
             "meas tran s_$k trig v($out) val=[expr {$onq ? $hi : $lo}] $e=1 targ v($out) val=[expr {$onq ? $lo : $hi}] $e=1" \
             "meas tran pre_$k find v($out) at=[format %.6g $w1]n"
-        for {set w 1} {$w <= 4} {incr w} {
+        for {set w 1} {$w <= 3} {incr w} {
             lappend meas "meas tran end_${k}_$w find v($out) at=[format %.6g [lindex $ts $w]]n"
         }
-        lappend meas {*}[energy_measures $roles $k [list $w1 $w2 $w2 $w3 $w3 $w4 $w4 $w5]]
+        lappend meas {*}[energy_measures $roles $k [list $w1 $w2 $w2 $w3 $w3 $w4]]
     }
     lappend meas "meas tran qr_2 integ i(VCLR) from=${w2}n to=${w3}n" \
         "meas tran qr_3 integ i(VCLR) from=${w3}n to=${w4}n"
     lappend lines ".ic [join $ics]"
-    lappend lines "" ".control" "tran ${step}n [format %.6g [expr {$w5 + 0.1}]]n 0 ${tmax}n" {*}$meas ".endc"
+    lappend lines "" ".control" "tran ${step}n [format %.6g [expr {$w4 + 0.1}]]n 0 ${tmax}n" {*}$meas ".endc"
     file delete -force $rundir
     file mkdir $rundir
     set deck [write_deck [file join $rundir clr.sp] $lines]
@@ -495,7 +515,7 @@ proc seq::clr_figures {m roles vdd loads wins leak slew row} {
     foreach key {q_fall q_fall_tr qn_rise qn_rise_tr q_clear_power} {
         dict set r $key {}
     }
-    foreach w {1 2 3 4} { set wsec($w) [expr {[lindex $wins [expr {$w - 1}]] * 1e-9}] }
+    foreach w {1 2 3} { set wsec($w) [expr {[lindex $wins [expr {$w - 1}]] * 1e-9}] }
     for {set k 1} {$k <= 4 * $n} {incr k} {
         set group [expr {($k - 1) / $n}]
         set onq [expr {$group % 2 == 0}]
@@ -505,7 +525,7 @@ proc seq::clr_figures {m roles vdd loads wins leak slew row} {
         if {abs($v - $before) > $settled_share * $vdd} {
             error "seq: copy $k is at $v V before the clear, not within 10% of $before V"
         }
-        foreach w {1 2 3 4} {
+        foreach w {1 2 3} {
             set v [spice::value $m end_${k}_$w]
             if {abs($v - $after) > $window_share * $vdd} {
                 error "seq: copy $k is at $v V at the end of window $w, not within 1% of $after V"
@@ -673,10 +693,11 @@ proc seq::trial_stimulus {kind d s1 s2 vdd} {
     set r1 [expr {$s1 / 0.6}]
     set r2 [expr {$s2 / 0.6}]
     # The event's reference time: far enough that any ramp has ended before. A recovery or
-    # removal trial has no set-up phase: its first edge starts trial_lead after 0, and the run
-    # ends trial_settle after the later edge's end. (A first form started every trial's event
-    # at 3 ns + both ramps + |d| and ended it both ramps + |d| + 4 ns later: up to 24.9 ns a
-    # trial at 2.5074 ns against 12.3 ns now.)
+    # removal trial has no set-up phase: no edge starts before trial_lead, and the run ends
+    # |d| + both half ramps + trial_settle after the event, at least trial_settle after the later
+    # edge's end. (A first form started every trial's event at 3 ns + both ramps + |d| and ended
+    # it both ramps + |d| + 4 ns later: a run of 24.9 ns at 2.5074 ns and d = -0.52 ns,
+    # against 12.4 ns now.)
     if {$kind in {recovery removal}} {
         set te [expr {$trial_lead + max(abs($d) + $r1 / 2, $r2 / 2)}]
         set tend [expr {$te + abs($d) + ($r1 + $r2) / 2 + $trial_settle}]
@@ -814,8 +835,32 @@ proc seq::bisect {try start {floor ""}} {
     return [list $hi $runs]
 }
 
+# The first guess of point (I, J) of a constraint table from the points found so far (VALUES, a
+# list of rows, row I-1 whole and row I up to column J-1): the point before it in its row
+# (I = 0), the point above it (J = 0), or, with both, the one before it moved by the change
+# that the row above shows between those columns. DEFAULT for the first point. On recovery at
+# slow_1p08V_125C (-0.2695 and -0.8852 ns in the first row, 0.0859 in the second) the last
+# point's guess is -0.5298 ns against -0.5211 found; its row neighbour, the former guess, is
+# 0.0859 (a run while this was written, from the build of 31bd60f).
+proc seq::start_for {values i j default} {
+    if {$i == 0 && $j == 0} {
+        return $default
+    }
+    if {$i == 0} {
+        return [lindex $values 0 [expr {$j - 1}]]
+    }
+    if {$j == 0} {
+        return [lindex $values [expr {$i - 1}] 0]
+    }
+    set left [lindex $values $i [expr {$j - 1}]]
+    set up [lindex $values [expr {$i - 1}] $j]
+    set diag [lindex $values [expr {$i - 1}] [expr {$j - 1}]]
+    return [expr {$left + $up - $diag}]
+}
+
 # One constraint kind at every point of its table: recovery and removal 2 x 2 (index_1 the clear's
-# slew, index_2 the clock's), pulse widths 1 x 2. Each point starts from its neighbour's result.
+# slew, index_2 the clock's), pulse widths 1 x 2. Each point starts from its neighbours' results
+# (start_for).
 proc seq::constraint {cell corner netlist kind rundir} {
     variable root; variable cons_index
     set def [serac::cell_def $root $cell]
@@ -827,13 +872,16 @@ proc seq::constraint {cell corner netlist kind rundir} {
     file mkdir $rundir
     set values {}
     set runs 0
-    set start [expr {[string match mpw* $kind] ? 0.2 : 0.0}]
+    set first [expr {[string match mpw* $kind] ? 0.2 : 0.0}]
     set second [expr {[string match mpw* $kind] ? {0} : $cons_index}]
     set n 0
+    set i 0
     foreach s1 $cons_index {
         set row {}
+        set j 0
         foreach s2 $second {
             incr n
+            set start [start_for [concat $values [list $row]] $i $j $first]
             set dir [file join $rundir p$n]
             set try [list seq::trial $def $roles $corner $netlist $kind]
             # A pulse is a full swing: its width at 50% is at least its ramp, slew / 0.6.
@@ -841,9 +889,10 @@ proc seq::constraint {cell corner netlist kind rundir} {
             lassign [bisect [list apply {{try s1 s2 dir d} {{*}$try $d $s1 $s2 $dir}} $try $s1 $s2 $dir] $start $floor] v k
             incr runs $k
             lappend row [format %.4f $v]
-            set start $v
+            incr j
         }
         lappend values $row
+        incr i
     }
     return [dict create kind $kind values $values runs $runs]
 }

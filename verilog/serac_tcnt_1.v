@@ -25,9 +25,9 @@ module serac_tcnt_1 (Q, Q_N, CLK, CLR);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : ~IQ)) = (0.931244, 0.505457); // rising_edge, non_unate
+		(posedge CLK => (Q : ~IQ)) = (0.931244, 0.505439); // rising_edge, non_unate
 		(posedge CLR => (Q : 1'b0)) = (0.357359, 0.357359); // clear, cell_fall for both, negative_unate
-		(posedge CLK => (Q_N : ~IQ)) = (0.580605, 0.611726); // rising_edge, non_unate
+		(posedge CLK => (Q_N : ~IQ)) = (0.580578, 0.611726); // rising_edge, non_unate
 		(posedge CLR => (Q_N : 1'b1)) = (0.598547, 0.598547); // preset, cell_rise for both, positive_unate
 		$recrem(negedge CLR, posedge CLK, -0.1516, 0.1523); // recovery_rising and removal_rising, fall_constraint
 		$width(posedge CLK, 0.2398); // min_pulse_width, rise_constraint

@@ -52,6 +52,22 @@ namespace eval ::arcs_test {
         arcs::table_figures [m d_1 x] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
     } -returnCodes error -result {spice: measure d_1 is not a number: 'x'}
 
+    # --- table_settle: the corner's settling, or six time constants of a pull resistor and the
+    # last load if longer. 10 kohm x 0.3 pF x 6 = 18 ns; 10 kohm x 0.1 pF x 6 = 6 ns.
+    test settle-1.1 {no pull: the corner's settling} -body {
+        list [arcs::table_settle typ_1p20V_25C {pin A} {0.001 0.3}] [arcs::table_settle slow_1p08V_125C {pin A} {0.001 0.3}]
+    } -result {10.0 16.0}
+    test settle-1.2 {a pull whose tail is the longer: the tail} -body {
+        arcs::table_settle slow_1p08V_125C {pin A pull {1 10000}} {0.001 0.3}
+    } -result 18.0
+    test settle-1.3 {a pull whose tail is the shorter: the corner's settling} -body {
+        arcs::table_settle slow_1p08V_125C {pin A pull {1 10000}} {0.001 0.1}
+    } -result 16.0
+    test settle-1.4 {a garbled resistor or an unknown corner fails} -body {
+        list [catch {arcs::table_settle typ_1p20V_25C {pin A pull {1 10k}} {0.001 0.3}} m1] $m1 \
+            [catch {arcs::table_settle nokit_corner {pin A} {0.3}} m2] $m2
+    } -result {1 {arcs: pull resistor '10k' is not a number of ohms above zero} 1 {arcs: no settling time for corner 'nokit_corner'}}
+
     # --- ic and spec.
     test ic-1.1 {outputs by their net, inner nodes by the copy's path} -body {
         arcs::ic {Z 1 s 0} 3 {Z z3} 1.2

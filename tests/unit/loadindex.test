@@ -291,6 +291,44 @@ namespace eval ::loadindex_test {
         loadindex::read_pins [lib ok2.lib [list [list Q 0.065 $iq [ending 2.5] [ending 1.0] combinational]]] c2
     } -returnCodes error -match glob -result {loadindex: *ok2.lib holds 0 cells c2}
 
+    # rows: the cell's definition against its Liberty in a folder, as make check-loadindex runs it.
+    proc project {name def lib} {
+        variable scratch
+        set r [file join $scratch $name]
+        file mkdir [file join $r cells c1] [file join $r lib]
+        set f [open [file join $r cells c1 cell.tcl] w]
+        puts $f "set cell [list $def]"
+        close $f
+        file copy -force $lib [file join $r lib c1.lib]
+        return $r
+    }
+    variable defr [dict create name c1 layout x sizes {} ports {A Q QN} \
+        pins {A input Q output QN output} load_end {Q 0.0650 QN 0.1283}]
+    # Q: 2.5 ns at 65 fF, on from 53 fF (1.6 ns): 65 + 0.0074 / 0.9 x 12 = 65.1 fF. QN: 91.3 fF
+    # (1.6 ns) to 128.3 fF (2.51 ns): 91.3 + 0.9074 / 0.91 x 37 = 128.2 fF.
+    test rows-1.1 {rows and text: one row per output, four decimals for the transition} -body {
+        set r [project rows1 $defr [lib rows1.lib [list [list Q 0.065 $iq [ending 2.5] [ending 1.0] combinational] \
+            [list QN 0.1283 $iqn [ending 2.51] [ending 1.0] combinational]]]]
+        set rows [loadindex::rows $r [file join $r lib] c1]
+        lrange [split [loadindex::text $rows] \n] 2 end
+    } -result {{| c1 | Q | 65.0 | 2.5000 | 65.1 | pass |} {| c1 | QN | 128.3 | 2.5100 | 128.2 | pass |}}
+    test rows-1.2 {an output of cell.tcl that the Liberty lacks fails} -body {
+        set r [project rows2 $defr [lib rows2.lib [list [list Q 0.065 $iq [ending 2.5] [ending 1.0] combinational]]]]
+        loadindex::rows $r [file join $r lib] c1
+    } -returnCodes error -match glob -result {loadindex: *c1.lib: c1 has no output QN}
+    test rows-1.3 {an output of the Liberty that cell.tcl lacks fails} -body {
+        set d [dict replace $defr pins {A input Q output} load_end {Q 0.065}]
+        set r [project rows3 $d [lib rows3.lib [list [list Q 0.065 $iq [ending 2.5] [ending 1.0] combinational] \
+            [list QN 0.1283 $iqn [ending 2.5] [ending 1.0] combinational]]]]
+        loadindex::rows $r [file join $r lib] c1
+    } -returnCodes error -match glob -result {loadindex: *c1.lib: output QN is not a pin of cells/c1/cell.tcl}
+    test rows-1.4 {a failed output is a row that fails, with its reason} -body {
+        set r [project rows4 $defr [lib rows4.lib [list [list Q 0.065 $iq [ending 2.7] [ending 1.0] combinational] \
+            [list QN 0.1283 $iqn [ending 2.5] [ending 1.0] combinational]]]]
+        set rows [loadindex::rows $r [file join $r lib] c1]
+        list [dict get [lindex $rows 0] ok] [string match "*| fail: the transition at 65.0 fF is 2.7000 ns*" [loadindex::text $rows]]
+    } -result {0 1}
+
     test check-3.9 {the project's cells: every one states an end per output that setup::loads takes} -body {
         set bad {}
         foreach dir [glob -directory [file join $root cells] -type d *] {

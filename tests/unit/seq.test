@@ -144,7 +144,8 @@ namespace eval ::seq_test {
             dict set m d_$k [expr {$k * 1e-10}]
             dict set m s_$k [expr {$k * 1e-11}]
             dict set m pre_$k $before
-            foreach w {1 2 3 4} {
+            # Three windows: a fourth is neither measured nor read.
+            foreach w {1 2 3} {
                 dict set m end_${k}_$w $after
                 dict set m q_vdd_${k}_$w [expr {-$k * 1e-14 - $w * 1e-15}]
                 dict set m q_vss_${k}_$w 0
@@ -193,6 +194,44 @@ namespace eval ::seq_test {
         set tk [expr {([lindex $clk 2] + [lindex $clk 4]) / 2}]
         format %.6f [expr {$tk - $tc}]
     } -result 0.250000
+    # A recovery or removal trial: te = 1 ns + the greater of |d| + r1/2 and r2/2, so that no edge
+    # starts before 1 ns; tend = te + |d| + (r1 + r2)/2 + 4 ns, at least 4 ns after the later
+    # edge's end. Each case gives the first edge's start and tend less the later edge's end.
+    proc first_last {kind d s1 s2} {
+        set st [seq::trial_stimulus $kind $d $s1 $s2 1.2]
+        set clr [dict get $st clear]; set clk [dict get $st clock]
+        set first [expr {min([lindex $clr 2], [lindex $clk 2])}]
+        set last [expr {max([lindex $clr 4], [lindex $clk 4])}]
+        format "%.4f %.4f" $first [expr {[dict get $st tend] - $last}]
+    }
+    # Ramps 1 and 0.1 ns, d 0.3 ns: te = 1 + 0.8; the clear's ramp 1.0 to 2.0 ns, the clock's
+    # 1.75 to 1.85 ns; tend = 1.8 + 0.3 + 0.55 + 4 = 6.65 ns.
+    test stim-1.3 {recovery, |d| + r1/2 the greater: the clear's ramp starts at 1 ns} -body {
+        first_last recovery 0.3 0.6 0.06
+    } -result {1.0000 4.6500}
+    # Ramps 0.1 and 1 ns, d -0.2 ns: te = 1 + 0.5; the clock's ramp 1.0 to 2.0 ns, the clear's
+    # 1.65 to 1.75 ns; tend = 1.5 + 0.2 + 0.55 + 4 = 6.25 ns.
+    test stim-1.4 {recovery, r2/2 the greater: the clock's ramp starts at 1 ns} -body {
+        first_last recovery -0.2 0.06 0.6
+    } -result {1.0000 4.2500}
+    # Ramps 0.1 and 1 ns, d 0.5 ns: te = 1 + 0.55; the clock's ramp 1.05 to 2.05 ns, the clear's
+    # 2.0 to 2.1 ns; tend = 1.55 + 0.5 + 0.55 + 4 = 6.6 ns.
+    test stim-1.5 {removal: no edge before 1 ns, the end at least 4 ns after the later edge} -body {
+        first_last removal 0.5 0.06 0.6
+    } -result {1.0500 4.5000}
+    # --- start_for: the first guess of each point of a constraint table.
+    test start-1.1 {the first point takes the default, the rest of the first row its left neighbour} -body {
+        list [seq::start_for {} 0 0 0.2] [seq::start_for {{-0.27}} 0 1 0.0]
+    } -result {0.2 -0.27}
+    test start-1.2 {the first point of a row takes the point above it} -body {
+        seq::start_for {{-0.27 -0.89}} 1 0 0.0
+    } -result -0.27
+    test start-1.3 {with both: left + up - diagonal, the row above rising} -body {
+        seq::start_for {{-0.27 -0.89} {0.09}} 1 1 0.0
+    } -result -0.53
+    test start-1.4 {with both: the row above falling the other way} -body {
+        seq::start_for {{0.27 0.89} {-0.09}} 1 1 0.0
+    } -result 0.53
     test stim-1.2 {an unknown kind fails} -body {
         seq::trial_stimulus setup 0.1 0.0186 0.0186 1.2
     } -returnCodes error -result {seq: unknown constraint kind 'setup'}

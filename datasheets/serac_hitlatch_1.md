@@ -102,9 +102,9 @@ Each cell's Liberty: cell_leakage_power and each leakage_power group of serac_hi
 
 | cell | corner | set: Q rise_power fJ | set released: pin's own fJ | clear: Q fall_power fJ | clear released: pin's own fJ | energy fJ |
 |---|---|---|---|---|---|---|
-| serac_hitlatch_1 | typ_1p20V_25C | 5.83 | -0.58 | 4.11 | 0.96 | 10.32 |
+| serac_hitlatch_1 | typ_1p20V_25C | 5.82 | -0.59 | 4.11 | 0.99 | 10.33 |
 | sg13g2_dlhrq_1 (kit) | typ_1p20V_25C | 9.21 | 15.49 | 7.69 | 0.11 | 32.50 |
-| serac_hitlatch_1 | slow_1p08V_125C | 4.75 | -0.46 | 3.39 | 0.77 | 8.44 |
+| serac_hitlatch_1 | slow_1p08V_125C | 4.75 | -0.47 | 3.39 | 0.79 | 8.45 |
 | sg13g2_dlhrq_1 (kit) | slow_1p08V_125C | 7.19 | 12.34 | 5.78 | 0.10 | 25.41 |
 
 One set and one clear: the set pin asserted (Q rises) and released, then the clear asserted (Q falls) and released. For serac_hitlatch_1: Q's rise_power related to HIT_N and fall_power related to RST at a slew of 0.3294 ns and the smallest load of the grid, 1.0 fF; and each pin's own internal_power of its release (HIT_N rise_power, RST fall_power) at 0.3294 ns, which switches no output. For sg13g2_dlhrq_1, with D at 1: Q's rise_power related to GATE and fall_power related to RESET_B at the same point, GATE's own fall_power and RESET_B's own rise_power. An own internal_power group is the one whose when holds in that state (the other pins as they are then), or the one without when where none holds. Read as pJ. The load's C V^2 is in none of these tables.

@@ -37,12 +37,12 @@ Area: each cell's Liberty (the same at both corners); serac_tcnt_1 is 0.500 of t
 
 | cell | arc | corner | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|---|---|
-| serac_tcnt_1 | CLK -> Q | typ_1p20V_25C | 931.2 | 505.5 | 1003.1 | 488.6 |
+| serac_tcnt_1 | CLK -> Q | typ_1p20V_25C | 931.2 | 505.4 | 1006.2 | 488.6 |
 | serac_tcnt_1 | CLK -> Q_N | typ_1p20V_25C | 580.6 | 611.7 | 527.5 | 303.6 |
 | sg13g2_dfrbpq_1 (kit) | CLK -> Q | typ_1p20V_25C | 323.7 | 308.6 | 103.1 | 78.7 |
 | pair (kit) | CLK -> Q_N (sg13g2_inv_1 Y) | typ_1p20V_25C | 343.9 | 339.0 | 101.0 | 76.1 |
-| serac_tcnt_1 | CLK -> Q | slow_1p08V_125C | 1659.2 | 831.1 | 1849.7 | 836.2 |
-| serac_tcnt_1 | CLK -> Q_N | slow_1p08V_125C | 1010.1 | 1026.2 | 945.5 | 505.1 |
+| serac_tcnt_1 | CLK -> Q | slow_1p08V_125C | 1659.8 | 833.8 | 1853.3 | 836.3 |
+| serac_tcnt_1 | CLK -> Q_N | slow_1p08V_125C | 1011.9 | 1026.2 | 948.4 | 505.2 |
 | sg13g2_dfrbpq_1 (kit) | CLK -> Q | slow_1p08V_125C | 476.7 | 462.3 | 159.4 | 129.7 |
 | pair (kit) | CLK -> Q_N (sg13g2_inv_1 Y) | slow_1p08V_125C | 514.3 | 506.0 | 156.7 | 126.0 |
 
@@ -62,7 +62,7 @@ At 0.3294 ns, 23.4 fF: clock slew and load on the output, the library's stated p
 | sg13g2_dfrbpq_1 (kit) | RESET_B -> Q (falls) | typ_1p20V_25C | 413.0 | 78.6 |
 | pair (kit) | RESET_B -> Q_N (sg13g2_inv_1 Y, rises) | typ_1p20V_25C | 448.3 | 101.0 |
 | serac_tcnt_1 | CLR -> Q (falls) | slow_1p08V_125C | 535.6 | 436.1 |
-| serac_tcnt_1 | CLR -> Q_N (rises) | slow_1p08V_125C | 980.8 | 933.7 |
+| serac_tcnt_1 | CLR -> Q_N (rises) | slow_1p08V_125C | 980.8 | 935.4 |
 | sg13g2_dfrbpq_1 (kit) | RESET_B -> Q (falls) | slow_1p08V_125C | 600.3 | 129.5 |
 | pair (kit) | RESET_B -> Q_N (sg13g2_inv_1 Y, rises) | slow_1p08V_125C | 652.3 | 156.7 |
 
@@ -73,9 +73,9 @@ At 0.3294 ns, 23.4 fF: the clear's slew and the load. serac_tcnt_1's clear delay
 | constraint | corner | serac_tcnt_1: pin, edge, slew ns | serac_tcnt_1 ps | sg13g2_dfrbpq_1: pin, edge, slew ns | sg13g2_dfrbpq_1 ps |
 |---|---|---|---|---|---|
 | recovery | typ_1p20V_25C | CLR falls, 0.0186; CLK 0.0186 | -151.6 | RESET_B rises, 0.0186; CLK 0.0186 | 119.8 |
-| recovery | typ_1p20V_25C | CLR falls, 0.0186; CLK 2.5074 | -503.1 | RESET_B rises, 0.0186; CLK 2.5074 | -28.9 |
-| recovery | typ_1p20V_25C | CLR falls, 2.5074; CLK 0.0186 | 88.3 | RESET_B rises, 2.5074; CLK 0.0186 | 565.8 |
-| recovery | typ_1p20V_25C | CLR falls, 2.5074; CLK 2.5074 | -259.4 | RESET_B rises, 2.5074; CLK 2.5074 | 374.8 |
+| recovery | typ_1p20V_25C | CLR falls, 0.0186; CLK 2.5074 | -503.2 | RESET_B rises, 0.0186; CLK 2.5074 | -28.9 |
+| recovery | typ_1p20V_25C | CLR falls, 2.5074; CLK 0.0186 | 88.2 | RESET_B rises, 2.5074; CLK 0.0186 | 565.8 |
+| recovery | typ_1p20V_25C | CLR falls, 2.5074; CLK 2.5074 | -258.7 | RESET_B rises, 2.5074; CLK 2.5074 | 374.8 |
 | removal | typ_1p20V_25C | CLR falls, 0.0186; CLK 0.0186 | 152.3 | RESET_B rises, 0.0186; CLK 0.0186 | -100.3 |
 | removal | typ_1p20V_25C | CLR falls, 0.0186; CLK 2.5074 | 503.9 | RESET_B rises, 0.0186; CLK 2.5074 | 36.9 |
 | removal | typ_1p20V_25C | CLR falls, 2.5074; CLK 0.0186 | -87.5 | RESET_B rises, 2.5074; CLK 0.0186 | -522.7 |
@@ -87,13 +87,13 @@ At 0.3294 ns, 23.4 fF: the clear's slew and the load. serac_tcnt_1's clear delay
 | min_pulse_width | typ_1p20V_25C | CLR high, 0.0186 | 84.9 | RESET_B low, 0.0186 | 111.8 |
 | min_pulse_width | typ_1p20V_25C | CLR high, 2.5074 | 4179.0 | RESET_B low, 2.5074 | 4138.2 |
 | recovery | slow_1p08V_125C | CLR falls, 0.0186; CLK 0.0186 | -269.5 | RESET_B rises, 0.0186; CLK 0.0186 | 203.0 |
-| recovery | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | -884.4 | RESET_B rises, 0.0186; CLK 2.5074 | 0.8 |
-| recovery | slow_1p08V_125C | CLR falls, 2.5074; CLK 0.0186 | 85.9 | RESET_B rises, 2.5074; CLK 0.0186 | 803.3 |
-| recovery | slow_1p08V_125C | CLR falls, 2.5074; CLK 2.5074 | -521.1 | RESET_B rises, 2.5074; CLK 2.5074 | 560.8 |
+| recovery | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | -885.1 | RESET_B rises, 0.0186; CLK 2.5074 | 0.8 |
+| recovery | slow_1p08V_125C | CLR falls, 2.5074; CLK 0.0186 | 86.0 | RESET_B rises, 2.5074; CLK 0.0186 | 803.3 |
+| recovery | slow_1p08V_125C | CLR falls, 2.5074; CLK 2.5074 | -521.0 | RESET_B rises, 2.5074; CLK 2.5074 | 560.8 |
 | removal | slow_1p08V_125C | CLR falls, 0.0186; CLK 0.0186 | 270.3 | RESET_B rises, 0.0186; CLK 0.0186 | -166.3 |
-| removal | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | 885.2 | RESET_B rises, 0.0186; CLK 2.5074 | 28.9 |
+| removal | slow_1p08V_125C | CLR falls, 0.0186; CLK 2.5074 | 885.9 | RESET_B rises, 0.0186; CLK 2.5074 | 28.9 |
 | removal | slow_1p08V_125C | CLR falls, 2.5074; CLK 0.0186 | -85.2 | RESET_B rises, 2.5074; CLK 0.0186 | -738.5 |
-| removal | slow_1p08V_125C | CLR falls, 2.5074; CLK 2.5074 | 521.9 | RESET_B rises, 2.5074; CLK 2.5074 | -510.6 |
+| removal | slow_1p08V_125C | CLR falls, 2.5074; CLK 2.5074 | 521.8 | RESET_B rises, 2.5074; CLK 2.5074 | -510.6 |
 | min_pulse_width | slow_1p08V_125C | CLK high, 0.0186 | 445.3 | CLK high, 0.0186 | 143.9 |
 | min_pulse_width | slow_1p08V_125C | CLK high, 2.5074 | 4179.0 | CLK high, 2.5074 | 4138.2 |
 | min_pulse_width | slow_1p08V_125C | CLK low, 0.0186 | 430.5 | CLK low, 0.0186 | 214.4 |
@@ -107,11 +107,11 @@ Each cell's Liberty: the timing groups recovery_rising and removal_rising of the
 
 | cell | pin | corner | capacitance fF | rise_capacitance fF | fall_capacitance fF |
 |---|---|---|---|---|---|
-| serac_tcnt_1 | CLK | typ_1p20V_25C | 4.67 | 4.67 | 4.66 |
+| serac_tcnt_1 | CLK | typ_1p20V_25C | 4.65 | 4.67 | 4.62 |
 | serac_tcnt_1 | CLR | typ_1p20V_25C | 2.69 | 2.69 | 2.70 |
 | sg13g2_dfrbpq_1 (kit) | CLK | typ_1p20V_25C | 2.77 | 2.97 | 2.54 |
 | sg13g2_dfrbpq_1 (kit) | RESET_B | typ_1p20V_25C | 5.09 | 5.10 | 5.08 |
-| serac_tcnt_1 | CLK | slow_1p08V_125C | 4.66 | 4.64 | 4.68 |
+| serac_tcnt_1 | CLK | slow_1p08V_125C | 4.64 | 4.63 | 4.64 |
 | serac_tcnt_1 | CLR | slow_1p08V_125C | 2.66 | 2.65 | 2.66 |
 | sg13g2_dfrbpq_1 (kit) | CLK | slow_1p08V_125C | 2.59 | 2.79 | 2.36 |
 | sg13g2_dfrbpq_1 (kit) | RESET_B | slow_1p08V_125C | 4.74 | 4.66 | 4.81 |
@@ -149,9 +149,9 @@ Each cell's Liberty. serac_tcnt_1's: the leak job, one operating point per state
 
 | cell | corner | Q rise_power fJ | Q fall_power fJ | CLK fall_power fJ | sg13g2_inv_1 fJ | sg13g2_inv_1 A charge fJ | energy per count fJ |
 |---|---|---|---|---|---|---|---|
-| serac_tcnt_1 | typ_1p20V_25C | 9.16 | 6.67 | 12.83 | - | - | 20.74 |
+| serac_tcnt_1 | typ_1p20V_25C | 9.16 | 6.66 | 12.77 | - | - | 20.68 |
 | pair (kit) | typ_1p20V_25C | 24.82 | 26.10 | 27.95 | 1.53 | 2.06 | 57.01 |
-| serac_tcnt_1 | slow_1p08V_125C | 7.63 | 5.49 | 10.17 | - | - | 16.73 |
+| serac_tcnt_1 | slow_1p08V_125C | 7.63 | 5.52 | 10.17 | - | - | 16.75 |
 | pair (kit) | slow_1p08V_125C | 19.45 | 20.44 | 20.18 | 1.31 | 1.58 | 43.01 |
 
 Energy per count: one clock cycle of a bit, which switches Q once, up or down. For serac_tcnt_1 and sg13g2_dfrbpq_1: the mean of Q's rise_power and fall_power related to the clock at a clock slew of 0.3294 ns and the smallest load of the grid, 1.0 fF, plus the clock pin's fall_power at 0.3294 ns (the falling clock switches no output), the mean over the two states of a counting bit (Q = 0 and Q = 1, the data input at !Q, the clear off): the internal_power group whose when holds in each, or the one group where none has a when; read as pJ. The clock pin's rise_power (a rising clock that leaves Q as it is) is not counted: each rising clock of a counting bit switches Q. The pair adds what serac_tcnt_1 holds inside, its Q_N stage: sg13g2_inv_1's A -> Y, the mean of its fall_power (Q rising) and rise_power (Q falling) at the transition of Q of the clock table above and 1.0 fF on Y; and the charge of A, its capacitance x VDD^2 on each rising Q, half that per count. The load's C V^2 is in none of these tables. Supplies: serac_tcnt_1's energy is V x charge of VDD, VSS, VDDC, VSSC (the clk jobs); the kit's of VDD and VSS.
