@@ -4,9 +4,10 @@
 #   make lib     Liberty (and the extraction and characterisation it needs)
 #   make block   the column slice through ORFS (block/), all flow output under build/block/
 #   make test    unit tests, the schematic loop case, the second-run case, the arcs' second run, the
-#                Liberty read by Yosys and OpenSTA (check-libtools), the block's own checks and
-#                the power-grid check's cases, then signoff run signoff/serac.toml, then the counting
-#                bench's and the toggle bit's energy figures against hand calculations (make check-count)
+#                Liberty read by Yosys and OpenSTA (check-libtools), the load index check, the block's
+#                own checks and the power-grid check's cases, then signoff run signoff/serac.toml, then
+#                the counting bench's and the toggle bit's energy figures against hand calculations
+#                (make check-count)
 #   make case-count-ff, make check-count-charge   one-off runs of the counting bench outside
 #                signoff (not part of make test; see their rules)
 # Each Magic step runs in batch mode with stdin from /dev/null; every script exits 1 on an error.
@@ -19,6 +20,10 @@ export PDK_ROOT
 NPROC     := $(shell nproc)
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+# The characterisation's jobs (char/char.tcl) read no layout: Magic starts without the kit's
+# technology, 0.08 to 0.12 s of CPU a start against 0.31 to 0.41 s with $(MAGICRC) (three starts
+# each, 2026-12-23), in 224 jobs a build of six cells at two corners.
+CHARMAGIC := magic -dnull -noconsole -rcfile /dev/null
 TCLSH     ?= tclsh
 
 # Combinational cells (char/jobs.tcl) and flip-flops (char/seq.tcl) are characterised apart.
@@ -61,7 +66,7 @@ BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
         check-second check-block datasheets signoff clean case-count-ff check-count-charge check-count \
-        check-arcs check-pg-cases check-libtools
+        check-arcs check-pg-cases check-libtools check-loadindex
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
@@ -111,7 +116,7 @@ define charjob
 	@mkdir -p $(@D)
 	@echo "char: $1 $(call cellof,$*) $(call cornerof,$*) $2$3"
 	@TIMEFORMAT='%U %S'; { time JOB=$1 ROW=$2 KIND=$3 CELL=$(call cellof,$*) CORNER=$(call cornerof,$*) \
-	    $(MAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
+	    $(CHARMAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
 endef
 
 build/char/%/dc/dc.dict: build/extracted/$$(call cellof,$$*).spice cells/$$(call cellof,$$*)/cell.tcl \
@@ -152,7 +157,7 @@ define arcjob
 	@mkdir -p $(@D)
 	@echo "char: $1 $4 $5 $3$2"
 	@TIMEFORMAT='%U %S'; { time JOB=$1 ROW=$2 NAME=$3 CELL=$4 CORNER=$5 \
-	    $(MAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
+	    $(CHARMAGIC) char/char.tcl </dev/null >$(@D).log 2>&1; } 2>$(@D).cpu || { cat $(@D).log; exit 1; }
 endef
 define arctablerule
 build/char/$1/$2/$3$4/row.dict: build/char/$1/$2/leak/leak.dict
@@ -208,8 +213,8 @@ $(COMB_LIBS): build/lib/%.lib: $$(foreach r,$(ROWS),build/char/$$(call libcell,$
 char-runs: $(LIBS)
 	@$(TCLSH) char/runs.tcl $(CELLS) -- $(CORNERS)
 
-# Verilog from the typical Liberty, specify delays at the grid's middle point.
-build/verilog/%.v: build/lib/typ_1p20V_25C/%.lib char/write_verilog.tcl char/verilog.tcl char/libread.tcl
+# Verilog from the typical Liberty, specify delays at the library's stated point (0.3294 ns, 23.4 fF).
+build/verilog/%.v: build/lib/typ_1p20V_25C/%.lib char/write_verilog.tcl char/verilog.tcl char/libread.tcl char/setup.tcl
 	@mkdir -p $(@D)
 	CELL=$* LIB=$< OUT=$(@D) $(MAGIC) char/write_verilog.tcl </dev/null >$(@D)/$*.log 2>&1 \
 	    || { cat $(@D)/$*.log; exit 1; }
@@ -265,7 +270,7 @@ mag:
 # Each step prints its own wall and CPU time (user + sys, children included).
 STEPTIME = TIMEFORMAT="time $@: %R s wall, %U s user, %S s sys"; time
 
-test: unit check-centre check-second check-arcs check-libtools check-block check-pg-cases signoff check-count
+test: unit check-centre check-second check-arcs check-libtools check-loadindex check-block check-pg-cases signoff check-count
 
 # Unit tests; tests/unit/netcap.test compares build/pex with build/extracted per net.
 unit: views extracted
@@ -297,6 +302,14 @@ check-arcs: $(foreach k,$(CORNERS),$(ARC_CELLS:%=build/lib/$k/%.lib)) $(ARC_CELL
 # them, are in tests/unit/libtools.test (make unit). Logs in build/libtools/CORNER/.
 check-libtools: scripts/libtools.tcl block/serac_slice.v block/constraint.sdc
 	@$(STEPTIME) $(TCLSH) scripts/libtools.tcl lib build/libtools $(CORNERS)
+
+# Each output's load index against the typical Liberty (char/loadindex.tcl; SERAC architecture,
+# section 6): every table of the pin has the index_2 that cell.tcl's load_end gives, its
+# max_capacitance is the last point, and its greatest transition there at 0.3294 ns lies within
+# 5% of 2.5074 ns (at 0.3 pF: at most 5% above it). It prints the end that the Liberty gives.
+check-loadindex: $(CELLS:%=build/lib/typ_1p20V_25C/%.lib) $(CELLS:%=cells/%/cell.tcl) char/loadindex.tcl \
+                 char/setup.tcl char/libread.tcl
+	@$(STEPTIME) $(TCLSH) char/loadindex.tcl build/lib/typ_1p20V_25C $(CELLS)
 
 # Own checks of the routed block (scripts/blockcheck.tcl): the core is 96 sites wide in the final
 # DEF's ROW lines; the final netlist holds every instance of block/serac_slice.v with the very

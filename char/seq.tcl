@@ -31,15 +31,22 @@ namespace eval seq {
     # Constraint grid, ns: the kit's CONSTRAINT_4x4 end points, the smallest and largest slew
     # that max_transition allows; a 2 x 2 table (design review, finding O2).
     variable cons_index {0.0186 2.5074}
-    # Settling after an edge, ns, per corner. The slowest output of the grid is Q at 300 fF,
-    # charged through the slave's two series 0.15 um devices; every copy must be within 10% of
-    # its rail at the end of each window, which each run checks.
-    variable settle_ns {typ_1p20V_25C 45.0 slow_1p08V_125C 70.0}
+    # Settling after an edge, ns, per corner; every copy must be within 1% of its rail at the end
+    # of each window, which each run checks (window_share). The slowest point is the last load of
+    # an output's own index (setup::output_loads), where its transition at the middle slew is
+    # about 2.5 ns at typ_1p20V_25C: with 45 and 70 ns windows, the slowest copy of serac_tcnt_1
+    # (Q at 65 fF, Q_N at 128.3 fF) came within 1% of its rail 6.5 ns after the ramp at
+    # typ_1p20V_25C and 11.5 ns at slow_1p08V_125C (clk and clr rows 1, 4 and 7, 2026-12-23).
+    # On the kit's `_1` index (300 fF) these windows were 45 and 70 ns.
+    variable settle_ns {typ_1p20V_25C 10.0 slow_1p08V_125C 16.0}
     # Window after an input edge that switches no output, ns beyond the ramp: the inner nodes
     # settle within it.
     variable quiet 5.0
     # Settling after a constraint trial's last edge, ns.
     variable trial_settle 4.0
+    # A recovery or removal trial starts from its operating point (clear high, clock low) and its
+    # first edge starts this long after 0, ns.
+    variable trial_lead 1.0
     # Load on each output in a constraint trial, pF: the grid's smallest (index_2). Unloaded, the
     # clock's high pulse width at typ_1p20V_25C read 202.3 ps, and signoff's arcs check found the
     # cell failing at 212.4 ps with 1 fF on Q and on Q_N (a first run).
@@ -47,9 +54,26 @@ namespace eval seq {
     # Transient step and maximum step, ns, for the table runs; constraint trials use a finer one.
     variable step 0.01
     variable tmax 0.2
-    # Span after each input ramp held at the fine step, ns: the edges of the lighter loads.
+    # Span after each input ramp held at the fine step, ns: the edges of the lighter loads. The
+    # tables of char/arcs.tcl and the Schmitt cells' rows (char/jobs.tcl) take fine_ns; the
+    # toggle bit's clk and clr rows take clock_fine_ns. Against 2 ns and 70 ns windows, 1 ns gave
+    # every delay within 0.08% and every transition within 0.94% (the heavier loads' edges,
+    # which end after the span, on tran's own step), 23.4 fF within 0.84%: clk rows 1 and 7 at
+    # slow_1p08V_125C, row 1 at typ_1p20V_25C and clr row 1 at slow_1p08V_125C; time points of
+    # clk row 1 at slow: 556 against 767. On the driver's tables 1 ns moved rise_power at 0.3 pF
+    # by up to 10.9%: there the load's C V^2 (432 fJ) dwarfs the cell's own 6 fJ, and the charge
+    # integral's step error stays in the difference; so those tables keep 2 ns (runs while this
+    # was written, 2026-12-23).
     variable fine_ns 2.0
+    variable clock_fine_ns 1.0
     variable fine_spacing 0.04
+    # Span after the falling clock's ramp of a clock row held at the fine step, ns. On clk row 4
+    # of serac_tcnt_1 at slow_1p08V_125C, against fine steps through all four windows and 70 ns
+    # windows: without fine steps in window 2, Q's fall transition (the next edge) read 1.2% off
+    # (2.5 ps), with 0.3 ns or more after the ramp 0.03%, as with 2 ns; rows 1 and 7 at slow and
+    # row 1 at typ, with 0.5 ns: every delay and transition within 0.06%, energies within 1.9%
+    # (runs while this was written, 2026-12-23).
+    variable quiet_fine_ns 0.5
     variable trial_step 0.002
     variable trial_max 0.01
     # Bisection: a first window of 0.1 ns around the start, widened by doubling up to 32 times;
@@ -58,6 +82,10 @@ namespace eval seq {
     variable resolution 0.001
     variable widen_max 32
     variable settled_share 0.10
+    # A table run's outputs at the end of each window, share of the supply: within 1% of their
+    # rails, as in char/row.sp, so that a window cut short fails, and the charge that a load still
+    # draws after the window (at most 1% of C VDD) stays small beside the edge's energy.
+    variable window_share 0.01
 }
 source [file join $seq::here setup.tcl]
 source [file join $seq::here spice.tcl]
@@ -216,6 +244,11 @@ proc seq::fine {spans spacing} {
     return [list "VFINE fine 0 PWL(0n 0 [join $pts] [format %.4fn [expr {$b + 1.0}]] 0)" "RFINE fine 0 1k"]
 }
 
+# The head of every deck of char/seq.tcl and char/arcs.tcl. KLU (.option klu) solves the matrix:
+# on clk row 4 of serac_tcnt_1 at slow_1p08V_125C (14 copies) ngspice's rusage gave a factor time
+# of 1.04 s with KLU against 3.16 s with its own sparse solver, 8.97 against 12.48 s in all, and
+# on one recovery trial (one copy) 0.98 against 1.19 s (mean of three runs); the same time points
+# and the same measures to the last digit printed (runs while this was written, 2026-12-23).
 proc seq::deck_head {def corner netlist title} {
     set c [setup::corner $corner]
     return [list "* $title" \
@@ -225,7 +258,7 @@ proc seq::deck_head {def corner netlist title} {
         ".lib cornerMOSlv.lib [dict get $c section]" \
         ".include [file normalize $netlist]" \
         ".temp [dict get $c temp]" \
-        ".option seed=1 trtol=1" ""]
+        ".option klu seed=1 trtol=1" ""]
 }
 
 proc seq::write_deck {path lines} {
@@ -237,6 +270,27 @@ proc seq::write_deck {path lines} {
     return $path
 }
 
+# The load index of each output, dict q and qn (pF): setup::output_loads of the cell's definition.
+proc seq::output_loads {def roles} {
+    return [dict create q [setup::output_loads $def [dict get $roles q]] \
+        qn [setup::output_loads $def [dict get $roles qn]]]
+}
+
+# The number of loads of LOADS (dict q and qn), which must be the same for both outputs.
+proc seq::load_count {loads} {
+    foreach key {q qn} {
+        if {![dict exists $loads $key]} {
+            error "seq: no load index for $key"
+        }
+    }
+    set n [llength [dict get $loads q]]
+    if {$n == 0 || [llength [dict get $loads qn]] != $n} {
+        error "seq: the load indices of q and qn have [llength [dict get $loads q]] and\
+            [llength [dict get $loads qn]] points; a row needs the same number, above zero"
+    }
+    return $n
+}
+
 proc seq::check_row {row} {
     set slews [setup::index_1]
     if {![string is integer -strict $row] || $row < 1 || $row > [llength $slews]} {
@@ -245,8 +299,9 @@ proc seq::check_row {row} {
     return [lindex $slews [expr {$row - 1}]]
 }
 
-# One row of the clock tables: the clock's slew at index_1 point ROW, the seven loads of index_2
-# on Q (copies 1 to 7, Q_N open) and on Q_N (copies 8 to 14, Q open). The clear is held high at
+# One row of the clock tables: the clock's slew at index_1 point ROW, the seven loads of Q's own
+# index (setup::output_loads) on Q (copies 1 to 7, Q_N open) and the seven of Q_N's on Q_N (copies
+# 8 to 14, Q open). The clear is held high at
 # the start and released with a fast edge; then four clock edges: rising (Q 0 -> 1), falling,
 # rising (Q 1 -> 0), falling, each with a window of ramp + settle.
 #   cell_rise/rise_transition of Q: first rising edge; cell_fall/fall_transition: second.
@@ -259,11 +314,12 @@ proc seq::check_row {row} {
 #   14 copies and VDD.
 proc seq::clk_row {cell corner netlist row leak rundir} {
     variable quiet; variable step; variable tmax; variable fine_ns; variable fine_spacing; variable root
+    variable quiet_fine_ns; variable clock_fine_ns
     set def [serac::cell_def $root $cell]
     set roles [roles $def]
     set settle [settle_for $corner]
     set slew [check_row $row]
-    set loads [setup::index_2]
+    set loads [output_loads $def $roles]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
     # Windows 1 and 3 (rising clock, the outputs switch) last ramp + settle; windows 2 and 4
@@ -278,16 +334,20 @@ proc seq::clk_row {cell corner netlist row leak rundir} {
     lappend lines [pwl VCLR clr [list 0 $vdd $t0 $vdd [expr {$t0 + 0.05}] 0]]
     lappend lines [pwl VCLK clk [list 0 0 $w1 0 [expr {$w1 + $tr}] $vdd $w2 $vdd [expr {$w2 + $tr}] 0 \
         $w3 0 [expr {$w3 + $tr}] $vdd $w4 $vdd [expr {$w4 + $tr}] 0]]
-    set spans {}
-    foreach w [list $w1 $w2 $w3 $w4] { lappend spans $w [expr {$w + $tr + $fine_ns}] }
+    # Fine steps through the windows where the outputs switch (1 and 3), and through the falling
+    # clock's ramp of window 2 and quiet_fine_ns after it, where the master switches and sets the
+    # state that window 3 starts from; none in window 4, after which nothing is read but
+    # integrals, which follow tran's own step.
+    set spans [list $w1 [expr {$w1 + $tr + $clock_fine_ns}] $w2 [expr {$w2 + $tr + $quiet_fine_ns}] \
+        $w3 [expr {$w3 + $tr + $clock_fine_ns}]]
     lappend lines {*}[fine $spans $fine_spacing]
     set half [expr {$vdd / 2.0}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set meas {}
     set names {}
-    set n [llength $loads]
+    set n [load_count $loads]
     for {set k 1} {$k <= 2 * $n} {incr k} {
         set onq [expr {$k <= $n}]
-        set load [lindex $loads [expr {($k - 1) % $n}]]
+        set load [lindex [dict get $loads [expr {$onq ? "q" : "qn"}]] [expr {($k - 1) % $n}]]
         lappend lines {*}[copy $def $roles $k [dict create clock clk clear clr q q$k qn qn$k] $vdd]
         lappend lines "CL$k [expr {$onq ? "q$k" : "qn$k"}] 0 ${load}p"
         set out [expr {$onq ? "q$k" : "qn$k"}]
@@ -317,10 +377,11 @@ proc seq::clk_row {cell corner netlist row leak rundir} {
     return [clk_figures $m $roles $vdd $loads $wins $leak $slew $row]
 }
 
-# The figures of a clock row from its measures (see seq::clk_row).
+# The figures of a clock row from its measures (see seq::clk_row). LOADS is a dict: q and qn, the
+# load index of each output (pF).
 proc seq::clk_figures {m roles vdd loads wins leak slew row} {
-    variable settled_share
-    set n [llength $loads]
+    variable window_share
+    set n [load_count $loads]
     set r [dict create slew $slew row $row loads $loads]
     foreach key {q_rise q_fall q_rise_tr q_fall_tr qn_rise qn_fall qn_rise_tr qn_fall_tr q_rise_power q_fall_power} {
         dict set r $key {}
@@ -328,7 +389,7 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
     foreach w {1 2 3 4} { set wsec($w) [expr {[lindex $wins [expr {$w - 1}]] * 1e-9}] }
     for {set k 1} {$k <= 2 * $n} {incr k} {
         set onq [expr {$k <= $n}]
-        set load [expr {[lindex $loads [expr {($k - 1) % $n}]] * 1e-12}]
+        set load [expr {[lindex [dict get $loads [expr {$onq ? "q" : "qn"}]] [expr {($k - 1) % $n}]] * 1e-12}]
         foreach key {d1 d2 s1 s2} {
             set v [spice::value $m ${key}_$k]
             if {$v <= 0} {
@@ -342,8 +403,8 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
         set second [expr {$onq ? 0.0 : $vdd}]
         foreach w {1 2 3 4} want [list $first $first $second $second] {
             set v [spice::value $m end_${k}_$w]
-            if {abs($v - $want) > $settled_share * $vdd} {
-                error "seq: copy $k is at $v V at the end of window $w, not within 10% of $want V"
+            if {abs($v - $want) > $window_share * $vdd} {
+                error "seq: copy $k is at $v V at the end of window $w, not within 1% of $want V"
             }
         }
         if {$onq} {
@@ -374,8 +435,8 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
 # One row of the clear tables: the clear's slew at index_1 point ROW. Four groups of seven copies:
 # loads on Q or on Q_N, with the clock held high or held low. Each copy starts at Q = 1 (.ic, see
 # below); then the clear rises with the row's slew
-# (window 1: Q falls, Q_N rises), falls (window 2), rises again with Q already 0 (window 3), and
-# falls (window 4).
+# (window 1: Q falls, Q_N rises), falls (window 2) and rises again with Q already 0 (window 3).
+# (A first form let it fall once more, a window 4 that no figure read.)
 #   cell_fall/fall_transition of Q and cell_rise/rise_transition of Q_N: window 1, the slower of
 #   the two clock states (a delay is that of the slowest side state).
 #   q_clear_power: energy of window 1 of the Q-loaded copies (the slower clock state's), less
@@ -384,18 +445,18 @@ proc seq::clk_figures {m roles vdd loads wins leak slew row} {
 #   cap_rise / cap_fall: the clear source's charge over windows 3 and 2 (no output switching,
 #   so no Miller charge of a switching output), over the 28 copies and VDD.
 proc seq::clr_row {cell corner netlist row leak rundir} {
-    variable quiet; variable step; variable tmax; variable fine_ns; variable fine_spacing; variable root
+    variable quiet; variable step; variable tmax; variable clock_fine_ns; variable fine_spacing; variable root
     set def [serac::cell_def $root $cell]
     set roles [roles $def]
     set settle [settle_for $corner]
     set slew [check_row $row]
-    set loads [setup::index_2]
-    set n [llength $loads]
+    set loads [output_loads $def $roles]
+    set n [load_count $loads]
     set vdd [dict get [setup::corner $corner] vdd]
     set tr [expr {$slew / 0.6}]
-    # Window 1 (the clear rises, the outputs switch) lasts ramp + settle; windows 2 to 4 (no
+    # Window 1 (the clear rises, the outputs switch) lasts ramp + settle; windows 2 and 3 (no
     # output switches) ramp + quiet.
-    set wins [list [expr {$tr + $settle}] [expr {$tr + $quiet}] [expr {$tr + $quiet}] [expr {$tr + $quiet}]]
+    set wins [list [expr {$tr + $settle}] [expr {$tr + $quiet}] [expr {$tr + $quiet}]]
     # No set-up phase: each copy starts at Q = 1 from an initial operating point that holds its
     # storage nodes where cell.tcl's state says (.ic), with the clock held high or low; the clear
     # rises at 1 ns. (A set-up by a clear and a clock edge took 92.5 ns of simulation at typ
@@ -403,13 +464,12 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
     set w1 1.0
     set ts [list $w1]
     foreach w $wins { lappend ts [expr {[lindex $ts end] + $w}] }
-    lassign $ts w1 w2 w3 w4 w5
+    lassign $ts w1 w2 w3 w4
     set lines [deck_head $def $corner $netlist "clr row $row: clear slew $slew ns"]
     lappend lines [pwl VCLR clr [list 0 0 $w1 0 [expr {$w1 + $tr}] $vdd $w2 $vdd [expr {$w2 + $tr}] 0 \
-        $w3 0 [expr {$w3 + $tr}] $vdd $w4 $vdd [expr {$w4 + $tr}] 0]]
-    set spans {}
-    foreach w [list $w1 $w2 $w3 $w4] { lappend spans $w [expr {$w + $tr + $fine_ns}] }
-    lappend lines {*}[fine $spans $fine_spacing]
+        $w3 0 [expr {$w3 + $tr}] $vdd]]
+    # Fine steps through window 1 alone, where the outputs switch.
+    lappend lines {*}[fine [list $w1 [expr {$w1 + $tr + $clock_fine_ns}]] $fine_spacing]
     lappend lines "VCKH ckh 0 $vdd" "VCKL ckl 0 0"
     set ics {}
     set half [expr {$vdd / 2.0}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
@@ -418,7 +478,7 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
         set group [expr {($k - 1) / $n}]
         set onq [expr {$group % 2 == 0}]
         set clk [expr {$group < 2 ? "ckh" : "ckl"}]
-        set load [lindex $loads [expr {($k - 1) % $n}]]
+        set load [lindex [dict get $loads [expr {$onq ? "q" : "qn"}]] [expr {($k - 1) % $n}]]
         lappend lines {*}[copy $def $roles $k [dict create clock $clk clear clr q q$k qn qn$k] $vdd]
         lappend ics {*}[initial $def $roles $k [expr {$clk eq "ckh"}] 1 $vdd]
         set out [expr {$onq ? "q$k" : "qn$k"}]
@@ -428,15 +488,15 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
             "meas tran d_$k trig v(clr) val=$half rise=1 targ v($out) val=$half $e=1" \
             "meas tran s_$k trig v($out) val=[expr {$onq ? $hi : $lo}] $e=1 targ v($out) val=[expr {$onq ? $lo : $hi}] $e=1" \
             "meas tran pre_$k find v($out) at=[format %.6g $w1]n"
-        for {set w 1} {$w <= 4} {incr w} {
+        for {set w 1} {$w <= 3} {incr w} {
             lappend meas "meas tran end_${k}_$w find v($out) at=[format %.6g [lindex $ts $w]]n"
         }
-        lappend meas {*}[energy_measures $roles $k [list $w1 $w2 $w2 $w3 $w3 $w4 $w4 $w5]]
+        lappend meas {*}[energy_measures $roles $k [list $w1 $w2 $w2 $w3 $w3 $w4]]
     }
     lappend meas "meas tran qr_2 integ i(VCLR) from=${w2}n to=${w3}n" \
         "meas tran qr_3 integ i(VCLR) from=${w3}n to=${w4}n"
     lappend lines ".ic [join $ics]"
-    lappend lines "" ".control" "tran ${step}n [format %.6g [expr {$w5 + 0.1}]]n 0 ${tmax}n" {*}$meas ".endc"
+    lappend lines "" ".control" "tran ${step}n [format %.6g [expr {$w4 + 0.1}]]n 0 ${tmax}n" {*}$meas ".endc"
     file delete -force $rundir
     file mkdir $rundir
     set deck [write_deck [file join $rundir clr.sp] $lines]
@@ -447,15 +507,15 @@ proc seq::clr_row {cell corner netlist row leak rundir} {
 }
 
 # The figures of a clear row from its measures (see seq::clr_row). Where two clock states give
-# a delay, the larger is taken, and with it its transition and energy.
+# a delay, the larger is taken, and with it its transition and energy. LOADS as for clk_figures.
 proc seq::clr_figures {m roles vdd loads wins leak slew row} {
-    variable settled_share
-    set n [llength $loads]
+    variable settled_share; variable window_share
+    set n [load_count $loads]
     set r [dict create slew $slew row $row loads $loads]
     foreach key {q_fall q_fall_tr qn_rise qn_rise_tr q_clear_power} {
         dict set r $key {}
     }
-    foreach w {1 2 3 4} { set wsec($w) [expr {[lindex $wins [expr {$w - 1}]] * 1e-9}] }
+    foreach w {1 2 3} { set wsec($w) [expr {[lindex $wins [expr {$w - 1}]] * 1e-9}] }
     for {set k 1} {$k <= 4 * $n} {incr k} {
         set group [expr {($k - 1) / $n}]
         set onq [expr {$group % 2 == 0}]
@@ -465,10 +525,10 @@ proc seq::clr_figures {m roles vdd loads wins leak slew row} {
         if {abs($v - $before) > $settled_share * $vdd} {
             error "seq: copy $k is at $v V before the clear, not within 10% of $before V"
         }
-        foreach w {1 2 3 4} {
+        foreach w {1 2 3} {
             set v [spice::value $m end_${k}_$w]
-            if {abs($v - $after) > $settled_share * $vdd} {
-                error "seq: copy $k is at $v V at the end of window $w, not within 10% of $after V"
+            if {abs($v - $after) > $window_share * $vdd} {
+                error "seq: copy $k is at $v V at the end of window $w, not within 1% of $after V"
             }
         }
         foreach key {d s} {
@@ -628,12 +688,23 @@ proc seq::kinds {} {
 
 # The stimulus of one trial: clock and clear points, the time to read Q, and the level wanted.
 proc seq::trial_stimulus {kind d s1 s2 vdd} {
-    variable trial_settle
+    variable trial_settle; variable trial_lead
     set f [expr {0.0186 / 0.6}]
     set r1 [expr {$s1 / 0.6}]
     set r2 [expr {$s2 / 0.6}]
-    # The event's reference time: far enough that any ramp has ended before.
-    set te [expr {3.0 + $r1 + $r2 + abs($d)}]
+    # The event's reference time: far enough that any ramp has ended before. A recovery or
+    # removal trial has no set-up phase: no edge starts before trial_lead, and the run ends
+    # |d| + both half ramps + trial_settle after the event, at least trial_settle after the later
+    # edge's end. (A first form started every trial's event at 3 ns + both ramps + |d| and ended
+    # it both ramps + |d| + 4 ns later: a run of 24.9 ns at 2.5074 ns and d = -0.52 ns,
+    # against 12.4 ns now.)
+    if {$kind in {recovery removal}} {
+        set te [expr {$trial_lead + max(abs($d) + $r1 / 2, $r2 / 2)}]
+        set tend [expr {$te + abs($d) + ($r1 + $r2) / 2 + $trial_settle}]
+    } else {
+        set te [expr {3.0 + $r1 + $r2 + abs($d)}]
+        set tend [expr {$te + abs($d) + $r1 + $r2 + $trial_settle}]
+    }
     switch -- $kind {
         recovery {
             # clear falls (slew s1) with its midpoint at te - d; clock rises (slew s2) at te.
@@ -671,7 +742,6 @@ proc seq::trial_stimulus {kind d s1 s2 vdd} {
             error "seq: unknown constraint kind '$kind'"
         }
     }
-    set tend [expr {$te + abs($d) + $r1 + $r2 + $trial_settle}]
     return [dict create clock $clk clear $clr tend $tend want $want]
 }
 
@@ -765,8 +835,32 @@ proc seq::bisect {try start {floor ""}} {
     return [list $hi $runs]
 }
 
+# The first guess of point (I, J) of a constraint table from the points found so far (VALUES, a
+# list of rows, row I-1 whole and row I up to column J-1): the point before it in its row
+# (I = 0), the point above it (J = 0), or, with both, the one before it moved by the change
+# that the row above shows between those columns. DEFAULT for the first point. On recovery at
+# slow_1p08V_125C (-0.2695 and -0.8852 ns in the first row, 0.0859 in the second) the last
+# point's guess is -0.5298 ns against -0.5211 found; its row neighbour, the former guess, is
+# 0.0859 (a run while this was written, from the build of 31bd60f).
+proc seq::start_for {values i j default} {
+    if {$i == 0 && $j == 0} {
+        return $default
+    }
+    if {$i == 0} {
+        return [lindex $values 0 [expr {$j - 1}]]
+    }
+    if {$j == 0} {
+        return [lindex $values [expr {$i - 1}] 0]
+    }
+    set left [lindex $values $i [expr {$j - 1}]]
+    set up [lindex $values [expr {$i - 1}] $j]
+    set diag [lindex $values [expr {$i - 1}] [expr {$j - 1}]]
+    return [expr {$left + $up - $diag}]
+}
+
 # One constraint kind at every point of its table: recovery and removal 2 x 2 (index_1 the clear's
-# slew, index_2 the clock's), pulse widths 1 x 2. Each point starts from its neighbour's result.
+# slew, index_2 the clock's), pulse widths 1 x 2. Each point starts from its neighbours' results
+# (start_for).
 proc seq::constraint {cell corner netlist kind rundir} {
     variable root; variable cons_index
     set def [serac::cell_def $root $cell]
@@ -778,13 +872,16 @@ proc seq::constraint {cell corner netlist kind rundir} {
     file mkdir $rundir
     set values {}
     set runs 0
-    set start [expr {[string match mpw* $kind] ? 0.2 : 0.0}]
+    set first [expr {[string match mpw* $kind] ? 0.2 : 0.0}]
     set second [expr {[string match mpw* $kind] ? {0} : $cons_index}]
     set n 0
+    set i 0
     foreach s1 $cons_index {
         set row {}
+        set j 0
         foreach s2 $second {
             incr n
+            set start [start_for [concat $values [list $row]] $i $j $first]
             set dir [file join $rundir p$n]
             set try [list seq::trial $def $roles $corner $netlist $kind]
             # A pulse is a full swing: its width at 50% is at least its ramp, slew / 0.6.
@@ -792,9 +889,10 @@ proc seq::constraint {cell corner netlist kind rundir} {
             lassign [bisect [list apply {{try s1 s2 dir d} {{*}$try $d $s1 $s2 $dir}} $try $s1 $s2 $dir] $start $floor] v k
             incr runs $k
             lappend row [format %.4f $v]
-            set start $v
+            incr j
         }
         lappend values $row
+        incr i
     }
     return [dict create kind $kind values $values runs $runs]
 }

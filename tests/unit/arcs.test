@@ -39,11 +39,11 @@ namespace eval ::arcs_test {
         set r [arcs::table_figures [m end_1 0.0 qin 2.4e-15] $def [dict get $def tables dn] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4]
         format %.5f [dict get $r energy]
     } -result 0.23999
-    test fig-1.3 {an output 0.121 V short of its rail at the window's end fails} -body {
-        arcs::table_figures [m end_1 1.079] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
-    } -returnCodes error -result {arcs: copy 1 is at 1.079 V at the end of window 1, not within 10% of 1.2 V}
-    test fig-1.4 {an output 0.119 V short of its rail passes} -body {
-        dict get [arcs::table_figures [m end_1 1.081] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4] delay
+    test fig-1.3 {an output 0.0121 V short of its rail at the window's end, just past 1%, fails} -body {
+        arcs::table_figures [m end_1 1.1879] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
+    } -returnCodes error -result {arcs: copy 1 is at 1.1879 V at the end of window 1, not within 1% of 1.2 V}
+    test fig-1.4 {an output 0.0119 V short of its rail, just inside 1%, passes} -body {
+        dict get [arcs::table_figures [m end_1 1.1881] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4] delay
     } -result 0.1
     test fig-1.5 {an input charge of the wrong sign fails} -body {
         arcs::table_figures [m qin 2.4e-15] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
@@ -51,6 +51,22 @@ namespace eval ::arcs_test {
     test fig-1.6 {a garbled measure fails} -body {
         arcs::table_figures [m d_1 x] $def [dict get $def tables up] 1.2 {0.01} {10.0 5.0} 1e-9 0.3294 4
     } -returnCodes error -result {spice: measure d_1 is not a number: 'x'}
+
+    # --- table_settle: the corner's settling, or six time constants of a pull resistor and the
+    # last load if longer. 10 kohm x 0.3 pF x 6 = 18 ns; 10 kohm x 0.1 pF x 6 = 6 ns.
+    test settle-1.1 {no pull: the corner's settling} -body {
+        list [arcs::table_settle typ_1p20V_25C {pin A} {0.001 0.3}] [arcs::table_settle slow_1p08V_125C {pin A} {0.001 0.3}]
+    } -result {10.0 16.0}
+    test settle-1.2 {a pull whose tail is the longer: the tail} -body {
+        arcs::table_settle slow_1p08V_125C {pin A pull {1 10000}} {0.001 0.3}
+    } -result 18.0
+    test settle-1.3 {a pull whose tail is the shorter: the corner's settling} -body {
+        arcs::table_settle slow_1p08V_125C {pin A pull {1 10000}} {0.001 0.1}
+    } -result 16.0
+    test settle-1.4 {a garbled resistor or an unknown corner fails} -body {
+        list [catch {arcs::table_settle typ_1p20V_25C {pin A pull {1 10k}} {0.001 0.3}} m1] $m1 \
+            [catch {arcs::table_settle nokit_corner {pin A} {0.3}} m2] $m2
+    } -result {1 {arcs: pull resistor '10k' is not a number of ohms above zero} 1 {arcs: no settling time for corner 'nokit_corner'}}
 
     # --- ic and spec.
     test ic-1.1 {outputs by their net, inner nodes by the copy's path} -body {
@@ -78,7 +94,8 @@ namespace eval ::arcs_test {
     }
     proc gdata {args} {
         set z [dict create name Z direction output \
-            attrs {function "\"A\"" three_state "\"!OE\"" capacitance 0.004} \
+            attrs {function "\"A\"" three_state "\"!OE\"" capacitance 0.004 max_capacitance 0.3} \
+            index_2 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3} \
             timing [list [dict create related A type combinational sense positive_unate when "" \
                           tables [dict create cell_rise [t7 1] rise_transition [t7 2] cell_fall [t7 3] fall_transition [t7 4]]] \
                          [dict create related OE type three_state_disable sense negative_unate when "" \
@@ -140,6 +157,32 @@ namespace eval ::arcs_test {
         dict set d pins [lreplace [dict get $d pins] 1 1 $a]
         liberty::write_gen [file join $scratch tb4.lib] $d
     } -returnCodes error -result {liberty: A timing from A rise_constraint is not above zero: 0}
+    test gen-1.6 {an output without index_2, or with a max_capacitance off its last point, fails} -body {
+        set d [gdata]
+        set z [lindex [dict get $d pins] 0]
+        set d1 $d; dict set d1 pins [lreplace [dict get $d pins] 0 0 [dict remove $z index_2]]
+        set z2 $z; dict set z2 attrs [string map {"max_capacitance 0.3" "max_capacitance 0.2999"} [dict get $z attrs]]
+        set d2 $d; dict set d2 pins [lreplace [dict get $d pins] 0 0 $z2]
+        set z3 $z; dict set z3 attrs [string map {"max_capacitance 0.3" ""} [dict get $z attrs]]
+        set d3 $d; dict set d3 pins [lreplace [dict get $d pins] 0 0 $z3]
+        list [catch {liberty::write_gen [file join $scratch tb7.lib] $d1} m1] $m1 \
+            [catch {liberty::write_gen [file join $scratch tb8.lib] $d2} m2] $m2 \
+            [catch {liberty::write_gen [file join $scratch tb9.lib] $d3} m3] $m3
+    } -result {1 {liberty: output Z has no index_2} 1 {liberty: output Z: max_capacitance is '0.2999', not the last point of its index_2, 0.3 pF} 1 {liberty: output Z: max_capacitance is '', not the last point of its index_2, 0.3 pF}}
+    test gen-1.7 {an output's tables carry its own index_2; an input with an index_2 fails} -body {
+        set d [gdata]
+        set z [lindex [dict get $d pins] 0]
+        dict set z index_2 {0.001 0.0234 0.0287 0.0352 0.0432 0.053 0.065}
+        dict set z attrs [string map {"max_capacitance 0.3" "max_capacitance 0.065"} [dict get $z attrs]]
+        dict set d pins [lreplace [dict get $d pins] 0 0 $z]
+        set path [liberty::write_gen [file join $scratch tb10.lib] $d]
+        set f [open $path]; set text [read $f]; close $f
+        set a [lindex [dict get $d pins] 1]
+        dict set a index_2 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+        dict set d pins [lreplace [dict get $d pins] 1 1 $a]
+        list [regexp -all {index_2 \("0.001, 0.0234, 0.0287, 0.0352, 0.0432, 0.053, 0.065"\)} $text] \
+            [catch {liberty::write_gen [file join $scratch tb11.lib] $d} m] $m
+    } -result {8 1 {liberty: input A has an index_2}}
     test gen-1.5 {a missing key fails} -body {
         liberty::write_gen [file join $scratch tb5.lib] [dict remove [gdata] state]
     } -returnCodes error -result {liberty: DATA has no key 'state'}
