@@ -11,7 +11,7 @@ written as sources, never extracted; it proves them in the column.
 Two commands do all the set-up, from the project's root:
 
     make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, datasheets, then the routed column slice block (build/)
-    make test     # the unit tests, the schematic loop case, the second-run case, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
+    make test     # the unit tests, the schematic loop case, the second-run case, the load index check, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
 
 `make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
 characterisation (char/). `make block` runs the column slice block through OpenROAD-flow-scripts
@@ -22,7 +22,9 @@ tests/cases/run_loop.tcl) sweeps each Schmitt cell's CDL up and down at tt, ss a
 when the r1 loop's centre is off VDD/2 by more than 20 mV at tt. The second-run case
 (tests/cases/run_second.tcl) reads the r1 thresholds at tt again from a slow transient ramp, on the
 extracted netlist and on the CDL, and fails when either differs from its DC sweep by more than
-5 mV. The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
+5 mV. The load index check (char/loadindex.tcl, `make check-loadindex`) fails when an output's
+index_2, its max_capacitance or its transition at the end of its index breaks the rule of
+docs/characterisation.md, section "Load index by drive". The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
 rows are not 96 CoreSite sites wide, when the final netlist lacks an instance of
 block/serac_slice.v, holds it in another cell or holds a SERAC cell more, or when a serac_tcnt_1's
 VDDC or VSSC pin is off its net, another instance is on VDDC or VSSC, or their block pins lie

@@ -12,29 +12,155 @@ cornerMOSlv.lib (mos_tt, mos_ss).
 | job | deck | what it gives | runs per cell and corner |
 |---|---|---|---|
 | dc | char/dc.sp | VIH+ and VIH- from two DC sweeps of the input (0 to VDD and back, 0.1 mV steps), read by char/thresholds.tcl from the sweep data; leakage with the input at 0 and at VDD, from every source (the input's gate leakage included), gmin 1e-15 S | 1 |
-| row1 to row7 | char/row.sp | one row of the 7 x 7 tables: one input slew of the kit's index_1 (0.0186 to 2.5074 ns, a straight ramp of slew / 0.6), seven copies of the cell on one input source with the seven loads of index_2 (1 to 300 fF), each with its own supply source; delays from VIH+ (rising input) or VIH- (falling input) to the output's 50%, transitions 20 to 80%, energy per edge from the copy's supply less the mean leakage and, on the rising output, the load's CV^2; pin capacitance from the input source's charge over each edge | 7 |
+| row1 to row7 | char/row.sp | one row of the 7 x 7 tables: one input slew of the kit's index_1 (0.0186 to 2.5074 ns, a straight ramp of slew / 0.6), seven copies of the cell on one input source with the seven loads of the output's own index_2 (section Load index by drive), each with its own supply source; delays from VIH+ (rising input) or VIH- (falling input) to the output's 50%, transitions 20 to 80%, energy per edge from the copy's supply less the mean leakage and, on the rising output, the load's CV^2; pin capacitance from the input source's charge over each edge | 7 |
 
 char/write_lib.tcl writes lib/CORNER/CELL.lib from these results (char/liberty.tcl); the pin
 capacitance comes from row 4 (0.3294 ns). char/write_verilog.tcl writes verilog/CELL.v from the
-typical Liberty, with specify delays read at the grid's middle point (0.3294 ns, 64.8 fF).
+typical Liberty, with specify delays read at the library's stated point (0.3294 ns, 23.4 fF).
+
+## Load index by drive
+
+Each output's load index (the index_2 of its tables) follows its drive, as the kit's do (SERAC
+architecture, section 6; design review after plan step 4, finding U1). The kit's `_1` index ends
+at 0.3 pF whatever the output. On it, Q of serac_tcnt_1, the slave's storage node pulled through
+two 0.15 um devices in series, had a rise_transition of 10.99 ns at 0.3 pF and 0.3294 ns
+(typ_1p20V_25C), and the toggle bit's jobs had windows of 45 ns (typ_1p20V_25C) and 70 ns
+(slow_1p08V_125C) after each switching edge.
+
+- **Rule.** An output's index ends at the load at which its transition at the grid's middle input
+  slew (0.3294 ns) is about the grid's largest input slew (2.5074 ns) at typ_1p20V_25C, or at
+  0.3 pF, the kit's `_1` end, if that comes first. The same index serves both corners, as in the
+  kit's Liberty; at slow_1p08V_125C the transition at the last point is larger (table below).
+- **Points.** Seven: 1 fF, 23.4 fF, then five up to the end, spread as the kit's `_1` index spreads
+  its own between 23.4 fF and 0.3 pF: each at the same share of the way on a log scale (0.2002,
+  0.3993, 0.5995, 0.7998 and 1), rounded to 0.1 fF (setup::loads, char/setup.tcl). An end of
+  0.3 pF gives the kit's `_1` index itself. Every index holds 1 fF and 23.4 fF. An end above
+  0.3 pF, at or below 23.4 fF, not stated to 0.1 fF, or one whose points repeat at 0.1 fF
+  (below 23.9 fF) fails.
+- **The end.** Each cell's definition states it for each output (cells/CELL/cell.tcl, `load_end`,
+  pF), with the probe that found it. max_capacitance of the pin is the last point (char/liberty.tcl
+  and char/libff.tcl write it; char/libgen.tcl takes it from the word MAXCAP in cell.tcl's
+  `liberty` description and refuses any other value).
+- **The check.** `make check-loadindex` (in `make test`; char/loadindex.tcl) reads the typical
+  Liberty and fails when a table of the pin has another index_2, when max_capacitance is not the
+  last point, or when the greatest of the pin's rise_transition and fall_transition at the last
+  point and 0.3294 ns lies more than 5% off 2.5074 ns (with the end at 0.3 pF: more than 5% above
+  it). A three_state_disable arc's transitions are left out: they are those of the 10 kohm
+  resistor outside the cell. It prints the end that the Liberty's own tables give: the load
+  where that transition reaches 2.5074 ns, linear between the two neighbouring points, or on from
+  the last two, at most 0.3 pF.
+- **The probe.** A Liberty built on any index is the probe. A new cell states 0.3 first (the kit's
+  `_1` index), and `make lib check-loadindex` prints the end to state; a second build confirms
+  it. A cell of a kind the library has needs no code in char/. The ends below were read from the
+  Liberty of `make -j3 lib` at 31bd60f (2026-12-23, the "before" run of section Runs and CPU
+  time), built on the kit's `_1` index, between its two points around 2.5074 ns.
+- **The stated point.** 0.3294 ns and 23.4 fF, a point of every index. The Verilog specify delays
+  (char/verilog.tcl), the datasheets (char/datasheet.tcl), `make check-arcs`
+  (scripts/second_arcs.tcl) and every comparison with the kit in this file are read there. The
+  outputs of one cell no longer share a middle point; char/verilog.tcl reads each table at the
+  stated point and fails when its indices lack it, in place of its check of one middle point
+  per cell.
+
+Each output's index, from `load_end`, and the greatest transition at its last point and 0.3294 ns
+in the committed Liberty (the run "after" of section Runs and CPU time; `make check-loadindex`
+for typ_1p20V_25C, the same reading of the slow Liberty for slow_1p08V_125C):
+
+| cell | output | index_2, fF | max_capacitance pF | transition at the end, typ_1p20V_25C ps | slow_1p08V_125C ps |
+|---|---|---|---|---|---|
+| serac_stinv_r0p25_1 | Y | 1.0, 23.4, 37.3, 59.3, 94.6, 150.9, 240.7 | 0.2407 | 2510.2 | 3910.8 |
+| serac_stinv_r1_1 | Y | 1.0, 23.4, 37.9, 61.1, 98.9, 160.1, 259.1 | 0.2591 | 2510.0 | 3910.0 |
+| serac_stinv_r4_1 | Y | 1.0, 23.4, 38.1, 61.7, 100.3, 163.1, 265.3 | 0.2653 | 2509.1 | 3909.5 |
+| serac_tcnt_1 | Q | 1.0, 23.4, 28.7, 35.2, 43.2, 53.0, 65.0 | 0.065 | 2506.7 | 4611.9 |
+| serac_tcnt_1 | Q_N | 1.0, 23.4, 32.9, 46.2, 64.9, 91.3, 128.3 | 0.1283 | 2505.8 | 4487.4 |
+| serac_hitlatch_1 | Q | 1.0, 23.4, 33.1, 46.7, 66.0, 93.4, 132.0 | 0.132 | 2507.2 | 4492.6 |
+| serac_tbuf_2 | Z | 1.0, 23.4, 39.0, 64.8, 108.0, 180.0, 300.0 (the kit's `_1` index) | 0.3 | 899.7 | 1388.9 |
+
+Every end lies within 0.2% of the 2.5074 ns target at typ_1p20V_25C (the check allows 5%), and
+`make check-loadindex` found from the same tables the ends that cell.tcl states, within 0.5 fF.
+serac_tbuf_2 reaches 0.3 pF at 0.90 ns and keeps the kit's `_1` index (sg13g2_ebufn_2's own
+ends at 0.6045 pF).
+
+## Windows and steps
+
+Each job's transient is as long as its slowest point needs at the new index, and each run fails
+when it is cut short: every copy must sit within 1% of its rail at the end of each window (the
+toggle bit's, the hit latch's and the driver's table runs checked 10% before; 1% keeps the charge
+a load still draws after its window, at most 1% of C VDD, small beside the edge's energy). The
+settling figures come from runs with the old windows on the new index, 2026-12-23: the time after
+the input's ramp at which the slowest copy came within 1% of its rail, over rows 1, 4 and 7 of
+serac_tcnt_1's clk and clr jobs and rows 1 and 7 of every other table.
+
+| job | before | after | slowest point at the new index |
+|---|---|---|---|
+| row1 to row7 (Schmitt cells) | window ramp + 20 ns; a fixed 10 ps step | ramp + 10 ns (typ_1p20V_25C), 15 ns (slow_1p08V_125C); a 200 ps maximum step, breakpoints every 20 ps through each ramp and 2 ns after it; KLU | 7.1 ns (typ), 10.8 ns (slow): serac_stinv_r0p25_1 at 240.7 fF |
+| clk1 to clk7 (serac_tcnt_1) | ramp + 45 ns (typ), 70 ns (slow) after each rising clock; breakpoints every 40 ps through each of the four ramps and 2 ns after it | ramp + 10 ns (typ), 16 ns (slow); breakpoints through the two rising clocks and 1 ns after them, and through the first falling clock and 0.5 ns after it; none on the last; KLU | 6.5 ns (typ), 11.5 ns (slow): Q at 65 fF, Q_N at 128.3 fF |
+| clr1 to clr7 | ramp + 45 ns (typ), 70 ns (slow) after the rising clear; breakpoints through all four ramps; four windows | ramp + 10 ns (typ), 16 ns (slow); breakpoints through the rising clear and 1 ns after it alone; three windows (the fourth was read by no figure); KLU | 6.3 ns (typ), 11.1 ns (slow) |
+| recovery, removal | the event at 3 ns + both ramps + abs(d), the end both ramps + abs(d) + 4 ns after it; each point's first guess its neighbour in the order run | no edge before 1 ns, the end abs(d) + both half ramps + 4 ns after the event; each point's first guess from both neighbours (seq::start_for); KLU | the same constraints within 1 ps, the bisection's resolution, at both corners (15 of 16 points within 0.1 ps); 87 runs against 96 at typ, 91 against 100 at slow |
+| mpw_clk_high, mpw_clk_low, mpw_clear, leak | | KLU alone | |
+| tables of serac_hitlatch_1 and serac_tbuf_2 | ramp + 20 ns (typ), 30 ns (slow); breakpoints through both ramps | ramp + 10 ns (typ), 16 ns (slow), or, with a pull resistor, six time constants of the resistor and the last load if longer (18 ns for the driver's disable); breakpoints through window 1 and 2 ns after it alone; KLU | 6.3 ns (typ), 11.3 ns (slow): the latch's Q at 132 fF; the driver's Z 3.5 ns; its disable at 0.3 pF through its 10 kohm resistor 13.3 and 13.7 ns |
+| pulse widths, leak, offcap (latch and driver) | | KLU alone | |
+
+Steps, each from a run while the change was written (2026-12-23; char/seq.tcl, char/jobs.tcl):
+
+- Magic starts each job without the kit's technology (`-rcfile /dev/null`, the Makefile's
+  CHARMAGIC): a job reads no layout. 0.08 to 0.12 s of CPU a start against 0.31 to 0.41 s (three
+  starts each), in 224 jobs a build.
+- KLU (`.option klu`) is faster wherever it was measured, and gave the same time points and the
+  same measures to the last digit printed. ngspice's rusage on clk row 4 of serac_tcnt_1 at
+  slow_1p08V_125C (14 copies): factor time 1.04 s against 3.16 s with its own sparse solver,
+  8.97 s against 12.48 s in all; on one recovery trial (one copy): 0.98 against 1.19 s (mean of
+  three runs). Device evaluation (the load time, 6.1 of 9.0 s) takes most of the rest.
+- Breakpoints. Away from its output edges a run follows tran's own step (at most 200 ps); the
+  fine breakpoints exist for the fast edges of the light loads, whose 20 to 80% transition the
+  measures read between time points. On clk row 4 at slow, without breakpoints in window 2 (the
+  falling clock), Q's fall transition at the next edge read 1.2% (2.5 ps) off; with breakpoints
+  through that ramp and 0.3 ns or more after it, 0.03%, as with all four windows. Window 4 is
+  followed by nothing but integrals. In the toggle bit's rows, cutting the span after each ramp
+  from 2 ns to 1 ns moved delays by at most 0.08% and transitions by at most 0.94% (the heavier
+  loads, whose edges end after the span; at 23.4 fF at most 0.84%) on clk rows 1 and 7 at slow,
+  row 1 at typ and clr row 1 at slow, against runs with breakpoints in all four windows and 70 ns
+  windows. The latch's and driver's tables and the Schmitt rows keep 2 ns: with 1 ns the driver's
+  rise_power at 0.3 pF moved by up to 10.9% (0.6 fJ), where the load's C V^2 (432 fJ) dwarfs the
+  cell's own 6 fJ.
+- The Schmitt rows' breakpoints are every 20 ps: on row 4 of serac_stinv_r0p25_1 at typ, at 1 fF,
+  they gave a fall transition of 56.6 ps and a fall delay of 159.2 ps, against 56.9 and 159.1 ps
+  at the former fixed 10 ps step and 58.0 and 158.3 ps with breakpoints every 40 ps.
+
+The Liberty before and after, at the points that both indices hold (1 fF and 23.4 fF, every
+slew; serac_tbuf_2 at all 49, its index unchanged): the largest relative change of each kind of
+figure, the run "after" against the run "before" (section Runs and CPU time), both corners.
+
+| cell | delays | transitions | energies | constraints |
+|---|---|---|---|---|
+| serac_stinv_r0p25_1 | 1.67% | 1.39% | 1.41% | |
+| serac_stinv_r1_1 | 0.75% | 2.98% (0.7 ps: 25.1 against 24.4 ps) | 3.75% (0.14 fJ) | |
+| serac_stinv_r4_1 | 0.33% | 3.95% (0.8 ps: 19.7 against 18.9 ps) | 9.1% (0.09 fJ) | |
+| serac_tcnt_1 | 0.07% | 0.84% | 2.86% | 0.27% (0.7 ps, within the bisection's 1 ps) |
+| serac_hitlatch_1 | 0.00% | 1.09% | 0.07% | the same |
+| serac_tbuf_2 | 0.00% | 0.03% | 1.57% | |
+
+The Schmitt cells' largest changes all lie at 1 fF, mostly in row 1, where the output's edge
+lasts 19 to 150 ps: the former fixed 10 ps step against breakpoints every 20 ps (a step near
+4 ps). signoff's arcs check, which simulates the tables again, passed every item of the new
+Liberty (section Runs and CPU time).
 
 ## Figures
 
-From the committed lib/ files, written by `make -j8 lib` from a clean build on 2026-12-22 (the
-run below); the kit's sg13g2_inv_1 from its own Liberty (sg13g2_stdcell typ_1p20V_25C and
+From the committed lib/ files, written by the run "after" of section Runs and CPU time
+(2026-12-23); the kit's sg13g2_inv_1 from its own Liberty (sg13g2_stdcell typ_1p20V_25C and
 slow_1p08V_125C) at the same grid point. Delays, transition and energy at input slew 0.0966 ns
 and load 23.4 fF. SERAC's delays run from VIH+ or VIH-; the kit's from 50%. Energy is
 rise_power plus fall_power. Capacitance is that of pin A.
 
 | cell | corner | VIH+ V | VIH- V | loop mV | cell_rise ps | cell_fall ps | rise_transition ps | A fF | energy fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| serac_stinv_r0p25_1 | typ_1p20V_25C | 0.8449 | 0.3631 | 481.9 | 398.5 | 252.6 | 307.0 | 6.60 | 76.85 | 201.3 |
-| serac_stinv_r1_1 | typ_1p20V_25C | 0.7765 | 0.4315 | 345.1 | 271.7 | 182.1 | 252.9 | 6.57 | 29.39 | 98.8 |
-| serac_stinv_r4_1 | typ_1p20V_25C | 0.7103 | 0.5165 | 193.9 | 242.7 | 167.3 | 240.1 | 6.52 | 14.78 | 70.9 |
+| serac_stinv_r0p25_1 | typ_1p20V_25C | 0.8449 | 0.3631 | 481.9 | 399.9 | 252.7 | 307.0 | 6.57 | 77.10 | 201.3 |
+| serac_stinv_r1_1 | typ_1p20V_25C | 0.7765 | 0.4315 | 345.1 | 271.9 | 182.3 | 252.9 | 6.54 | 29.47 | 98.8 |
+| serac_stinv_r4_1 | typ_1p20V_25C | 0.7103 | 0.5165 | 193.9 | 242.7 | 167.4 | 240.1 | 6.48 | 14.78 | 70.9 |
 | sg13g2_inv_1 (kit) | typ_1p20V_25C | | | | 127.4 | 117.8 | 110.2 | 2.87 | 3.46 | 63.0 |
-| serac_stinv_r0p25_1 | slow_1p08V_125C | 0.7558 | 0.3429 | 413.0 | 615.7 | 413.3 | 477.5 | 6.38 | 60.99 | 1783.5 |
-| serac_stinv_r1_1 | slow_1p08V_125C | 0.6983 | 0.3983 | 300.1 | 412.7 | 284.1 | 393.8 | 6.34 | 22.23 | 688.1 |
-| serac_stinv_r4_1 | slow_1p08V_125C | 0.6381 | 0.4698 | 168.4 | 363.5 | 255.0 | 374.1 | 6.26 | 10.90 | 383.2 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | 0.7558 | 0.3429 | 413.0 | 616.6 | 413.4 | 477.5 | 6.36 | 61.11 | 1783.5 |
+| serac_stinv_r1_1 | slow_1p08V_125C | 0.6983 | 0.3983 | 300.1 | 412.8 | 284.1 | 393.8 | 6.33 | 22.23 | 688.1 |
+| serac_stinv_r4_1 | slow_1p08V_125C | 0.6381 | 0.4698 | 168.4 | 363.4 | 255.0 | 374.1 | 6.24 | 10.89 | 383.2 |
 | sg13g2_inv_1 (kit) | slow_1p08V_125C | | | | 172.2 | 162.2 | 159.3 | 2.70 | 2.97 | 306.5 |
 
 The Schmitt cells are 1.4 to 3.6 times as slow as the kit's inverter at this point: each output
@@ -44,33 +170,121 @@ four gates (N0, N1, P0, P1), so its capacitance is 2.3 times the kit's. The ener
 3.7 to 22 times the kit's at this slew: while the input lies between VTN and VIH+ (or between VIH-
 and VDD - abs(VTP)), the feedback device N2 (or P2) and the input device N0 (or P0) conduct from
 rail to rail, the more so the stronger the feedback. signoff's arcs check simulates each of these
-kinds of figure again at its own grid points (signoff run in `make test`, 2026-12-22: 54 of 54
-items passed).
+kinds of figure again at its own grid points (section Runs and CPU time: every item passed).
 
 ## Runs and CPU time
 
-`make -j8 lib` from a clean build (`make clean`), 2026-12-22, on the 8 cores that nproc reports:
-36.6 s wall, 238.5 s user and 6.4 s sys in all (bash's time), one `signoff extract` in its log.
-CPU seconds per job are user plus sys of Magic and its ngspice process, from make's job timer
-(char/runs.tcl, build/char/runs.md); eight jobs ran at once, so a job's CPU time here is above
-its time on an idle machine (the same 48 jobs took 185.4 s in an earlier run of `make -j8 lib`
-that rebuilt only the characterisation).
+Three runs of `make -j3 lib` on this machine (8 cores as nproc reports them, a KVM guest shared
+with other jobs), each after a build that had extracted the cells, so that every job and no
+extraction ran. CPU seconds are user plus sys of a job's Magic process and its ngspice runs, from
+make's job timer (the .cpu file beside each run folder; char/runs.tcl sums them per cell and
+corner and writes build/char/runs.md). The load average is uptime's, at the start and at the end
+of each run, and as seen between.
 
-| cell | corner | ngspice runs | CPU s | CPU s per run |
-|---|---|---|---|---|
-| serac_stinv_r0p25_1 | typ_1p20V_25C | 8 | 51.6 | 6.45 |
-| serac_stinv_r0p25_1 | slow_1p08V_125C | 8 | 57.8 | 7.22 |
-| serac_stinv_r1_1 | typ_1p20V_25C | 8 | 33.2 | 4.15 |
-| serac_stinv_r1_1 | slow_1p08V_125C | 8 | 36.3 | 4.54 |
-| serac_stinv_r4_1 | typ_1p20V_25C | 8 | 29.0 | 3.62 |
-| serac_stinv_r4_1 | slow_1p08V_125C | 8 | 29.6 | 3.70 |
-| all | | 48 | 237.5 | 4.95 |
+| run | characteriser | date, UTC | wall s | CPU s of the jobs | load average |
+|---|---|---|---|---|---|
+| before | 31bd60f | 2026-12-23 05:24 to 05:35 | 647.3 | 1708.0 | 4.7 at the start, 11.7 and 8.5 between, 5.0 at the end |
+| after | e1f8e7c | 2026-12-23 06:25 to 06:29 | 251.9 | 748.9 | 2.0 at the start, 4.0 at the end |
+| again | e1f8e7c, the same jobs again (`touch char/spice.tcl`) | 2026-12-23 06:32 to 06:37 | 285.2 | 772.2 | 1.1 at the start, 9.6 between, 10.1 at the end |
 
-The budget of the plan (SERAC architecture, section 11) is 30 CPU-minutes for the full set at
-three corners; these three cells at two corners took 4.0 CPU-minutes. serac_stinv_r0p25_1 costs
-most; its extracted netlist is the largest (14 devices, 52 resistors and 46 capacitors, against 8,
-29 and 39 for serac_stinv_r1_1). `.ci/run` prints the
-characterisation as a stage of its own, with its wall and CPU time.
+The runs "after" and "again" wrote the same Liberty byte for byte, the committed lib/. After the
+run "after": `make -j3 verilog datasheets`; `make check-loadindex`, 7 of 7 outputs passed;
+`signoff run signoff/serac.toml --only liberty,arcs,logic,rebuilt` (18.1 s wall), rebuilt 33,
+liberty 74, logic 29 and arcs 166 items passed, every one; `make check-arcs`, 6 of 6 points
+within their tolerance at each corner. Their CPU seconds for the same
+job differ by up to 1.7 times (serac_tbuf_2's dis_rise rows at slow_1p08V_125C: 13.0 and 7.6 s),
+and by up to 1.4 times for a cell at a corner (serac_stinv_r0p25_1 at typ_1p20V_25C: 21.2 and
+30.4 s): other jobs on the machine move these figures by more than the smaller changes of the
+characteriser.
+
+Runs and CPU seconds of each job (a row job's seven rows together; ngspice runs: one per table
+row, one per leakage state, and for a constraint or pulse width job the count of its trials):
+
+| cell | corner | job | runs before | runs after | CPU s before | CPU s after | CPU s again |
+|---|---|---|---|---|---|---|---|
+| serac_stinv_r0p25_1 | typ_1p20V_25C | dc | 1 | 1 | 6.6 | 4.1 | 4.1 |
+| serac_stinv_r0p25_1 | typ_1p20V_25C | row1-7 | 7 | 7 | 36.2 | 17.0 | 26.3 |
+| serac_stinv_r0p25_1 | typ_1p20V_25C | **all** | 8 | 8 | 42.8 | 21.2 | 30.4 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | dc | 1 | 1 | 5.4 | 3.8 | 6.3 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | row1-7 | 7 | 7 | 42.7 | 19.4 | 17.4 |
+| serac_stinv_r0p25_1 | slow_1p08V_125C | **all** | 8 | 8 | 48.1 | 23.2 | 23.7 |
+| serac_stinv_r1_1 | typ_1p20V_25C | dc | 1 | 1 | 3.3 | 2.8 | 4.2 |
+| serac_stinv_r1_1 | typ_1p20V_25C | row1-7 | 7 | 7 | 21.1 | 10.5 | 14.4 |
+| serac_stinv_r1_1 | typ_1p20V_25C | **all** | 8 | 8 | 24.4 | 13.3 | 18.6 |
+| serac_stinv_r1_1 | slow_1p08V_125C | dc | 1 | 1 | 4.3 | 2.9 | 2.5 |
+| serac_stinv_r1_1 | slow_1p08V_125C | row1-7 | 7 | 7 | 24.3 | 10.7 | 11.4 |
+| serac_stinv_r1_1 | slow_1p08V_125C | **all** | 8 | 8 | 28.6 | 13.7 | 13.9 |
+| serac_stinv_r4_1 | typ_1p20V_25C | dc | 1 | 1 | 2.8 | 2.6 | 3.2 |
+| serac_stinv_r4_1 | typ_1p20V_25C | row1-7 | 7 | 7 | 21.7 | 10.8 | 11.8 |
+| serac_stinv_r4_1 | typ_1p20V_25C | **all** | 8 | 8 | 24.5 | 13.4 | 15.0 |
+| serac_stinv_r4_1 | slow_1p08V_125C | dc | 1 | 1 | 3.8 | 2.3 | 4.0 |
+| serac_stinv_r4_1 | slow_1p08V_125C | row1-7 | 7 | 7 | 23.3 | 12.7 | 11.3 |
+| serac_stinv_r4_1 | slow_1p08V_125C | **all** | 8 | 8 | 27.1 | 15.0 | 15.3 |
+| serac_tcnt_1 | typ_1p20V_25C | clk1-7 | 7 | 7 | 153.1 | 56.1 | 59.1 |
+| serac_tcnt_1 | typ_1p20V_25C | clr1-7 | 7 | 7 | 315.9 | 66.8 | 73.5 |
+| serac_tcnt_1 | typ_1p20V_25C | leak | 6 | 6 | 1.4 | 1.6 | 1.8 |
+| serac_tcnt_1 | typ_1p20V_25C | mpw_clear | 13 | 13 | 13.2 | 11.7 | 10.1 |
+| serac_tcnt_1 | typ_1p20V_25C | mpw_clk_high | 13 | 13 | 12.9 | 8.0 | 9.4 |
+| serac_tcnt_1 | typ_1p20V_25C | mpw_clk_low | 13 | 13 | 11.9 | 11.0 | 10.5 |
+| serac_tcnt_1 | typ_1p20V_25C | recovery | 49 | 44 | 50.2 | 31.4 | 34.6 |
+| serac_tcnt_1 | typ_1p20V_25C | removal | 47 | 43 | 49.8 | 29.3 | 31.0 |
+| serac_tcnt_1 | typ_1p20V_25C | **all** | 155 | 146 | 608.3 | 215.8 | 229.9 |
+| serac_tcnt_1 | slow_1p08V_125C | clk1-7 | 7 | 7 | 185.2 | 72.7 | 61.4 |
+| serac_tcnt_1 | slow_1p08V_125C | clr1-7 | 7 | 7 | 363.2 | 75.6 | 77.0 |
+| serac_tcnt_1 | slow_1p08V_125C | leak | 6 | 6 | 1.7 | 1.7 | 1.9 |
+| serac_tcnt_1 | slow_1p08V_125C | mpw_clear | 13 | 13 | 10.6 | 9.9 | 14.1 |
+| serac_tcnt_1 | slow_1p08V_125C | mpw_clk_high | 13 | 13 | 12.4 | 11.0 | 10.3 |
+| serac_tcnt_1 | slow_1p08V_125C | mpw_clk_low | 13 | 13 | 11.8 | 8.7 | 11.4 |
+| serac_tcnt_1 | slow_1p08V_125C | recovery | 51 | 46 | 49.2 | 27.5 | 33.1 |
+| serac_tcnt_1 | slow_1p08V_125C | removal | 49 | 45 | 49.3 | 30.6 | 38.5 |
+| serac_tcnt_1 | slow_1p08V_125C | **all** | 159 | 150 | 683.3 | 237.6 | 247.7 |
+| serac_hitlatch_1 | typ_1p20V_25C | clear1-7 | 7 | 7 | 9.8 | 7.5 | 6.8 |
+| serac_hitlatch_1 | typ_1p20V_25C | leak | 5 | 5 | 0.9 | 1.2 | 1.2 |
+| serac_hitlatch_1 | typ_1p20V_25C | mpw_hit_n | 13 | 13 | 3.1 | 4.6 | 4.9 |
+| serac_hitlatch_1 | typ_1p20V_25C | mpw_rst | 13 | 13 | 3.0 | 4.7 | 5.0 |
+| serac_hitlatch_1 | typ_1p20V_25C | preset1-7 | 7 | 7 | 10.0 | 6.4 | 6.0 |
+| serac_hitlatch_1 | typ_1p20V_25C | release1-7 | 7 | 7 | 9.8 | 7.5 | 7.9 |
+| serac_hitlatch_1 | typ_1p20V_25C | **all** | 52 | 52 | 36.4 | 32.0 | 31.8 |
+| serac_hitlatch_1 | slow_1p08V_125C | clear1-7 | 7 | 7 | 10.0 | 8.7 | 6.5 |
+| serac_hitlatch_1 | slow_1p08V_125C | leak | 5 | 5 | 0.9 | 1.0 | 1.2 |
+| serac_hitlatch_1 | slow_1p08V_125C | mpw_hit_n | 13 | 13 | 3.1 | 4.2 | 5.3 |
+| serac_hitlatch_1 | slow_1p08V_125C | mpw_rst | 13 | 13 | 3.2 | 3.6 | 5.1 |
+| serac_hitlatch_1 | slow_1p08V_125C | preset1-7 | 7 | 7 | 10.6 | 8.3 | 6.6 |
+| serac_hitlatch_1 | slow_1p08V_125C | release1-7 | 7 | 7 | 10.7 | 8.4 | 6.9 |
+| serac_hitlatch_1 | slow_1p08V_125C | **all** | 52 | 52 | 38.5 | 34.2 | 31.5 |
+| serac_tbuf_2 | typ_1p20V_25C | a_fall1-7 | 7 | 7 | 11.8 | 10.7 | 9.5 |
+| serac_tbuf_2 | typ_1p20V_25C | a_rise1-7 | 7 | 7 | 11.6 | 9.2 | 12.1 |
+| serac_tbuf_2 | typ_1p20V_25C | dis_fall1-7 | 7 | 7 | 11.7 | 9.8 | 10.6 |
+| serac_tbuf_2 | typ_1p20V_25C | dis_rise1-7 | 7 | 7 | 11.8 | 11.4 | 11.1 |
+| serac_tbuf_2 | typ_1p20V_25C | en_fall1-7 | 7 | 7 | 11.6 | 10.6 | 9.3 |
+| serac_tbuf_2 | typ_1p20V_25C | en_rise1-7 | 7 | 7 | 11.0 | 9.3 | 10.9 |
+| serac_tbuf_2 | typ_1p20V_25C | leak | 4 | 4 | 0.8 | 0.9 | 1.1 |
+| serac_tbuf_2 | typ_1p20V_25C | offcap | 1 | 1 | 0.4 | 0.3 | 0.4 |
+| serac_tbuf_2 | typ_1p20V_25C | **all** | 47 | 47 | 70.7 | 62.3 | 65.1 |
+| serac_tbuf_2 | slow_1p08V_125C | a_fall1-7 | 7 | 7 | 13.0 | 11.1 | 8.0 |
+| serac_tbuf_2 | slow_1p08V_125C | a_rise1-7 | 7 | 7 | 13.0 | 10.0 | 8.2 |
+| serac_tbuf_2 | slow_1p08V_125C | dis_fall1-7 | 7 | 7 | 12.6 | 9.1 | 7.9 |
+| serac_tbuf_2 | slow_1p08V_125C | dis_rise1-7 | 7 | 7 | 11.5 | 13.0 | 7.6 |
+| serac_tbuf_2 | slow_1p08V_125C | en_fall1-7 | 7 | 7 | 11.4 | 10.8 | 7.9 |
+| serac_tbuf_2 | slow_1p08V_125C | en_rise1-7 | 7 | 7 | 12.4 | 12.2 | 8.1 |
+| serac_tbuf_2 | slow_1p08V_125C | leak | 4 | 4 | 0.8 | 0.7 | 1.1 |
+| serac_tbuf_2 | slow_1p08V_125C | offcap | 1 | 1 | 0.4 | 0.4 | 0.5 |
+| serac_tbuf_2 | slow_1p08V_125C | **all** | 47 | 47 | 75.1 | 67.3 | 49.3 |
+| all |  |  | 560 | 542 | 1708.0 | 748.9 | 772.2 |
+
+Against the figures of issue 18 (SERAC architecture, section 11, gives the plan's budget: the
+full set at three corners within 30 CPU-minutes):
+
+| figure | limit | before | after | again | reached |
+|---|---|---|---|---|---|
+| serac_tcnt_1, typ_1p20V_25C | 4 CPU-minutes (240 s) | 608.3 s | 215.8 s | 229.9 s | yes, in both runs |
+| serac_tcnt_1, slow_1p08V_125C | 4 CPU-minutes (240 s) | 683.3 s | 237.6 s | 247.7 s | in "after" only |
+| the six cells at two corners | 12 CPU-minutes (720 s) | 1708.0 s | 748.9 s (12.5 min) | 772.2 s (12.9 min) | no |
+
+What is not reached stands in signoff/pending (row plan:budget:char_cpu) with these figures.
+serac_tcnt_1 costs most: its clk and clr rows hold 14 and 28 copies of a 26-device cell; ngspice's
+rusage on clk row 4 at slow_1p08V_125C gave 6.1 of 9.0 s to device evaluation (the load time).
+`.ci/run` prints the characterisation as a stage of its own, with its wall and CPU time.
 
 ## Checks of the characteriser's own figures
 
@@ -78,7 +292,7 @@ characterisation as a stage of its own, with its wall and CPU time.
 |---|---|---|---|
 | VIH+ and VIH- (the Liberty thresholds) | a slow two-direction transient ramp, 10 us per edge, on the extracted netlist and on the CDL netlist of the loop case (tests/cases/run_second.tcl) | `make test`, 2026-12-22 | serac_stinv_r1_1 at tt: extracted +1.05 and -1.36 mV, CDL +1.02 and -1.33 mV against the DC sweeps; limit 5 mV |
 | energy, pin capacitance, threshold reading | hand calculations | tests/unit/char.test | pass |
-| delays, transitions, pin capacitance, leakage, energy | signoff's arcs check, which simulates again | `signoff run` in `make test`, 2026-12-22 | 54 of 54 items passed |
+| delays, transitions, pin capacitance, leakage, energy | signoff's arcs check, which simulates again | `signoff run signoff/serac.toml --only liberty,arcs,logic,rebuilt` after the run "after", 2026-12-23 | 166 of 166 items passed (all six cells) |
 
 A threshold read at the wrong output level (10% of VDD in place of 50%) still passes the ramp
 comparison (+1.08 and -1.30 mV on the extracted netlist): a Schmitt output snaps through every
@@ -127,19 +341,29 @@ energy is the sum over the four of V x charge (the grounds, at 0 V, add none). I
 | job | what it gives | copies, runs |
 |---|---|---|
 | leak | leakage in six states (CLK, CLR, Q), one operating point each, started from .nodeset on Q, Q_N and the master nodes m and mb | 1 copy, 6 runs |
-| clk1 to clk7 | one row of the 7 x 7 tables of CLK to Q and to Q_N (cell_rise, cell_fall, both transitions), Q's internal_power related to CLK, CLK's fall_power (the falling clock switches no output), CLK's capacitance (row 4) | 14 copies (7 loads on Q, Q_N open; 7 on Q_N, Q open), 1 run |
+| clk1 to clk7 | one row of the 7 x 7 tables of CLK to Q and to Q_N (cell_rise, cell_fall, both transitions), Q's internal_power related to CLK, CLK's fall_power (the falling clock switches no output), CLK's capacitance (row 4) | 14 copies (the 7 loads of Q's index on Q, Q_N open; the 7 of Q_N's on Q_N, Q open), 1 run |
 | clr1 to clr7 | one row of CLR to Q (clear: cell_fall) and to Q_N (preset: cell_rise), Q's fall_power related to CLR, CLR's own rise and fall energy with no output switching, CLR's capacitance (row 4); each delay that of the slower clock level | 28 copies (loads on Q or Q_N, CLK held high or low), 1 run |
-| recovery, removal | 2 x 2 tables (index_1 the clear's slew, index_2 the clock's, 0.0186 and 2.5074 ns) by bisection to 1 ps, each point from its neighbour's result | 1 copy, about 50 runs |
+| recovery, removal | 2 x 2 tables (index_1 the clear's slew, index_2 the clock's, 0.0186 and 2.5074 ns) by bisection to 1 ps, each point's first guess from its neighbours' results | 1 copy, 43 to 46 runs |
 | mpw_clk_high, mpw_clk_low, mpw_clear | pulse widths at 50%, 1 x 2 tables; a full-swing pulse is at least its ramp (slew / 0.6), so at 2.5074 ns each is 4.179 ns | 1 copy, 13 runs |
 
 Method notes, each from a run while the jobs were written:
-- Windows. After an edge that switches an output, each copy must sit within 10% of its rail at
-  the end of the window (45 ns at typ, 70 ns at slow, after the ramp: Q at 300 fF is charged
-  through two 0.15 um devices in series); after an edge that switches none, 5 ns.
+- Windows. After an edge that switches an output, each copy must sit within 1% of its rail at
+  the end of the window (10 ns at typ, 16 ns at slow, after the ramp, on each output's own load
+  index; section Windows and steps); after an edge that switches none, 5 ns. On the kit's `_1`
+  index (300 fF on Q, charged through two 0.15 um devices in series) they were 45 and 70 ns,
+  with a check of 10%.
 - Steps. tran's maximum step is 200 ps; a PWL source that drives nothing puts a breakpoint every
-  40 ps through each ramp and 2 ns after it, which keeps the step near 8 ps there. Against a
-  10 ps maximum step throughout, clk row 4 at typ gave the same delays within 0.2% and
-  transitions within 0.6% (Q_N's fall at 1 fF: 86.75 against 86.28 ps) in 16.6 s against 60.1 s.
+  40 ps through each rising clock's ramp and 1 ns after it, and through the first falling
+  clock's ramp and 0.5 ns after it, which keeps the step near 8 ps there (section Windows and
+  steps). With breakpoints through all four ramps and 2 ns after each, against a 10 ps maximum
+  step throughout, clk row 4 at typ gave the same delays within 0.2% and transitions within
+  0.6% (Q_N's fall at 1 fF: 86.75 against 86.28 ps) in 16.6 s against 60.1 s (the first form of
+  the job, on the kit's `_1` index).
+- The clear rows have three windows: the clear rises (the outputs switch), falls, and rises again
+  with Q already 0. A first form let it fall once more, a fourth window that no figure read.
+- Recovery and removal trials have no set-up phase: no edge starts before 1 ns, and a trial ends
+  4 ns after its later edge or later. The first guess of each point of a 2 x 2 table is its row
+  neighbour moved by the change that the row above shows (seq::start_for).
 - The clear rows start at Q = 1 from an operating point that holds the storage nodes (.ic) in
   place of a clear and a clock edge: the same delays within 0.3%, 28.9 s against 159.8 s (row 4,
   typ).
@@ -147,37 +371,26 @@ Method notes, each from a run while the jobs were written:
   check does. Unloaded, the clock's high pulse width at typ read 202.3 ps, and the arcs check
   found the cell failing at 212.4 ps; with 1 fF it reads 239.8 ps and the check passes.
 
-Figures from the committed lib/ files, written by `make -j6 lib` on 2026-12-22 (the run of the
-table below), beside the kit's sg13g2_dfrbpq_1 from its own Liberty, at the grid's middle point
-(clock slew 0.3294 ns, 64.8 fF); datasheets/serac_tcnt_1.md has the rest, with the kit pair.
+Figures from the committed lib/ files, written by the run "after" of section Runs and CPU time,
+beside the kit's sg13g2_dfrbpq_1 from its own Liberty, at the library's stated point (clock slew
+0.3294 ns, 23.4 fF); datasheets/serac_tcnt_1.md has the rest, with the kit pair.
 
 | cell | corner | CLK to Q rise / fall ps | CLK to Q_N rise / fall ps | CLR to Q ps | CLK fF | leakage pW (mean) |
 |---|---|---|---|---|---|---|
-| serac_tcnt_1 | typ_1p20V_25C | 2020.7 / 1048.4 | 1137.4 / 935.5 | 672.0 | 4.67 | 30.6 |
-| sg13g2_dfrbpq_1 (kit) | typ_1p20V_25C | 438.6 / 400.5 | | 504.8 | 2.77 | 510.5 |
-| serac_tcnt_1 | slow_1p08V_125C | 3701.0 / 1766.7 | 2019.9 / 1558.6 | 1032.1 | 4.62 | 224.4 |
-| sg13g2_dfrbpq_1 (kit) | slow_1p08V_125C | 656.4 / 615.3 | | 753.4 | 2.59 | 2384.3 |
+| serac_tcnt_1 | typ_1p20V_25C | 931.2 / 505.4 | 580.6 / 611.7 | 357.4 | 4.65 | 30.6 |
+| sg13g2_dfrbpq_1 (kit) | typ_1p20V_25C | 323.7 / 308.6 | | 413.0 | 2.77 | 510.5 |
+| serac_tcnt_1 | slow_1p08V_125C | 1659.8 / 833.8 | 1011.9 / 1026.2 | 535.6 | 4.64 | 224.4 |
+| sg13g2_dfrbpq_1 (kit) | slow_1p08V_125C | 476.7 / 462.3 | | 600.3 | 2.59 | 2384.3 |
 
-The bit is 4.6 times as slow as the kit's flip-flop from clock to Q at this point: Q is the slave's
-storage node, charged through two 0.15 um devices in series, and the kit's Q has a buffer. Its
-leakage is 17 times lower at typ and its energy per count (datasheet) 0.36 of the kit pair's.
-signoff's arcs check simulates these figures again (115 of 115 items passed in
-`signoff run --only ...,arcs,...` after that build); it noted that it did not simulate
+The bit is 2.9 times as slow as the kit's flip-flop from clock to Q at this point (3.5 times at
+slow_1p08V_125C): Q is the slave's storage node, charged through two 0.15 um devices in series,
+and the kit's Q has a buffer. Its leakage is 17 times lower at typ; datasheets/serac_tcnt_1.md
+gives its energy per count beside the kit pair's. signoff's arcs check simulates these figures
+again (every item passed; section Runs and CPU time); it noted that it did not simulate
 serac_tcnt_1's CLK energy, "since no allowed input sequence shows them" (signoff/pending,
 row plan:check:tcnt_clk_energy).
 
-Runs and CPU seconds of `make -j6 lib` on 2026-12-22 (char/runs.tcl). The machine ran three
-counting-bench transients at the same time, so these are above an idle machine's: the same
-jobs took 445.2 s at typ and 497.8 s at slow in an earlier build on a less loaded machine.
-
-| cell | corner | ngspice runs | CPU s | clk rows | clr rows | constraints | leak |
-|---|---|---|---|---|---|---|---|
-| serac_tcnt_1 | typ_1p20V_25C | 155 | 583.3 | 149.5 | 313.3 | 118.8 | 1.7 |
-| serac_tcnt_1 | slow_1p08V_125C | 159 | 621.4 | 173.0 | 318.2 | 128.9 | 1.3 |
-
-With the three Schmitt cells (195.2 CPU-s in the same build) the library took 23.3 CPU-minutes
-for two corners. The plan's budget is 30 CPU-minutes for the full set at three corners; a row of
-signoff/pending (plan:budget:char_cpu) holds it open with this figure.
+Runs and CPU seconds: section Runs and CPU time.
 
 ## Counting bench
 
@@ -223,8 +436,8 @@ until plan step 6 runs both counters under one supply model.
 serac_hitlatch_1 and serac_tbuf_2 list their arcs in cell.tcl one table at a time (`tables`): the
 input that switches and its edge, the other inputs' levels, the start state (held by .ic at the
 initial operating point), the output and its edge, and for a disabled output a resistor to the
-other rail. char/arcs.tcl runs one job per table and input slew (seven copies, the seven loads of
-index_2), one per pulse width (bisection to 1 ps, 1 fF on the output, as for the toggle bit), one
+other rail. char/arcs.tcl runs one job per table and input slew (seven copies, the seven loads of the
+output's own index_2), one per pulse width (bisection to 1 ps, 1 fF on the output, as for the toggle bit), one
 for leakage (an operating point per state, from node sets) and, for the driver, one for Z's
 capacitance with the driver off (a source ramps Z with OE = 0). char/libgen.tcl writes the
 Liberty from cell.tcl's `liberty` description.
@@ -234,48 +447,42 @@ Liberty from cell.tcl's `liberty` description.
 | serac_hitlatch_1 | preset (HIT_N falls, Q rises), clear (RST rises, Q falls), release (RST falls with HIT_N low, Q rises: a combinational arc with when "!HIT_N") | HIT_N low, RST high | leakage, 5 states |
 | serac_tbuf_2 | A rising and falling with OE = 1; OE rising with A high and low (three_state_enable, Z from the other rail); OE falling with a 10 kohm resistor from Z to the other rail (three_state_disable, Z's 50% crossing) | none | leakage, 4 states; Z's off capacitance |
 
-Figures from the committed lib/ files (`make -j4 lib` on 2026-12-22; the datasheets have the
-rest), at the grid's middle point (0.3294 ns, 64.8 fF) unless named:
+Figures from the committed lib/ files (the run "after" of section Runs and CPU time; the
+datasheets have the rest), at the library's stated point (0.3294 ns, 23.4 fF) unless named:
 
 | cell | corner | figure | SERAC | kit |
 |---|---|---|---|---|
-| serac_hitlatch_1 | typ_1p20V_25C | HIT_N to Q (set) / sg13g2_dlhrq_1 GATE to Q, ps | 1162.0 | 444.5 |
-| serac_hitlatch_1 | typ_1p20V_25C | RST to Q (clear) / RESET_B to Q, ps | 725.1 | 320.8 |
-| serac_hitlatch_1 | slow_1p08V_125C | HIT_N to Q / GATE to Q, ps | 2044.2 | 672.6 |
+| serac_hitlatch_1 | typ_1p20V_25C | HIT_N to Q (set) / sg13g2_dlhrq_1 GATE to Q, ps | 606.8 | 329.3 |
+| serac_hitlatch_1 | typ_1p20V_25C | RST to Q (clear) / RESET_B to Q, ps | 404.2 | 227.2 |
+| serac_hitlatch_1 | slow_1p08V_125C | HIT_N to Q / GATE to Q, ps | 1038.7 | 492.5 |
 | serac_tbuf_2 | typ_1p20V_25C | A to Z rise / fall at 0.0966 ns and 23.4 fF, ps (the kit's read at its own load index) | 128.1 / 115.7 | 168.3 / 153.5 |
 | serac_tbuf_2 | slow_1p08V_125C | the same | 185.8 / 167.0 | 245.1 / 222.3 |
 
-The latch is 2.6 times as slow as the kit's from HIT_N to Q at this point: its output inverter
-is of 0.15 um devices, which 64.8 fF loads heavily; in the slice it drives one serac_tbuf_2
-input. The driver's goal is held by benches/tbuf.sp (both cells on one input, on their
+The latch is 1.8 times as slow as the kit's from HIT_N to Q at this point: its output inverter
+is of 0.15 um devices; in the slice it drives one serac_tbuf_2 input. The driver's goal is held by benches/tbuf.sp (both cells on one input, on their
 extracted netlists) and its spec row, not by these tables.
 
-signoff's arcs check passed 166 of 166 items on the five cells (`signoff run --only
-liberty,arcs,logic` after that build); it noted as not simulated the energies of the latch's
+signoff's arcs check passed 166 of 166 items on the six cells (section Runs and CPU time); it noted as not simulated the energies of the latch's
 HIT_N, RST and Q, its RST to Q arc with when "!HIT_N", the driver's OE energy ("no allowed input
 sequence shows them") and every three_state_disable entry. scripts/second_arcs.tcl (`make
-check-arcs`, in `make test`) simulates six of them once more at the middle grid point, with a
-deck of its own (one copy, a 1 ps maximum step throughout, no breakpoint source):
+check-arcs`, in `make test`) simulates six of them once more at the library's stated point
+(0.3294 ns, 23.4 fF), with a deck of its own (one copy, a 1 ps maximum step throughout, no breakpoint source):
 
 | cell | table | figure | typ: Liberty / second run | slow: Liberty / second run |
 |---|---|---|---|---|
-| serac_hitlatch_1 | release | delay ns | 1.14782 / 1.14831 | 2.04293 / 2.04300 |
-| serac_hitlatch_1 | preset | Q's energy related to HIT_N, pJ | 0.00584573 / 0.00591015 | 0.0047955 / 0.00481662 |
-| serac_hitlatch_1 | clear | Q's energy related to RST, pJ | 0.00423692 / 0.00423181 | 0.00350011 / 0.00349854 |
-| serac_tbuf_2 | dis_fall | disable delay, Z falling, ns | 0.491835 / 0.491887 | 0.471218 / 0.471415 |
-| serac_tbuf_2 | dis_rise | disable delay, Z rising, ns | 0.625001 / 0.625188 | 0.671183 / 0.671473 |
-| serac_tbuf_2 | en_rise | Z's energy related to OE, pJ | 0.0068766 / 0.00685907 | 0.00536044 / 0.00534362 |
+| serac_hitlatch_1 | release | delay ns | 0.592076 / 0.592535 | 1.03613 / 1.03619 |
+| serac_hitlatch_1 | preset | Q's energy related to HIT_N, pJ | 0.00589868 / 0.00589875 | 0.00479937 / 0.00481036 |
+| serac_hitlatch_1 | clear | Q's energy related to RST, pJ | 0.00419877 / 0.00419392 | 0.00346778 / 0.0034659 |
+| serac_tbuf_2 | dis_fall | disable delay, Z falling, ns | 0.266281 / 0.266237 | 0.276282 / 0.276454 |
+| serac_tbuf_2 | dis_rise | disable delay, Z rising, ns | 0.361516 / 0.361522 | 0.421281 / 0.421355 |
+| serac_tbuf_2 | en_rise | Z's energy related to OE, pJ | 0.00686785 / 0.00685907 | 0.00534978 / 0.00534362 |
+
+(`make check-arcs` after the run "after", 2026-12-23: 6 of 6 points within their tolerance at
+each corner.)
 
 The inputs' own energies (HIT_N's rise, RST's fall, OE's fall) have no second run yet; a row of
 signoff/pending says so. The second run shares the characteriser's definitions (thresholds, the
 disable's resistor, the energy's windows and subtractions), so it checks the numbers, not the
 definitions; signoff simulates the definitions of every other arc.
 
-Runs and CPU seconds of that build (char/runs.tcl; four jobs at a time on 8 cores):
-
-| cell | corner | ngspice runs | CPU s |
-|---|---|---|---|
-| serac_hitlatch_1 | typ_1p20V_25C | 52 | 41.8 |
-| serac_hitlatch_1 | slow_1p08V_125C | 52 | 42.8 |
-| serac_tbuf_2 | typ_1p20V_25C | 47 | 76.1 |
-| serac_tbuf_2 | slow_1p08V_125C | 47 | 72.9 |
+Runs and CPU seconds: section Runs and CPU time.

@@ -58,3 +58,12 @@ read-out driver cover them, and T3 as the column slice covers it.
 | T4 | A 40-count bench never clocks bits 6 and 7 and never wraps. | benches/count.sp: a clear, then 296 rising edges at 5 ns (one full wrap, 255 to 0, where all eight bits ripple, and 40 more), then the clock held high for 1 us and low for 1 us; spec rows count_edges and count_hold, each exactly 40 at every corner. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: spec passed 8 of 8, count_edges and count_hold 40 at typ_1p20V_25C and slow_1p08V_125C (build/signoff/serac/spec/values.csv); the ff run of docs/characterisation.md, section "Counting bench", also read 40 and 40. | covered |
 | T5 | The power-up condition was written backwards. | The README (section "Operating condition of the counter supply") and datasheets/serac_tcnt_1.md (section "Operating condition") state VDDC <= VDD + 0.3 V at all times, at power-up too; char/datasheet.tcl writes the latter from the CDL's terminals, and tests/unit/datasheet.test (case 5.1) fails without it. | covered |
 | fault 2 | Swapped CLK and CLR of serac_tcnt_1 must be caught by logic, not by LVS. | [[fault]] `clk_clr_swapped` (tests/faults/clk_clr_swapped.patch): the labels CLK and CLR trade places with their port numbers in the .mag, and every CDL device terminal on one moves to the other; its build remakes the GDS, LEF and extraction; `fails = "logic"`. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: signoff's faults check passed 3 of 3; clk_clr_swapped was caught by logic (serac_tcnt_1 at typ_1p20V_25C, Q: 9 of 19 steps differ; after CLK = 0, CLR = 1 the cell's Q read 1.200 V where the model says 0), LVS of the patched copy still matching. | covered |
+
+## Review of the issues after plan step 4
+
+Findings of the *SERAC design review*, section "Review of the issues after plan step 4", as the
+repairs of the library's views and costs cover them.
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| U1 | A load index per output breaks the Verilog writer and skews every comparison of delay. | Every output's index holds 1 fF and 23.4 fF (setup::loads, char/setup.tcl; tests/unit/loadindex.test, cases loads-1.1 to loads-2.5 and out-1.1 to out-1.7), and the library's stated point is 0.3294 ns and 23.4 fF (setup::stated). char/verilog.tcl reads every delay table there and fails when a table's indices lack it, in place of its check of one middle point per cell (tests/unit/verilog.test, cases 1.4b, 3.19, 3.19b, 9.21 and 9.21b; tests/unit/libread.test, cases 2.18 to 2.21); the datasheets (tests/unit/datasheet.test, cases 5.1 and 7.1) and scripts/second_arcs.tcl read there too. The run "after" of docs/characterisation.md, section Runs and CPU time (`make -j3 lib` at e1f8e7c, 2026-12-23), then `make -j3 verilog datasheets`: serac_tcnt_1's Q ends at 65 fF and Q_N at 128.3 fF, and verilog/serac_tcnt_1.v gives CLK to Q 0.931244 / 0.505439 ns and CLK to Q_N 0.580578 / 0.611726 ns at 23.4 fF; `make check-loadindex`: 7 of 7 outputs passed; `signoff run signoff/serac.toml --only liberty,arcs,logic,rebuilt`: 33, 74, 29 and 166 items passed. | covered |
