@@ -11,7 +11,7 @@ written as sources, never extracted; it proves them in the column.
 Two commands do all the set-up, from the project's root:
 
     make          # builds every view of every cell: GDS, LEF, Magic's extraction, Liberty, Verilog, datasheets, then the routed column slice block (build/)
-    make test     # the unit tests, the schematic loop case, the second-run case, the arcs' second run, the Liberty read by Yosys and OpenSTA, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
+    make test     # the unit tests, the schematic loop case, the second-run case, the arcs' second run, the Liberty read by Yosys and OpenSTA, the load index check, the block's own checks and the power-grid check's cases, signoff run signoff/serac.toml, then the energy checks
 
 `make lib` builds the Liberty alone, with what it needs: `signoff extract` once, then the
 characterisation (char/). `make block` runs the column slice block through OpenROAD-flow-scripts
@@ -25,7 +25,9 @@ extracted netlist and on the CDL, and fails when either differs from its DC swee
 5 mV. The Liberty check (scripts/libtools.tcl, `make check-libtools`) fails when Yosys, reading
 every file of lib/ as ORFS's synthesis does (the second time without -lib), stops with an error,
 or when OpenSTA's report_power on block/serac_slice.v with block/constraint.sdc and no global
-activity does not exit 0 with a figure in each row, at either corner. The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
+activity does not exit 0 with a figure in each row, at either corner. The load index check (char/loadindex.tcl, `make check-loadindex`) fails when an output's
+index_2, its max_capacitance or its transition at the end of its index breaks the rule of
+docs/characterisation.md, section "Load index by drive". The block's own checks (scripts/blockcheck.tcl, `make check-block`) fail when the final DEF's
 rows are not 96 CoreSite sites wide, when the final netlist lacks an instance of
 block/serac_slice.v, holds it in another cell or holds a SERAC cell more, or when a serac_tcnt_1's
 VDDC or VSSC pin is off its net, another instance is on VDDC or VSSC, or their block pins lie

@@ -66,4 +66,5 @@ repairs to the central cells' views and costs cover them.
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
+| U1 | A load index per output breaks the Verilog writer and skews every comparison of delay. | Every output's index holds 1 fF and 23.4 fF (setup::loads, char/setup.tcl; tests/unit/loadindex.test, cases loads-1.1 to loads-2.5 and out-1.1 to out-1.7), and the library's stated point is 0.3294 ns and 23.4 fF (setup::stated). char/verilog.tcl reads every delay table there and fails when a table's indices lack it, in place of its check of one middle point per cell (tests/unit/verilog.test, cases 1.4b, 3.19, 3.19b, 9.21 and 9.21b; tests/unit/libread.test, cases 2.18 to 2.21); the datasheets (tests/unit/datasheet.test, cases 5.1 and 7.1) and scripts/second_arcs.tcl read there too. The run "after" of docs/characterisation.md, section Runs and CPU time (`make -j3 lib` at e1f8e7c, 2026-12-23), then `make -j3 verilog datasheets`: serac_tcnt_1's Q ends at 65 fF and Q_N at 128.3 fF, and verilog/serac_tcnt_1.v gives CLK to Q 0.931244 / 0.505439 ns and CLK to Q_N 0.580578 / 0.611726 ns at 23.4 fF; `make check-loadindex`: 7 of 7 outputs passed; `signoff run signoff/serac.toml --only liberty,arcs,logic,rebuilt`: 33, 74, 29 and 166 items passed. | covered |
 | U5 | The latch's enable form needs a setup and hold that nothing makes, and the fallback misfiled a refusal as a tool's fault. | serac_hitlatch_1's Liberty is a latch group with enable "(!HIT_N) \| RST" and data_in "!RST" (cells/serac_hitlatch_1/cell.tcl); HIT_N's arc is falling_edge, RST's arcs combinational, the release with when "!HIT_N". char/arcs.tcl (arcs::constraint, jobs `setup` and `hold`, `make lib`) makes setup_rising and hold_rising of RST falling against HIT_N rising as 2 x 2 fall_constraint tables, by bisection to 1 ps from each neighbour's result, as the toggle bit's recovery and removal: at typ 117.2 / -116.4 ps at the smallest slews, 44 and 47 runs, 16.0 CPU-s each (`make -j3 lib verilog datasheets`, 2026-12-23; docs/characterisation.md). `signoff run --only liberty,arcs,logic,rebuilt` after that build, 2026-12-23: liberty 74 of 74, logic 29 of 29, arcs 176 of 176 (the setup "works at 123.2 ps and is disturbed at 82.04 ps", the hold "works at -110.4 ps and is disturbed at -151.3 ps" at typ), rebuilt 33 of 33; signoff asked for no entry the project lacked, and no 'tool:' row was needed for this form. `make check-libtools` (scripts/libtools.tcl, in `make test`): Yosys reads every file of lib/ as ORFS's synthesis does, without -lib the second time, and OpenSTA's report_power on block/serac_slice.v with no global activity exits 0 with a figure in each row, at both corners; tests/unit/libtools.test plants the former preset and clear group (tests/faults/hitlatch_preset_clear.patch) and both tools fail on it (Yosys's "no data_in and/or enable", sta exit 139), and has cases for a garbled, empty and missing input. The flow reports power from the Liberty: `make -j3 block`, 2026-12-23, with no PLATFORM_TCL (block/activity.tcl removed), 3.22 uW at typ (docs/block.md). Unit cases: tests/unit/arcs.test (cons-*: the stimulus in both orders, the 10% limit either way, the 2 x 2 bisection with a model trial, garbled input; gen-2.*: the 2 x 2 Liberty lines), tests/unit/verilog.test (10.*: the gated model, iverilog against the set-reset form), tests/unit/datasheet.test (7.23 to 7.26), tests/unit/char.test (runs-6, runs-7). | covered |
