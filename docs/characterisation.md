@@ -199,7 +199,7 @@ characteriser.
 
 The characteriser as merged with the hit latch's enable form (its setup and hold jobs added, 91
 runs a corner) ran once more: `make -j5 views extracted` then `make -j5 lib verilog datasheets` in a
-fresh clone, 2026-12-23 06:45 to 06:49 UTC, 231.9 s wall for both, with a counting-bench run of
+fresh clone, 2026-12-23 06:34 to 06:38 UTC, 231.9 s wall for both, with a counting-bench run of
 another worker on the machine. char/runs.tcl: 724 runs and 737.8 CPU-s for the six cells at two
 corners, serac_tcnt_1 195.7 CPU-s at typ_1p20V_25C and 201.9 at slow_1p08V_125C, serac_hitlatch_1
 71.4 and 69.8.
