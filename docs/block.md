@@ -107,6 +107,12 @@ passed on VDD, VSS, VDDC and VSSC.
 | internal / switching / leakage | 1.80 uW / 1.43 uW / 2.47 nW | 3.65 uW / 6.19 uW / 2.46 nW | 6_finish.rpt |
 | sequential cells (hit latch, counter bits) | 0.128 uW | 1.86 uW | 6_finish.rpt, row Sequential |
 
+With the load index by drive merged in (the Liberty as committed now), `make block` in a clone
+of the merged work, 2026-12-23 06:42 UTC (NUM_CORES 8; 152.6 s wall, 602.1 s user + 14.6 s sys),
+gave 3.28 uW in all (internal 1.85 uW, switching 1.43 uW, leakage 2.47 nW; Sequential 0.129 uW),
+0 detailed-route violations, worst slack 8.95 ns; check_power_grid passed on the four nets, and
+`make check-block` passed (no instance added by the flow).
+
 The inputs' activity is OpenSTA's default where no set_power_activity is given, on the virtual
 clock of block/constraint.sdc (10 ns), propagated through the cells; the figure is a static
 estimate from the Liberty, not a simulated workload (the counting bench, benches/count.sp, is the
