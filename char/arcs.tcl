@@ -367,6 +367,29 @@ proc arcs::pulse {cell corner netlist name rundir} {
     return [dict create name $name values $values runs $runs]
 }
 
+# The cell of a pulse width or constraint trial: a source for each side input at its level (0 or
+# 1), the trial load on each output, one copy of the cell on the nets of the dict in NETSVAR (the
+# switching inputs' nets on entry; the side and output nets are added to it), and its start state
+# by .ic. Returns the deck lines.
+proc arcs::trial_cell {def s netsvar vdd} {
+    upvar 1 $netsvar nets
+    set lines {}
+    if {[dict exists $s side]} {
+        dict for {p lv} [dict get $s side] {
+            if {$lv ni {0 1}} { error "arcs: side level of $p is '$lv', not 0 or 1" }
+            lappend lines "VS_$p side_$p 0 [expr {$lv * $vdd}]"
+            dict set nets $p side_$p
+        }
+    }
+    foreach o [dict get [pins $def] outputs] {
+        dict set nets $o [string tolower $o]
+        lappend lines "CL_$o [string tolower $o] 0 ${seq::trial_load}p"
+    }
+    lappend lines {*}[copy $def 1 $nets $vdd]
+    lappend lines ".ic [join [ic [dict get $s start] 1 $nets $vdd]]"
+    return $lines
+}
+
 proc arcs::pulse_trial {def s corner netlist slew dir d} {
     set vdd [dict get [setup::corner $corner] vdd]
     set r [expr {$slew / 0.6}]
@@ -380,16 +403,7 @@ proc arcs::pulse_trial {def s corner netlist slew dir d} {
     set lines [seq::deck_head $def $corner $netlist "pulse of $pin to $level, $d ns at 50%, slew $slew ns"]
     lappend lines [seq::pwl VIN in [list 0 $v0 $te $v0 [expr {$te + $r}] $v1 $b $v1 [expr {$b + $r}] $v0]]
     set nets [dict create $pin in]
-    dict for {p lv} [dict get $s side] {
-        lappend lines "VS_$p side_$p 0 [expr {$lv * $vdd}]"
-        dict set nets $p side_$p
-    }
-    foreach o [dict get [pins $def] outputs] {
-        dict set nets $o [string tolower $o]
-        lappend lines "CL_$o [string tolower $o] 0 ${seq::trial_load}p"
-    }
-    lappend lines {*}[copy $def 1 $nets $vdd]
-    lappend lines ".ic [join [ic [dict get $s start] 1 $nets $vdd]]"
+    lappend lines {*}[trial_cell $def $s nets $vdd]
     lassign [dict get $s want] wo wl
     set tstop [expr {ceil(($tend + 0.1) / $seq::trial_step) * $seq::trial_step}]
     lappend lines "" ".control" "tran ${seq::trial_step}n [format %.4f $tstop]n 0 ${seq::trial_max}n" \
@@ -512,19 +526,7 @@ proc arcs::cons_trial {def s corner netlist s1 s2 dir d} {
         $d ns [dict get $s order] $related [dict get $s related_edge]s, slews $s1 and $s2 ns"]
     lappend lines [seq::pwl VIN in [dict get $st pin]] [seq::pwl VREL rel [dict get $st related]]
     set nets [dict create $pin in $related rel]
-    if {[dict exists $s side]} {
-        dict for {p lv} [dict get $s side] {
-            if {$lv ni {0 1}} { error "arcs: side level of $p is '$lv', not 0 or 1" }
-            lappend lines "VS_$p side_$p 0 [expr {$lv * $vdd}]"
-            dict set nets $p side_$p
-        }
-    }
-    foreach o [dict get [pins $def] outputs] {
-        dict set nets $o [string tolower $o]
-        lappend lines "CL_$o [string tolower $o] 0 ${seq::trial_load}p"
-    }
-    lappend lines {*}[copy $def 1 $nets $vdd]
-    lappend lines ".ic [join [ic [dict get $s start] 1 $nets $vdd]]"
+    lappend lines {*}[trial_cell $def $s nets $vdd]
     set tstop [expr {ceil(($tend + 0.1) / $seq::trial_step) * $seq::trial_step}]
     set meas {}
     set names {}

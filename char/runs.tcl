@@ -28,26 +28,13 @@ proc runs::jobs_of {root cell corner} {
         foreach name [dict keys [dict get $def tables]] {
             for {set r 1} {$r <= 7} {incr r} { lappend out [list $name$r 1] }
         }
-        if {[dict exists $def pulses]} {
-            foreach name [dict keys [dict get $def pulses]] {
-                set path [file join $root build char $cell $corner $name pulse.dict]
+        # Pulse widths and constraints: each job's count of trials, from its result.
+        foreach {key file} {pulses pulse.dict constraints cons.dict} {
+            if {![dict exists $def $key]} continue
+            foreach name [dict keys [dict get $def $key]] {
+                set path [file join $root build char $cell $corner $name $file]
                 if {![file readable $path]} {
-                    error "runs: no pulse width result $path"
-                }
-                set f [open $path]
-                set d [read $f]
-                close $f
-                if {[catch {dict get $d runs} n] || ![string is integer -strict $n] || $n < 1} {
-                    error "runs: $path gives no count of runs"
-                }
-                lappend out [list $name $n]
-            }
-        }
-        if {[dict exists $def constraints]} {
-            foreach name [dict keys [dict get $def constraints]] {
-                set path [file join $root build char $cell $corner $name cons.dict]
-                if {![file readable $path]} {
-                    error "runs: no constraint result $path"
+                    error "runs: no [expr {$key eq "pulses" ? "pulse width" : "constraint"}] result $path"
                 }
                 set f [open $path]
                 set d [read $f]
