@@ -6,8 +6,8 @@
 #   make test    unit tests, the schematic loop case, the second-run case, the block's own checks and
 #                the power-grid check's cases, then signoff run signoff/serac.toml, then the counting
 #                bench's and the toggle bit's energy figures against hand calculations (make check-count)
-#   make case-count-ff, make check-count-charge   one-off runs of the counting bench outside
-#                signoff (not part of make test; see their rules)
+#   make case-count-ff, make check-count-charge, make -j2 case-count-full   one-off runs of the
+#                counting bench outside signoff (not part of make test; see their rules)
 # Each Magic step runs in batch mode with stdin from /dev/null; every script exits 1 on an error.
 
 SHELL     := /bin/bash
@@ -57,7 +57,7 @@ BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
         check-second check-block datasheets signoff clean case-count-ff check-count-charge check-count \
-        check-arcs check-pg-cases
+        check-arcs check-pg-cases case-count-full case-count-full-tt case-count-full-ss
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
@@ -305,11 +305,23 @@ case-count-ff:
 
 # The charge per count by hand (scripts/countcharge.tcl) against the bench's charge_fc at tt: runs
 # the counting bench at tt on the same netlist, then the check (band 0.7 to 1.4). Not part of
-# make test: the tt run is one transient of 3480 ns at a 10 ps maximum step.
+# make test, which makes the same check on signoff's own run (check-count).
 check-count-charge:
 	@$(STEPTIME) $(TCLSH) tests/cases/run_count.tcl -netlist $(COUNT_NETLIST) tt
 	@$(STEPTIME) $(TCLSH) scripts/countcharge.tcl $(COUNT_NETLIST) $(COUNT_CELLNET) \
 	    build/cases/count/$(COUNT_NETLIST)/tt/count_case.log
+
+# The one-off cases of the counting bench's short run (design review, finding U4), at tt and ss,
+# one process a corner (make -j2 case-count-full): each runs the bench and a full run of its
+# circuit at a 10 ps maximum step (0 to 1478 ns, about 500 s of CPU), and checks (a) that the full
+# run's peaks lie in the short run's window and that the short run reads them within 1%, and (b)
+# that the full run's charge per count is within 1% of the bench's (tests/cases/run_count.tcl
+# -full, tests/cases/countfull.tcl). Not part of make test. Whoever changes serac_tcnt_1 (its
+# layout, its netlist or its devices) runs them again and names the runs in the counting-bench
+# section of docs/characterisation.md. Run folders: build/cases/count/<netlist>/<corner>/.
+case-count-full: case-count-full-tt case-count-full-ss
+case-count-full-tt case-count-full-ss: case-count-full-%:
+	@$(STEPTIME) $(TCLSH) tests/cases/run_count.tcl -netlist $(COUNT_NETLIST) -full $*
 
 signoff: all
 	@$(STEPTIME) signoff run signoff/serac.toml

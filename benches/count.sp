@@ -21,35 +21,73 @@
 * more: the count must be 40.
 *
 * Method: two transients in one deck, the sparse solver KLU (.option klu).
-*   Run 1, 0 to 3480 ns at a maximum time step of 100 ps: the whole stimulus; both counts are
-*   read from it. The hold runs at this longer step, apart from the peaks (ngspice-45 cannot
-*   change the maximum step within one analysis: stop and resume, and snsave and snload,
-*   continue it with its own maximum step).
-*   Run 2, 0 to 1478 ns at a maximum time step of 10 ps: the same stimulus up to the end of the
-*   wrap window; the peaks and the charge are read from it (at 10 ps or less).
-* Cost on the extracted netlist at tt, 100 ns of this stimulus (runs while the deck was
-* written): 50.6 s of CPU at a 10 ps maximum step without KLU, 34.3 s with it, 7.0 s at a 200 ps
-* maximum step with it. In a first form of the deck, one transient at 10 ps through the hold,
-* the hold (1484 to 3480 ns) took 375 of the 707 s of analysis time on the CDL netlist at tt.
+*   Run 1, 0 to 3480 ns at a maximum time step of 100 ps: the whole stimulus. Both counts and the
+*   charge per count are read from it. (ngspice-45 cannot change the maximum step within one
+*   analysis: stop and resume, and snsave and snload, continue it with its own maximum step.)
+*   Run 2, the short run, 0 to 138 ns at a maximum time step of 10 ps: the peaks. It starts from
+*   the count 247, set by .ic on the storage nodes of the eight bits (each bit's Q and its master
+*   node m), with CLR held low and the same clock, stopped after its 25th rising edge (both by
+*   alter). The peaks are read over the short window, 17 whole periods from the count 255 through
+*   the wrap (255 to 0, all eight bits ripple) to 16; its first 8 edges (247 to 255) take the low
+*   bits out of the initial operating point. In trial runs of this short run alone against the
+*   full run, period by period (2026-12-23, decks not kept), the first edge after the .ic read
+*   0.15% above the same transition of the full run at tt; at ss the edge 0 to 1 read 0.41% low
+*   with 2 edges before the window and 0.04% low with 8. The count is read at the window's start
+*   (255) and 10 ns after its end (16), when the last ripple has ended.
+* The .ic holds in run 1 as well: there the counter starts at 247 and the CLR pulse clears it to 0
+* before the first edge, so the clear is tried with seven bits set.
+* Cost on the extracted netlist (make -j2 case-count-full, 2026-12-23, load average about 6 on 8
+* cores): the deck took 193.1 s of CPU at tt and 189.1 s at ss; one transient at a 10 ps maximum
+* step over 0 to 1478 ns (the deck's former second run) took 529.8 s and 566.6 s.
+*
+* Why these transitions. In that full run at 10 ps (tests/cases/count_full.sp, the same make run),
+* read one period at a time over the wrap window, each largest peak comes from a ripple that
+* overlaps an edge of the clock, and each repeats over the counts of its kind:
+*   tt, peak_all and peak_neg (into VSS + VSSC) and peak_c: the rising edge from a count of 1
+*     mod 4 (bit 0 falls, bit 1 rises): 64 periods from 147.2506 to 147.2555 uA (peak_c 147.9675
+*     to 147.9719 uA), every other period 147.2372 uA (peak_c 147.9461 uA) or less. The largest
+*     is 193 to 194 (peak_c 65 to 66), ahead of 1 to 2 by 0.0006 uA (peak_c 0.0001 uA), far below
+*     ngspice's relative tolerance (reltol 1e-3). In the window: 1 to 2, 5 to 6, 9 to 10, 13 to 14.
+*   tt, peak_pos (from VDD + VDDC): the falling edge after a ripple of bits 0 to 4 with bit 5 low
+*     (counts of 15 mod 64), 90.6709 to 90.6920 uA, the largest after 15 to 16; every other
+*     period 88.0675 uA or less. In the window: 15 to 16.
+*   ss, peak_all, peak_neg and peak_c: the rising edge 0 to 1, just after the wrap, 110.8594 uA
+*     (peak_c 108.3891 uA): the wrap's ripple through the upper bits still runs at the next edge;
+*     128 to 129 after the ripple of seven bits, 110.8301 uA (peak_c 108.3583 uA); every other
+*     period 100.3779 uA (peak_c 96.0820 uA) or less. In the window: 0 to 1.
+*   ss, peak_pos: the falling edge after a ripple of six bits or more (counts of 31 mod 32),
+*     57.2500 to 57.2501 uA; every other period 57.2269 uA or less. In the window: 255 to 0.
+* tests/cases/run_count.tcl -full (make -j2 case-count-full) runs that full 10 ps run again beside
+* the deck and checks that its peaks lie in the short window and that the short run reads them,
+* and that its charge per count is within 1% of run 1's. Whoever changes serac_tcnt_1 runs it again.
 *
 * Printed (the figures that rows may judge):
 *   count_edges   the count read from Q[7:0] (q0 is the least significant bit) at 1484 ns, 5 ns
-*                 after the 296th rising edge, CLK high; an integer, no unit
+*                 after the 296th rising edge, CLK high; an integer, no unit (run 1)
 *   count_hold    the count read at 3479.1 ns, after CLK was held high for 1 us and low for 1 us
-*                 Each bit reads 1 above 0.9 x VDD and 0 below 0.1 x VDD; a bit between the two
-*                 makes the count not a number, and then it is printed as -1.
-*   peak_all_ua   uA: the largest magnitude, over the wrap window, of the current of all supplies
-*                 together, taken on each rail: the current drawn from VDD + VDDC and the
-*                 current returned into VSS + VSSC, whichever is the larger at its peak. (The sum
-*                 of all four sources' currents is not used: it would cancel the current that
+*                 (run 1). Each bit reads 1 above 0.9 x VDD and 0 below 0.1 x VDD; a bit between
+*                 the two makes the count not a number, and then it is printed as -1.
+*   charge_fc     fC: the charge drawn from VDD + VDDC over the wrap window, divided by 256 (run 1)
+*   peak_all_ua   uA: the largest magnitude, over the short run's window, of the current of all
+*                 supplies together, taken on each rail: the current drawn from VDD + VDDC and
+*                 the current returned into VSS + VSSC, whichever is the larger at its peak. (The
+*                 sum of all four sources' currents is not used: it would cancel the current that
 *                 flows from VDDC through a cell into VSSC.)
 *   peak_c_ua     uA: the same for VDDC alone and VSSC alone
-*   charge_fc     fC: the charge drawn from VDD + VDDC over the wrap window, divided by 256
 * Also printed (no rows): each bit's level at both reads (qe0..qe7, qh0..qh7, V), and
+*   charge_neg_fc              fC: the charge returned into VSS + VSSC over the wrap window, / 256
+*   charge_c_fc                fC: the charge drawn from VDDC alone over the wrap window, / 256
 *   peak_pos_ua, peak_neg_ua   uA: the peak of VDD + VDDC alone and of VSS + VSSC alone
-*   charge_neg_fc              fC: the charge returned into VSS + VSSC over the window, / 256
-*   charge_c_fc                fC: the charge drawn from VDDC alone over the window, / 256
-* and the measures that these are computed from (m_*, in A or C).
+*   short_count, short_edges   the short window's first count and its number of rising edges,
+*                              which tests/cases/run_count.tcl reads (integers, no unit)
+*   short_start, short_end     the count read at the start of the short window and 10 ns after
+*                              its end, as the counts of run 1 are read (-1 for a bit off its
+*                              rails)
+* and the measures that these are computed from (m_*, in A or C; a peak's m_* line gives its time).
+* Short window: 42.75 ns to 127.75 ns of run 2, that is t(9) - 1.25 ns to t(26) - 1.25 ns with
+* t(j) = 4 ns + (j - 1) x 5 ns: 17 whole clock periods, each from the middle of a low phase to the
+* next, with rising edges 9 to 25 of the short run (counts 255 to 0, ..., 15 to 16) and the falling
+* edge after each.
 *
 * Wrap window: 197.75 ns to 1477.75 ns, that is t(40) - 1.25 ns to t(296) - 1.25 ns: 256 whole
 * clock periods, each from the middle of a low phase to the next; it holds rising edges 40 to 295
@@ -87,13 +125,23 @@ CQ5 q5 0 5f
 CQ6 q6 0 5f
 CQ7 q7 0 5f
 
+* The count 247 (1111 0111) with the clock low, for the short run (and, cleared at once, for run
+* 1): each Q at its bit's level; each master node m at Q while the bit's clock is low, and at the
+* opposite level while it is high (the master then holds the level that the last rising edge
+* inverted into Q). c0 is low (the source), and bit k's clock is the Q_N of bit k - 1, so it is
+* low above a bit at 1: here bit 4's clock is high (bit 3 is 0) and every other clock is low, and
+* only x4.m is opposite to its Q. The other nodes of each bit follow from these two at the initial
+* operating point (.ic, no uic).
+.ic v(q0)={vdd} v(q1)={vdd} v(q2)={vdd} v(q3)=0 v(q4)={vdd} v(q5)={vdd} v(q6)={vdd} v(q7)={vdd}
+.ic v(x0.m)={vdd} v(x1.m)={vdd} v(x2.m)={vdd} v(x3.m)=0 v(x4.m)=0 v(x5.m)={vdd} v(x6.m)={vdd} v(x7.m)={vdd}
+
 .option klu
 
 .control
 set norefvalue
-* Only what is read is kept: 1478 ns at 10 ps of every node would take gigabytes.
+* Only what is read is kept: 3480 ns of every node would take gigabytes.
 save v(vdd) v(c0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) vdd#branch vddc#branch vss#branch vssc#branch
-* Run 1: the whole stimulus, both counts.
+* Run 1: the whole stimulus, both counts and the charge.
 tran 10p 3480n 0 100p
 
 let vsup = v(vdd)[0]
@@ -142,9 +190,85 @@ if spoilt gt 0
 end
 echo "count_hold = $&count"
 
-* Run 2: up to the end of the wrap window at 10 ps, the peaks and the charge.
+* The charge per count over the wrap window, from run 1.
+let ipos = -(vdd#branch + vddc#branch)
+let ineg = vss#branch + vssc#branch
+let ivddc = -vddc#branch
+meas tran m_charge_pos integ ipos from=197.75n to=1477.75n
+meas tran m_charge_neg integ ineg from=197.75n to=1477.75n
+meas tran m_charge_c integ ivddc from=197.75n to=1477.75n
+let charge = 1e15 * m_charge_pos / 256
+let charge_neg = 1e15 * m_charge_neg / 256
+let charge_c = 1e15 * m_charge_c / 256
+echo "charge_fc = $&charge"
+echo "charge_neg_fc = $&charge_neg"
+echo "charge_c_fc = $&charge_c"
+
+* Run 2, the short run: from the count 247 of the .ic, CLR held low, the same clock (rising edge j
+* at 4 ns + (j - 1) x 5 ns), which stops after edge 25. The window starts after short_lead = 8
+* edges, at the count 255, and holds short_edges = 17 whole periods, each from the middle of a low
+* phase to the next: edges 9 to 25, 255 through the wrap to 16, and the falling edge after each.
+* The run goes on 10 ns after the window with the clock low, so that the last ripple ends before
+* the count is read (at ss, bit 4 was still rising 3.75 ns after edge 25).
+set supply = $&vsup
 destroy all
-tran 10p 1478n 0 10p
+alter @vclr[pwl] = [ 0 0 1u 0 ]
+let short_count = 255
+let short_lead = 8
+let short_edges = 17
+let short_pulses = short_lead + short_edges
+alter @vclka[pulse] = [ 0 $supply 4n 50p 50p 2.45n 5n $&short_pulses ]
+let short_from = 4e-9 + short_lead * 5e-9 - 1.25e-9
+let short_to = short_from + short_edges * 5e-9
+let short_read = short_to + 10e-9
+let short_stop = short_read + 0.25e-9
+tran 10p $&short_stop 0 10p
+echo "short_count = $&short_count"
+echo "short_edges = $&short_edges"
+
+* The count at the start of the short window and 10 ns after its end (clock low), read as the
+* counts of run 1: it must be short_count, and then (short_count + short_edges) mod 256.
+let vsup = v(vdd)[0]
+let vhi = 0.9 * vsup
+let vlo = 0.1 * vsup
+let count = 0
+let weight = 1
+let spoilt = 0
+foreach k 0 1 2 3 4 5 6 7
+  meas tran qs$k find v(q$k) at=$&short_from
+  let level = qs$k
+  if level gt vhi
+    let count = count + weight
+  else
+    if level ge vlo
+      let spoilt = spoilt + 1
+    end
+  end
+  let weight = 2 * weight
+end
+if spoilt gt 0
+  let count = -1
+end
+echo "short_start = $&count"
+let count = 0
+let weight = 1
+let spoilt = 0
+foreach k 0 1 2 3 4 5 6 7
+  meas tran qt$k find v(q$k) at=$&short_read
+  let level = qt$k
+  if level gt vhi
+    let count = count + weight
+  else
+    if level ge vlo
+      let spoilt = spoilt + 1
+    end
+  end
+  let weight = 2 * weight
+end
+if spoilt gt 0
+  let count = -1
+end
+echo "short_end = $&count"
 
 * Supply currents (A): drawn from the positive rails, returned into the ground rails.
 let ipos = -(vdd#branch + vddc#branch)
@@ -156,28 +280,19 @@ let iall = (abs(ipos) + abs(ineg) + abs(abs(ipos) - abs(ineg))) / 2
 let ic = (abs(ivddc) + abs(ivssc) + abs(abs(ivddc) - abs(ivssc))) / 2
 let apos = abs(ipos)
 let aneg = abs(ineg)
-meas tran m_peak_all max iall from=197.75n to=1477.75n
-meas tran m_peak_c max ic from=197.75n to=1477.75n
-meas tran m_peak_pos max apos from=197.75n to=1477.75n
-meas tran m_peak_neg max aneg from=197.75n to=1477.75n
-meas tran m_charge_pos integ ipos from=197.75n to=1477.75n
-meas tran m_charge_neg integ ineg from=197.75n to=1477.75n
-meas tran m_charge_c integ ivddc from=197.75n to=1477.75n
+meas tran m_peak_all max iall from=$&short_from to=$&short_to
+meas tran m_peak_c max ic from=$&short_from to=$&short_to
+meas tran m_peak_pos max apos from=$&short_from to=$&short_to
+meas tran m_peak_neg max aneg from=$&short_from to=$&short_to
 
 let peak_all = 1e6 * m_peak_all
 let peak_c = 1e6 * m_peak_c
 let peak_pos = 1e6 * m_peak_pos
 let peak_neg = 1e6 * m_peak_neg
-let charge = 1e15 * m_charge_pos / 256
-let charge_neg = 1e15 * m_charge_neg / 256
-let charge_c = 1e15 * m_charge_c / 256
 echo "peak_all_ua = $&peak_all"
 echo "peak_c_ua = $&peak_c"
 echo "peak_pos_ua = $&peak_pos"
 echo "peak_neg_ua = $&peak_neg"
-echo "charge_fc = $&charge"
-echo "charge_neg_fc = $&charge_neg"
-echo "charge_c_fc = $&charge_c"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 # run_count.tcl: the counting bench (benches/count.sp) on serac_tcnt_1, per corner, outside signoff.
 #
-#   tclsh tests/cases/run_count.tcl ?-netlist extracted|cdl? ?CORNER ...?   (from any folder)
+#   tclsh tests/cases/run_count.tcl ?-netlist extracted|cdl? ?-full? ?CORNER ...?   (from any folder)
 #
 # -netlist extracted (the default): build/extracted/serac_tcnt_1.spice, the netlist that
 #   `signoff extract` writes; a missing file fails the case.
@@ -10,16 +10,26 @@
 #   the kit's Liberty corners; default ff. Corners run one after another, one ngspice process at a
 #   time; start one process per corner to run them side by side.
 #
+# -full: the one-off cases of the bench's short run (design review, finding U4; not part of
+#   make test): after the bench, the same folder runs tests/cases/count_full.sp, the bench's
+#   circuit in one transient of 0 to 1478 ns at a 10 ps maximum step, and tests/cases/countfull.tcl
+#   checks (a) that the full run's peaks lie in the short run's window and that the short run
+#   reads them, and (b) that the full run's charge per count is within 1% of the bench's, which
+#   comes from its run at 100 ps. Whoever changes serac_tcnt_1 runs these again at tt and ss
+#   (make case-count-full).
 # Each run fills tests/cases/count_case.sp (models, temperature, vdd, the netlist, and the bench
 # deck included whole) in build/cases/count/<netlist>/<corner>/ and runs it through spice::run,
 # which scans the log for ngspice errors and failed measures. Prints one table row per corner
-# and writes it to result.txt in the run folder. CPU seconds are ngspice's user + sys time, read
+# (and with -full the tables of its checks) and writes the report to result.txt in each run folder. CPU seconds are ngspice's user + sys time, read
 # from this process's children's times in /proc/self/stat.
-# Exits 1 if any run fails, or if count_edges or count_hold is not 40 (design review, finding T4).
+# Exits 1 if any run fails, if count_edges or count_hold is not 40 (design review, finding T4), if
+# the short run does not count from short_count through its short_edges edges, or if a check of
+# -full fails.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root char spice.tcl]
 source [file join $root tests cases table.tcl]
+source [file join $root tests cases countfull.tcl]
 
 set cell serac_tcnt_1
 set ports {CLK CLR Q Q_N VDD VSS VDDC VSSC}
@@ -28,16 +38,20 @@ set corners {
     ss {mos_ss 1.08 125}
     ff {mos_ff 1.32 -40}
 }
-set names {count_edges count_hold peak_all_ua peak_c_ua charge_fc}
+set names {count_edges count_hold peak_all_ua peak_c_ua peak_pos_ua peak_neg_ua charge_fc
+    charge_neg_fc charge_c_fc short_count short_edges short_start short_end}
+set full_names {m_full_peak_all m_full_peak_c m_full_peak_pos m_full_peak_neg full_charge_fc
+    full_charge_neg_fc full_charge_c_fc}
 set expected 40
 
 proc usage {message} {
     puts stderr "run_count: $message"
-    puts stderr "usage: tclsh tests/cases/run_count.tcl ?-netlist extracted|cdl? ?CORNER ...?"
+    puts stderr "usage: tclsh tests/cases/run_count.tcl ?-netlist extracted|cdl? ?-full? ?CORNER ...?"
     exit 1
 }
 
 set netlist extracted
+set full 0
 set wanted {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set arg [lindex $argv $i]
@@ -50,6 +64,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         if {$netlist ni {extracted cdl}} {
             usage "unknown netlist '$netlist'; known: extracted cdl"
         }
+    } elseif {$arg eq "-full"} {
+        set full 1
     } elseif {[dict exists $corners $arg]} {
         lappend wanted $arg
     } else {
@@ -100,9 +116,16 @@ proc cell_netlist {kind rundir} {
 
 set deck [file join $root benches count.sp]
 set template [file join $root tests cases count_case.sp]
+set full_template [file join $root tests cases count_full.sp]
 set out [file join $root build cases count $netlist]
 set failures {}
 set rows {}
+set peak_rows {}
+set charge_rows {}
+set top_rows {}
+set top_header {corner figure {edge n} {from count} {peak of the period uA}}
+set peak_header {corner figure {full run uA} {at edge} {from count} {full run in window uA} {short run uA} {short / full}}
+set charge_header {corner figure {full run fC} {bench fC} {full / bench}}
 
 foreach corner $wanted {
     lassign [dict get $corners $corner] section vdd temp
@@ -121,7 +144,7 @@ foreach corner $wanted {
         }
     } message]} {
         lappend failures "$corner: $message"
-        lappend rows [list $corner $netlist FAILED - - - - -]
+        lappend rows [list $corner $netlist FAILED - - - - - -]
         continue
     }
     set cpu [expr {[children_cpu] - $cpu0}]
@@ -131,23 +154,111 @@ foreach corner $wanted {
             lappend failures "$corner: $name is [format %g $count], not $expected"
         }
     }
+    if {[catch {countfull::count_check [dict get $figures short_count] [dict get $figures short_edges] \
+            [dict get $figures short_start] [dict get $figures short_end]} message]} {
+        lappend failures "$corner: $message"
+    }
+    set full_cpu -
+    if {$full} {
+        set cpu1 [children_cpu]
+        if {[catch {
+            set f [open $deck]
+            set text [read $f]
+            close $f
+            set circuit [file join $rundir count_circuit.sp]
+            set f [open $circuit w]
+            puts $f [countfull::circuit $text]
+            close $f
+            set filled [spice::fill $full_template [dict create NETLIST [file tail $path] SECTION $section \
+                VDD $vdd TEMP $temp CIRCUIT [file tail $circuit]] [file join $rundir count_full.sp]]
+            set fm [spice::run $filled $rundir $full_names]
+            set full_cpu [format %.1f [expr {[children_cpu] - $cpu1}]]
+            set periods [countfull::periods $fm]
+            set window [countfull::window_edges [dict get $figures short_count] [dict get $figures short_edges]]
+            set fullpk [dict create]
+            set shortpk [dict create]
+            foreach fig $countfull::figures {
+                dict set fullpk $fig [spice::value $fm m_full_peak_$fig]
+                dict set shortpk $fig [dict get $figures peak_${fig}_ua]
+            }
+            set times [countfull::peak_times [file join $rundir count_full.log]]
+            if {[catch {countfull::peak_check $periods $window $fullpk $shortpk} checked]} {
+                lappend failures "$corner: [lindex [split $checked \n] 0]"
+                set checked [lrange [split $checked \n] 1 end]
+            }
+            foreach r $checked {
+                lassign [countfull::edge_of [dict get $times [lindex $r 0]]] n half
+                if {$n != [lindex $r 2]} {
+                    lappend failures "$corner: [lindex $r 0]: the full run's peak is at edge $n by its time, at edge [lindex $r 2] by its periods"
+                }
+                lappend peak_rows [list $corner [lindex $r 0] [lindex $r 1] "[lindex $r 2] $half" \
+                    [lindex $r 3] {*}[lrange $r 4 end]]
+            }
+            foreach fig $countfull::figures {
+                foreach t [countfull::top $periods $fig 6] {
+                    lappend top_rows [list $corner $fig {*}$t]
+                }
+            }
+            foreach name {charge_fc charge_neg_fc charge_c_fc} {
+                set fv [spice::value $fm full_$name]
+                set bv [dict get $figures $name]
+                if {[catch {countfull::charge_check $name $fv $bv} ratio]} {
+                    lappend failures "$corner: $ratio"
+                    set ratio [format %.5f [expr {$fv / $bv}]]
+                } else {
+                    set ratio [format %.5f $ratio]
+                }
+                lappend charge_rows [list $corner $name [format %.4f $fv] [format %.4f $bv] $ratio]
+            }
+        } message]} {
+            lappend failures "$corner: full run: $message"
+            lappend peak_rows [list $corner FAILED - - - - - -]
+        }
+    }
     set row [list $corner $netlist \
         [format %g [dict get $figures count_edges]] [format %g [dict get $figures count_hold]] \
         [format %.1f [dict get $figures peak_all_ua]] [format %.1f [dict get $figures peak_c_ua]] \
-        [format %.3f [dict get $figures charge_fc]] [format %.1f $cpu]]
+        [format %.3f [dict get $figures charge_fc]] [format %.1f $cpu] $full_cpu]
     lappend rows $row
-    set f [open [file join $rundir result.txt] w]
-    puts $f [case::table {corner netlist count_edges count_hold {peak_all uA} {peak_c uA} {charge fC} {CPU s}} [list $row]]
-    close $f
 }
 
-set header {corner netlist count_edges count_hold {peak_all uA} {peak_c uA} {charge fC} {CPU s}}
-puts "Counting bench (benches/count.sp) on serac_tcnt_1, $netlist netlist; corners: tt = mos_tt 1.20 V"
-puts "25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Peaks and charge over the wrap window"
-puts "(197.75 ns to 1477.75 ns, 256 counts); charge per count. Both counts must be $expected."
-puts ""
-puts [case::table $header $rows]
+set header {corner netlist count_edges count_hold {peak_all uA} {peak_c uA} {charge fC} {CPU s} {full run CPU s}}
+set lines {}
+lappend lines "Counting bench (benches/count.sp) on serac_tcnt_1, $netlist netlist; corners: tt = mos_tt 1.20 V"
+lappend lines "25 C, ss = mos_ss 1.08 V 125 C, ff = mos_ff 1.32 V -40 C. Peaks over the short run's window,"
+lappend lines "charge per count over the wrap window (197.75 ns to 1477.75 ns, 256 counts) at a 100 ps"
+lappend lines "maximum step. Both counts must be $expected."
+lappend lines ""
+lappend lines [case::table $header $rows]
+if {$full} {
+    lappend lines ""
+    lappend lines "(a) The full 10 ps run's peaks (count_full.sp, wrap window) and the short run's window: the"
+    lappend lines "largest period in the window must reach 1 - 1e-3 of the full run's peak; the short run's peak"
+    lappend lines "within 1% of it."
+    lappend lines ""
+    lappend lines [case::table $peak_header $peak_rows]
+    lappend lines ""
+    lappend lines "The full run's six largest periods of each peak (each period: rising edge n, from the count"
+    lappend lines "(n - 1) mod 256, and the falling edge after it)."
+    lappend lines ""
+    lappend lines [case::table $top_header $top_rows]
+    lappend lines ""
+    lappend lines "(b) Charge per count over the wrap window: the full 10 ps run against the bench's 100 ps run,"
+    lappend lines "within 1%."
+    lappend lines ""
+    lappend lines [case::table $charge_header $charge_rows]
+}
 foreach failure $failures {
-    puts "FAILED: $failure"
+    lappend lines "FAILED: $failure"
+}
+set report [join $lines \n]
+puts $report
+foreach corner $wanted {
+    set rundir [file join $out $corner]
+    if {[file isdirectory $rundir]} {
+        set f [open [file join $rundir result.txt] w]
+        puts $f $report
+        close $f
+    }
 }
 exit [expr {[llength $failures] > 0}]

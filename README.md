@@ -27,7 +27,10 @@ rows are not 96 CoreSite sites wide, when the final netlist lacks an instance of
 block/serac_slice.v, holds it in another cell or holds a SERAC cell more, or when a serac_tcnt_1's
 VDDC or VSSC pin is off its net, another instance is on VDDC or VSSC, or their block pins lie
 below Metal5. The power-grid check's cases (tests/block/check_pg.test, `make check-pg-cases`)
-run block/check_pg.tcl on changed copies of the final odb, and each change must fail it. CI runs `bash .ci/run`, which installs what it
+run block/check_pg.tcl on changed copies of the final odb, and each change must fail it. Outside
+`make test`, `make -j2 case-count-full` runs the one-off cases of the counting bench's short peak
+window at tt and ss (docs/characterisation.md, section "Counting bench"); whoever changes
+serac_tcnt_1 runs them again. CI runs `bash .ci/run`, which installs what it
 uses and then runs these two commands.
 
 ## Tools the project needs

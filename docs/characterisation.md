@@ -185,25 +185,104 @@ benches/count.sp, run by signoff's spec check on the extracted netlists at each 
 serac_tcnt_1 as a ripple counter (each Q_N clocks the next bit), 5 fF on each Q, each supply its
 own source; a clear, 296 rising edges at 5 ns (one full wrap, 255 to 0, and 40 more; design
 review, finding T4), then the clock held high for 1 us and low for 1 us. Rows count_edges and
-count_hold: exactly 40 at every corner. The peaks and the charge are read over the wrap window
-(256 counts, 197.75 to 1477.75 ns) at a maximum step of 10 ps; they feed the noise proof (plan
-step 6) and have no rows yet.
+count_hold: exactly 40 at every corner. The peaks and the charge feed the noise proof (plan step
+6) and have no rows yet. Two transients in one deck:
 
-Figures from tests/cases/run_count.tcl on the extracted netlist (the same deck, the kit's models
-of each corner; build/cases/count/extracted/CORNER/), 2026-12-22, three runs at once on a loaded
-machine. ff is mos_ff, 1.32 V, -40 C: a one-off run of the case (`make case-count-ff`); the fast
-corner itself is a row of signoff/pending (plan step 9).
+| run | span | maximum step | read from it |
+|---|---|---|---|
+| 1 | 0 to 3480 ns, the whole stimulus | 100 ps | count_edges, count_hold; the charge per count over the wrap window (256 counts, 197.75 to 1477.75 ns) |
+| 2, the short run | 0 to 138 ns, from the count 247 set by .ic on each bit's Q and master node m, CLR held low, the clock stopped after 25 edges | 10 ps | the peaks over the short window: 17 periods, the count 255 through the wrap to 16 (edges 9 to 25); the count at its start and 10 ns after its end |
 
-| corner | count_edges | count_hold | peak of all supplies uA | peak of VDDC, VSSC uA | charge per count fC | CPU s |
+The short window covers the transitions with the largest peaks of a full run at 10 ps (the
+deck's former second run, 0 to 1478 ns), read one period at a time (each period: one rising edge
+and the falling edge after it) in the runs below:
+
+| corner | peak | transitions with the largest peaks of the full run | in the short window |
+|---|---|---|---|
+| tt | peak_all, peak_neg, peak_c | rising edge from a count of 1 mod 4 (bit 0 falls, bit 1 rises): 64 periods within 0.005 uA of each other (147.2506 to 147.2555 uA; peak_c 147.9675 to 147.9719 uA); every other period at most 147.2372 uA | 1 to 2, 5 to 6, 9 to 10, 13 to 14 |
+| tt | peak_pos | falling edge after 15 to 16, 79 to 80, 143 to 144, 207 to 208 (ripple of bits 0 to 4, bit 5 low): 90.6709 to 90.6920 uA; every other period at most 88.0675 uA | 15 to 16, the largest |
+| ss | peak_all, peak_neg, peak_c | rising edge 0 to 1, 110.8594 uA (peak_c 108.3891 uA): the wrap's ripple through the upper bits still runs at the next edge; 128 to 129, 110.8301 uA; every other period at most 100.3779 uA (peak_c 96.0820 uA) | 0 to 1, the largest |
+| ss | peak_pos | falling edge after a ripple of six bits or more (counts of 31 mod 32): 57.2500 to 57.2501 uA; every other period at most 57.2269 uA | 255 to 0 |
+
+At tt the very largest period (193 to 194 for peak_all, 65 to 66 for peak_c) is ahead of the
+window's 1 to 2 by 0.0006 uA and 0.0001 uA, 4e-6 of the figure, far below ngspice's relative
+tolerance (reltol, 1e-3 by default; the deck sets none). The first 8 edges of the short run, before
+its window, take the low bits out of the initial operating point: in trial runs of the short run
+alone against the full run, period by period (2026-12-23, decks not kept), the first edge after
+the .ic read 0.15% above the same transition of the full run at tt, and at ss the edge 0 to 1 read
+0.41% low with 2 edges before the window and 0.04% low with 8.
+
+### One-off cases of the short run (design review, finding U4)
+
+`make -j2 case-count-full` (tests/cases/run_count.tcl -full, one process a corner; not part of
+`make test`) runs the deck and, in the same folder, tests/cases/count_full.sp: the deck's own
+circuit (cut out of benches/count.sp) in one transient from 0 to 1478 ns at a 10 ps maximum step.
+tests/cases/countfull.tcl then checks, at each corner:
+
+- (a) the full run's peak lies in the short window: for each of the four peaks, the largest
+  period in the window reaches (1 - 1e-3) of the full run's largest (equal when that period is in
+  the window; 1e-3 is ngspice's reltol); the short run's own peak lies within 1% of the full
+  run's; the short run reads 255 at its window's start and 16 after it;
+- (b) the full run's charge per count (charge_fc, charge_neg_fc, charge_c_fc) lies within 1% of
+  the deck's, from run 1 at 100 ps.
+
+Whoever changes serac_tcnt_1 (its layout, netlist or devices) runs these cases again at tt and ss
+and names the runs here; a redrawn bit may move its largest peaks to other transitions.
+
+Runs: `make -j2 case-count-full`, 2026-12-23, 06:01 to 06:14 UTC, on the 8-core machine beside
+other jobs (load average 5.5 to 6.5): tt 724.6 s wall, 723.1 s of CPU (the deck 193.1 s, the full
+run 529.8 s); ss 756.9 s wall, 755.8 s of CPU (189.1 s and 566.6 s). Both pass.
+
+| corner | peak | full run uA | its period | largest in the window, full run uA | short run uA | short / full |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 40 | 40 | 147.3 | 148.0 | 45.863 | 663.3 |
-| ss, 1.08 V, 125 C | 40 | 40 | 110.9 | 108.4 | 41.606 | 696.9 |
-| ff, 1.32 V, -40 C | 40 | 40 | 204.3 | 213.2 | 50.677 | 626.4 |
+| tt | peak_all | 147.2555 | edge 194, rising (193 to 194) | 147.2549 | 147.255 | 1.00000 |
+| tt | peak_c | 147.9719 | edge 66, rising (65 to 66) | 147.9718 | 147.972 | 1.00000 |
+| tt | peak_pos | 90.6920 | edge 272, falling (after 15 to 16) | 90.6920 | 90.692 | 1.00000 |
+| tt | peak_neg | 147.2555 | edge 194, rising | 147.2549 | 147.255 | 1.00000 |
+| ss | peak_all | 110.8594 | edge 257, rising (0 to 1) | 110.8594 | 110.821 | 0.99965 |
+| ss | peak_c | 108.3891 | edge 257, rising | 108.3891 | 108.322 | 0.99938 |
+| ss | peak_pos | 57.2501 | edge 192, falling (after 191 to 192) | 57.2500 | 57.2497 | 0.99999 |
+| ss | peak_neg | 110.8594 | edge 257, rising | 110.8594 | 110.821 | 0.99965 |
+
+| corner | charge per count | full run at 10 ps, fC | deck, run 1 at 100 ps, fC | full / deck |
+|---|---|---|---|---|
+| tt | charge_fc (VDD + VDDC) | 45.8628 | 45.8039 | 1.00129 |
+| tt | charge_neg_fc (VSS + VSSC) | 45.8517 | 45.7792 | 1.00158 |
+| tt | charge_c_fc (VDDC) | 45.8716 | 45.7365 | 1.00295 |
+| ss | charge_fc | 41.6058 | 41.6275 | 0.99948 |
+| ss | charge_neg_fc | 41.6002 | 41.6024 | 0.99995 |
+| ss | charge_c_fc | 41.6037 | 41.5454 | 1.00140 |
+
+### Figures and cost
+
+Figures of the deck on the extracted netlist, from the runs above (tt, ss) and from
+`make case-count-ff` (ff is mos_ff, 1.32 V, -40 C, a one-off run of the case; the fast corner
+itself is a row of signoff/pending, plan step 9). Peaks over the short window, charge per count
+from run 1.
+
+@FIGTABLE@
+
+CPU of the counting bench per corner, before and after the short run (issue figure: at most 250
+CPU-s per corner). Before: tests/cases/run_count.tcl, 2026-12-22, three runs at once on a loaded
+machine, the deck with its second run at 10 ps over 0 to 1478 ns. After: `time signoff sim
+signoff/serac.toml count --corner CORNER` (the deck as signoff runs it, signoff's own time
+included), 2026-12-23, one after the other beside the runs of `make -j2 case-count-full` and other
+jobs (load average 3.6 to 6.4 on 8 cores); the same deck inside `make -j2 case-count-full` took
+193.1 s (tt) and 189.1 s (ss).
+
+| corner | before, CPU s | after, CPU s | after, wall s |
+|---|---|---|---|
+| typ_1p20V_25C | 663.3 | 191.0 | 191.9 |
+| slow_1p08V_125C | 696.9 | 207.4 | 206.6 |
 
 The charge per count against a hand calculation (scripts/countcharge.tcl: C x VDD of each net
 that switches, times its rises per count; C from the extracted netlist's capacitors, Cox W L and
 the junction areas, with the SG13G2 Process Specification's oxide and junction figures): at tt
-43.885 fC by hand, 45.863 fC from the bench, ratio 1.045 (band 0.7 to 1.4). ckb, the local clock
+43.885 fC by hand, 45.804 fC from the bench's run 1 at 100 ps, ratio 1.044 (band 0.7 to 1.4;
+`tclsh scripts/countcharge.tcl extracted build/extracted/serac_tcnt_1.spice
+build/cases/count/extracted/tt/count_case.log` on the tt run of `make -j2 case-count-full`,
+2026-12-23). Before the short run the bench's figure came from its run at 10 ps: 45.863 fC, ratio
+1.045. ckb, the local clock
 node, carries 13.6 of the 43.9 fC: 5.7 fF of one bit, 4.2 fF of it wiring (the extracted netlist's capacitors on the net), charged once for
 each count of bit 0 and half as often in each bit above. `make check-count` repeats this on
 signoff's own run of the bench at typ, in `make test`.
@@ -213,7 +292,7 @@ The Liberty's energy per clock cycle of one bit against the same hand calculatio
 typ (1.053), 16.731 fJ against 15.698 fJ at slow (1.066).
 
 The schematic study of the plan (SERAC architecture, section 12) gave 0.13 to 0.15 of the kit
-counter's charge per count. On the extracted netlist the bit draws 45.9 fC per count at tt, 0.46
+counter's charge per count. On the extracted netlist the bit draws 45.8 fC per count at tt, 0.46
 of the 99 fC that the plan quotes for the kit counter's schematic run; that run is not on
 extracted netlists, so no ratio is claimed here. The noise goals stay open (plan:goal:noise)
 until plan step 6 runs both counters under one supply model.

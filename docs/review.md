@@ -58,3 +58,12 @@ read-out driver cover them, and T3 as the column slice covers it.
 | T4 | A 40-count bench never clocks bits 6 and 7 and never wraps. | benches/count.sp: a clear, then 296 rising edges at 5 ns (one full wrap, 255 to 0, where all eight bits ripple, and 40 more), then the clock held high for 1 us and low for 1 us; spec rows count_edges and count_hold, each exactly 40 at every corner. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: spec passed 8 of 8, count_edges and count_hold 40 at typ_1p20V_25C and slow_1p08V_125C (build/signoff/serac/spec/values.csv); the ff run of docs/characterisation.md, section "Counting bench", also read 40 and 40. | covered |
 | T5 | The power-up condition was written backwards. | The README (section "Operating condition of the counter supply") and datasheets/serac_tcnt_1.md (section "Operating condition") state VDDC <= VDD + 0.3 V at all times, at power-up too; char/datasheet.tcl writes the latter from the CDL's terminals, and tests/unit/datasheet.test (case 5.1) fails without it. | covered |
 | fault 2 | Swapped CLK and CLR of serac_tcnt_1 must be caught by logic, not by LVS. | [[fault]] `clk_clr_swapped` (tests/faults/clk_clr_swapped.patch): the labels CLK and CLR trade places with their port numbers in the .mag, and every CDL device terminal on one moves to the other; its build remakes the GDS, LEF and extraction; `fails = "logic"`. `bash .ci/run` on a fresh clone of commit e94ebca, 2026-12-22: signoff's faults check passed 3 of 3; clk_clr_swapped was caught by logic (serac_tcnt_1 at typ_1p20V_25C, Q: 9 of 19 steps differ; after CLK = 0, CLR = 1 the cell's Q read 1.200 V where the model says 0), LVS of the patched copy still matching. | covered |
+
+## Review of the issues after plan step 4
+
+Findings of the *SERAC design review*, section "Review of the issues after plan step 4", as the
+repairs to the central cells' views and costs cover them.
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| U4 | The test of the short peak window either costs too much or goes stale. | benches/count.sp reads the peaks from a short run at 10 ps (from the count 247 by .ic, window 255 through the wrap to 16) and the counts and the charge per count from its run at 100 ps. Two one-off cases outside `make test`, `make -j2 case-count-full` (tests/cases/run_count.tcl -full, checks in tests/cases/countfull.tcl, unit tests in tests/unit/countfull.test): a full run at 10 ps beside the deck; (a) its peaks lie in the short window (within ngspice's reltol, 1e-3) and the short run reads them within 1%, and the short run counts 255 to 16; (b) its charge per count lies within 1% of the deck's. Run 2026-12-23 at tt and ss: both pass, short run / full run 0.99938 to 1.00000, charge full / deck 0.99948 to 1.00295 (docs/characterisation.md, section "Counting bench"). The Makefile, tests/cases/run_count.tcl and that section say that whoever changes serac_tcnt_1 runs them again. | covered; the counter issue runs the cases again on its final bit at tt and ss |
