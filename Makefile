@@ -57,7 +57,7 @@ BLOCK_SRC     := block/serac_slice.v block/constraint.sdc block/config.mk block/
 
 .PHONY: all views gds lef pex extracted lib verilog char-runs block mag test unit check-centre \
         check-second check-block datasheets signoff clean case-count-ff check-count-charge check-count \
-        check-arcs check-pg-cases case-count-full case-count-full-tt case-count-full-ss
+        check-arcs check-pg-cases case-count-full case-count-full-tt case-count-full-ss case-count-full-ff
 .DELETE_ON_ERROR:
 # Keep every built file, the characteriser's intermediate results too (dc.dict).
 .SECONDARY:
@@ -319,8 +319,10 @@ check-count-charge:
 # -full, tests/cases/countfull.tcl). Not part of make test. Whoever changes serac_tcnt_1 (its
 # layout, its netlist or its devices) runs them again and names the runs in the counting-bench
 # section of docs/characterisation.md. Run folders: build/cases/count/<netlist>/<corner>/.
+# make case-count-full-ff runs them at ff (mos_ff, 1.32 V, -40 C), a corner that signoff does not
+# run yet: a listed miss there, (b) fails (docs/characterisation.md, section "Counting bench").
 case-count-full: case-count-full-tt case-count-full-ss
-case-count-full-tt case-count-full-ss: case-count-full-%:
+case-count-full-tt case-count-full-ss case-count-full-ff: case-count-full-%:
 	@$(STEPTIME) $(TCLSH) tests/cases/run_count.tcl -netlist $(COUNT_NETLIST) -full $*
 
 signoff: all

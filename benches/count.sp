@@ -36,11 +36,13 @@
 *   (255) and 10 ns after its end (16), when the last ripple has ended.
 * The .ic holds in run 1 as well: there the counter starts at 247 and the CLR pulse clears it to 0
 * before the first edge, so the clear is tried with seven bits set.
-* Cost on the extracted netlist (make -j2 case-count-full, 2026-12-23, load average about 6 on 8
-* cores): the deck took 193.1 s of CPU at tt and 189.1 s at ss; one transient at a 10 ps maximum
-* step over 0 to 1478 ns (the deck's former second run) took 529.8 s and 566.6 s.
+* Cost on the extracted netlist, 2026-12-23, beside other jobs on 8 cores: `signoff sim
+* signoff/serac.toml count` took 191.0 s of CPU at typ_1p20V_25C and 207.4 s at slow_1p08V_125C;
+* inside two runs of make -j2 case-count-full the deck took 193.1 and 214.1 s at tt, 189.1 and
+* 219.3 s at ss, and one transient at a 10 ps maximum step over 0 to 1478 ns (the deck's former
+* second run) 437.9 to 529.8 s at tt and 478.3 to 566.6 s at ss.
 *
-* Why these transitions. In that full run at 10 ps (tests/cases/count_full.sp, the same make run),
+* Why these transitions. In the full 10 ps run of make case-count-full (tests/cases/count_full.sp),
 * read one period at a time over the wrap window, each largest peak comes from a ripple that
 * overlaps an edge of the clock, and each repeats over the counts of its kind:
 *   tt, peak_all and peak_neg (into VSS + VSSC) and peak_c: the rising edge from a count of 1

@@ -12,6 +12,10 @@
 #                                            holds time T (s), and its half
 #   countfull::peak_times LOG             -> dict all|c|pos|neg -> time (s) of the full run's peak,
 #                                            the at= of its m_full_peak_* line
+#   countfull::time_check PERIODS FIGURE T PEAK
+#                                         -> {n rising|falling}: the period that holds the run's
+#                                            peak PEAK (A) at time T; a Tcl error unless that
+#                                            period's own peak is PEAK to 1e-6
 #   countfull::peak_check PERIODS WINDOW FULL SHORT ?TOL? ?BAND?
 #                                         -> rows, one a peak; a Tcl error (with the rows) on a
 #                                            failed check
@@ -30,7 +34,10 @@
 #     their value (benches/count.sp), so the period of the very largest is not a property of the
 #     circuit. Where the largest period is in the window, the two are equal. The largest over the
 #     periods must equal the run's own peak over the wrap window (the m_full_peak_* measure) to
-#     1e-6: each period is read from the same vector.
+#     1e-6, and so must the peak of the period that holds the run's peak by its time: each period
+#     is read from the same vector. (Periods of equal peaks to the printed digits are common: at
+#     ff the peak_all of edges 72, 136, 200 and 264 all read 204.2511 uA, and the run's peak lay
+#     at edge 200; so the period is judged by its peak, not by its number.)
 #     The short run reads the peak: its peak (the bench's peak_*_ua) lies within BAND (1%) of the
 #     full run's, either way; and it counts through its window: the count read at the window's
 #     start is COUNT and at its end (COUNT + EDGES) mod 256.
@@ -177,6 +184,25 @@ proc ::countfull::peak_times {log} {
         dict set out $fig [expr {double($t)}]
     }
     return $out
+}
+
+proc ::countfull::time_check {periods figure t peak} {
+    if {![dict exists $periods $figure]} {
+        error "countfull: no periods of '$figure'"
+    }
+    if {![string is double -strict $peak] || $peak <= 0} {
+        error "countfull: the run's peak of '$figure' is not a positive number: '$peak'"
+    }
+    lassign [edge_of $t] n half
+    if {![dict exists $periods $figure $n]} {
+        error "countfull: $figure: the run's peak at [format %.6g $t] s lies outside the periods of the wrap window (edge $n)"
+    }
+    set v [dict get $periods $figure $n]
+    if {abs($v - $peak) > 1e-6 * $peak} {
+        error [format "countfull: %s: the run's peak %.7g A lies at edge %d by its time, whose period's peak is %.7g A" \
+            $figure $peak $n $v]
+    }
+    return [list $n $half]
 }
 
 # The greatest value of DICT (key -> value) over KEYS, and its key; on equal values the first key

@@ -186,13 +186,16 @@ foreach corner $wanted {
                 lappend failures "$corner: [lindex [split $checked \n] 0]"
                 set checked [lrange [split $checked \n] 1 end]
             }
+            # The period of each peak by its time (periods of equal peaks may come before it).
             foreach r $checked {
-                lassign [countfull::edge_of [dict get $times [lindex $r 0]]] n half
-                if {$n != [lindex $r 2]} {
-                    lappend failures "$corner: [lindex $r 0]: the full run's peak is at edge $n by its time, at edge [lindex $r 2] by its periods"
+                set fig [lindex $r 0]
+                if {[catch {countfull::time_check $periods $fig [dict get $times $fig] [dict get $fullpk $fig]} at]} {
+                    lappend failures "$corner: $at"
+                    set at {- -}
                 }
-                lappend peak_rows [list $corner [lindex $r 0] [lindex $r 1] "[lindex $r 2] $half" \
-                    [lindex $r 3] {*}[lrange $r 4 end]]
+                lassign $at n half
+                lappend peak_rows [list $corner $fig [lindex $r 1] "$n $half" \
+                    [expr {$n eq "-" ? "-" : ($n - 1) % 256}] {*}[lrange $r 4 end]]
             }
             foreach fig $countfull::figures {
                 foreach t [countfull::top $periods $fig 6] {

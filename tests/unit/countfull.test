@@ -31,12 +31,12 @@ namespace eval ::countfull_test {
         set m [dict create]
         foreach f {all c pos neg} {
             for {set n 40} {$n <= 295} {incr n} {
-                dict set m p$f$n [format %e $base]
+                dict set m p$f$n [format %.9e $base]
             }
         }
         dict for {key value} $set {
             lassign $key f n
-            dict set m p$f$n [format %e $value]
+            dict set m p$f$n [format %.9e $value]
         }
         return $m
     }
@@ -201,6 +201,42 @@ namespace eval ::countfull_test {
         variable scratch
         ::countfull::peak_times [file join $scratch none.log]
     } -returnCodes error -match glob -result {countfull: no log *none.log}
+
+    # --- time_check --------------------------------------------------------------------------
+
+    test timecheck-1.1 {the peak's time lies in a period of that peak: its edge and half} -body {
+        set p [::countfull::periods [measures 1e-4 {{all 200} 1.2e-4}]]
+        ::countfull::time_check $p all 999.05e-9 1.2e-4
+    } -result {200 rising}
+
+    test timecheck-1.2 {equal peaks at edges 72 and 200, the time at 200: passes} -body {
+        set p [::countfull::periods [measures 1e-4 [dict create {all 72} 1.2e-4 {all 200} 1.2e-4]]]
+        ::countfull::time_check $p all 1001.55e-9 1.2e-4
+    } -result {200 falling}
+
+    test timecheck-1.3 {a time in a period whose peak is lower fails, either order of the two} -body {
+        set p1 [::countfull::periods [measures 1e-4 [dict create {all 72} 1.2e-4 {all 200} 1.19e-4]]]
+        set p2 [::countfull::periods [measures 1e-4 [dict create {all 72} 1.19e-4 {all 200} 1.2e-4]]]
+        list [catch {::countfull::time_check $p1 all 999.05e-9 1.2e-4} m] $m \
+             [catch {::countfull::time_check $p2 all 999.05e-9 1.2e-4}]
+    } -result {1 {countfull: all: the run's peak 0.00012 A lies at edge 200 by its time, whose period's peak is 0.000119 A} 0}
+
+    test timecheck-1.4 {the period's peak 0.9e-6 off the run's passes, 1.1e-6 off fails} -body {
+        set p1 [::countfull::periods [measures 1e-4 {{pos 100} 1.0000009e-4}]]
+        set p2 [::countfull::periods [measures 1e-4 {{pos 100} 1.0000011e-4}]]
+        list [catch {::countfull::time_check $p1 pos 499.05e-9 1e-4}] \
+             [catch {::countfull::time_check $p2 pos 499.05e-9 1e-4}]
+    } -result {0 1}
+
+    test timecheck-2.1 {a time outside the wrap window fails} -body {
+        set p [::countfull::periods [measures]]
+        ::countfull::time_check $p all 100e-9 1e-4
+    } -returnCodes error -match glob -result {countfull: all: the run's peak at 1e-07 s lies outside the periods of the wrap window (edge 20)}
+
+    test timecheck-2.2 {a garbled peak or figure fails} -body {
+        set p [::countfull::periods [measures]]
+        list [catch {::countfull::time_check $p all 999e-9 x}] [catch {::countfull::time_check $p vdd 999e-9 1e-4}]
+    } -result {1 1}
 
     # --- peak_check (a) ----------------------------------------------------------------------
 

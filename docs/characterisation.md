@@ -229,9 +229,12 @@ tests/cases/countfull.tcl then checks, at each corner:
 Whoever changes serac_tcnt_1 (its layout, netlist or devices) runs these cases again at tt and ss
 and names the runs here; a redrawn bit may move its largest peaks to other transitions.
 
-Runs: `make -j2 case-count-full`, 2026-12-23, 06:01 to 06:14 UTC, on the 8-core machine beside
-other jobs (load average 5.5 to 6.5): tt 724.6 s wall, 723.1 s of CPU (the deck 193.1 s, the full
-run 529.8 s); ss 756.9 s wall, 755.8 s of CPU (189.1 s and 566.6 s). Both pass.
+Runs: `make -j2 case-count-full`, 2026-12-23, 06:32 to 06:44 UTC, with the checks as committed,
+on the 8-core machine beside other jobs (load average 1.5 at its start, 4.2 over the minutes
+before its end): tt 662.6 s wall, 652.0 s of CPU (the deck 214.1 s, the full run 437.9 s); ss
+709.8 s wall, 697.8 s of CPU (219.3 s and 478.3 s). Both pass. A first run of the same deck, 06:01
+to 06:14 UTC (load average 5.5 to 6.5), gave the same figures to the last digit; its CPU: tt the
+deck 193.1 s, the full run 529.8 s; ss 189.1 s and 566.6 s.
 
 | corner | peak | full run uA | its period | largest in the window, full run uA | short run uA | short / full |
 |---|---|---|---|---|---|---|
@@ -255,20 +258,48 @@ run 529.8 s); ss 756.9 s wall, 755.8 s of CPU (189.1 s and 566.6 s). Both pass.
 
 ### Figures and cost
 
-Figures of the deck on the extracted netlist, from the runs above (tt, ss) and from
-`make case-count-ff` (ff is mos_ff, 1.32 V, -40 C, a one-off run of the case; the fast corner
-itself is a row of signoff/pending, plan step 9). Peaks over the short window, charge per count
-from run 1.
+Figures of the deck on the extracted netlist, from the runs above (tt, ss) and from the ff run
+below (ff is mos_ff, 1.32 V, -40 C, a one-off run of the case; the fast corner itself is a row of
+signoff/pending, plan step 9). Peaks over the short window, charge per count from run 1. CPU: the
+deck alone, inside each case run (tt and ss: the run of 06:32).
 
-@FIGTABLE@
+| corner | count_edges | count_hold | peak_all uA | peak_c uA | peak_pos uA | peak_neg uA | charge per count fC | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 40 | 40 | 147.255 | 147.972 | 90.692 | 147.255 | 45.804 | 214.1 |
+| ss, 1.08 V, 125 C | 40 | 40 | 110.821 | 108.322 | 57.2497 | 110.821 | 41.627 | 219.3 |
+| ff, 1.32 V, -40 C | 40 | 40 | 204.251 | 213.225 | 103.933 | 204.251 | 52.203 | 199.0 |
+
+At ff the charge per count from run 1 is 3% above the full run's, and case (b) fails there: a
+listed miss (`make case-count-full-ff`, not part of `make test`; signoff runs no fast corner yet).
+`tclsh tests/cases/run_count.tcl -full ff`, 2026-12-23, 06:18 to 06:29 UTC (load average 3.6 to
+4.8 on 8 cores), 687.3 s wall, 687.2 s of CPU (the deck 199.0 s, the full run 488.1 s):
+
+| corner | figure | full run at 10 ps | deck, run 1 at 100 ps | full / deck |
+|---|---|---|---|---|
+| ff | charge_fc, fC | 50.6771 | 52.2028 | 0.97077 |
+| ff | charge_neg_fc, fC | 50.6676 | 52.0453 | 0.97353 |
+| ff | charge_c_fc, fC | 50.6740 | 52.0782 | 0.97304 |
+| ff | peak_all, uA (edge 200, rising, 199 to 200; edges 72, 136 and 264 read the same to the printed digits) | 204.2511 | 204.251 (short run) | 1.00000 |
+| ff | peak_c, uA (edge 264, rising, 7 to 8, in the window) | 213.2252 | 213.225 | 1.00000 |
+| ff | peak_pos, uA (edge 195, falling; the window's best 103.9327) | 103.9329 | 103.933 | 1.00000 |
+
+A trial run of the deck's circuit to 1478 ns at a 50 ps maximum step at ff (2026-12-23, deck not
+kept) read 50.888 fC, 0.4% above the 10 ps run, in 181 s of analysis time for 1478 ns. The row
+plan:check:count_charge_ff of signoff/pending keeps this open until the fast corner joins signoff
+(plan step 9). Case (a) passes at ff on its peaks and counts. That run's first form of the check asked that the
+period of the run's peak by its time be the first period of the greatest peak; at ff four periods
+of peak_all read the same 204.2511 uA and the run's peak lay in the third of them, so the check
+now asks that the period that holds the peak by its time carry that peak (to 1e-6), and the runs
+of tt and ss above were made again with it.
 
 CPU of the counting bench per corner, before and after the short run (issue figure: at most 250
 CPU-s per corner). Before: tests/cases/run_count.tcl, 2026-12-22, three runs at once on a loaded
 machine, the deck with its second run at 10 ps over 0 to 1478 ns. After: `time signoff sim
 signoff/serac.toml count --corner CORNER` (the deck as signoff runs it, signoff's own time
 included), 2026-12-23, one after the other beside the runs of `make -j2 case-count-full` and other
-jobs (load average 3.6 to 6.4 on 8 cores); the same deck inside `make -j2 case-count-full` took
-193.1 s (tt) and 189.1 s (ss).
+jobs (load average 3.6 to 6.4 on 8 cores). The same deck inside the two runs of `make -j2
+case-count-full` took 193.1 and 214.1 s of CPU at tt, 189.1 and 219.3 s at ss: on this shared
+machine the CPU time of one run moves by about 10% with the load.
 
 | corner | before, CPU s | after, CPU s | after, wall s |
 |---|---|---|---|
