@@ -260,37 +260,40 @@ deck 193.1 s, the full run 529.8 s; ss 189.1 s and 566.6 s.
 
 Figures of the deck on the extracted netlist, from the runs above (tt, ss) and from the ff run
 below (ff is mos_ff, 1.32 V, -40 C, a one-off run of the case; the fast corner itself is a row of
-signoff/pending, plan step 9). Peaks over the short window, charge per count from run 1. CPU: the
+signoff/pending, plan step 9; `make case-count-ff`, the deck alone at ff, 06:13 to 06:16 UTC,
+printed the same figures as far as it prints them, in 184.8 s of CPU). Peaks over the short window, charge per count from run 1. CPU: the
 deck alone, inside each case run (tt and ss: the run of 06:32).
 
 | corner | count_edges | count_hold | peak_all uA | peak_c uA | peak_pos uA | peak_neg uA | charge per count fC | CPU s |
 |---|---|---|---|---|---|---|---|---|
 | tt, 1.20 V, 25 C | 40 | 40 | 147.255 | 147.972 | 90.692 | 147.255 | 45.804 | 214.1 |
 | ss, 1.08 V, 125 C | 40 | 40 | 110.821 | 108.322 | 57.2497 | 110.821 | 41.627 | 219.3 |
-| ff, 1.32 V, -40 C | 40 | 40 | 204.251 | 213.225 | 103.933 | 204.251 | 52.203 | 199.0 |
+| ff, 1.32 V, -40 C | 40 | 40 | 204.251 | 213.225 | 103.933 | 204.251 | 52.203 | 161.1 |
 
 At ff the charge per count from run 1 is 3% above the full run's, and case (b) fails there: a
-listed miss (`make case-count-full-ff`, not part of `make test`; signoff runs no fast corner yet).
-`tclsh tests/cases/run_count.tcl -full ff`, 2026-12-23, 06:18 to 06:29 UTC (load average 3.6 to
-4.8 on 8 cores), 687.3 s wall, 687.2 s of CPU (the deck 199.0 s, the full run 488.1 s):
+listed miss (signoff runs no fast corner yet; the case is not part of `make test`). `make
+case-count-full-ff`, 2026-12-23, 06:43 to 06:54 UTC (load average 1.9 near its start, 1.2 near
+its end), 604.2 s
+wall, 604.0 s of CPU (the deck 161.1 s, the full run 442.8 s):
 
-| corner | figure | full run at 10 ps | deck, run 1 at 100 ps | full / deck |
+| corner | figure | full run at 10 ps | deck | full / deck |
 |---|---|---|---|---|
-| ff | charge_fc, fC | 50.6771 | 52.2028 | 0.97077 |
+| ff | charge_fc, fC (deck: run 1 at 100 ps) | 50.6771 | 52.2028 | 0.97077 |
 | ff | charge_neg_fc, fC | 50.6676 | 52.0453 | 0.97353 |
 | ff | charge_c_fc, fC | 50.6740 | 52.0782 | 0.97304 |
-| ff | peak_all, uA (edge 200, rising, 199 to 200; edges 72, 136 and 264 read the same to the printed digits) | 204.2511 | 204.251 (short run) | 1.00000 |
+| ff | peak_all, uA (edge 200, rising, 199 to 200; edges 72, 136 and 264 read the same 204.2511 uA; deck: the short run) | 204.2511 | 204.251 | 1.00000 |
 | ff | peak_c, uA (edge 264, rising, 7 to 8, in the window) | 213.2252 | 213.225 | 1.00000 |
 | ff | peak_pos, uA (edge 195, falling; the window's best 103.9327) | 103.9329 | 103.933 | 1.00000 |
 
-A trial run of the deck's circuit to 1478 ns at a 50 ps maximum step at ff (2026-12-23, deck not
-kept) read 50.888 fC, 0.4% above the 10 ps run, in 181 s of analysis time for 1478 ns. The row
-plan:check:count_charge_ff of signoff/pending keeps this open until the fast corner joins signoff
-(plan step 9). Case (a) passes at ff on its peaks and counts. That run's first form of the check asked that the
-period of the run's peak by its time be the first period of the greatest peak; at ff four periods
-of peak_all read the same 204.2511 uA and the run's peak lay in the third of them, so the check
-now asks that the period that holds the peak by its time carry that peak (to 1e-6), and the runs
-of tt and ss above were made again with it.
+Case (a) passes at ff. A trial run of the deck's circuit to 1478 ns at a 50 ps maximum step at ff
+(2026-12-23, deck not kept) read 50.888 fC, 0.4% above the 10 ps run, in 181 s of analysis time
+for those 1478 ns. The row plan:check:count_charge_ff of signoff/pending keeps this open until
+the fast corner joins signoff (plan step 9). An earlier run at ff (`tclsh
+tests/cases/run_count.tcl -full ff`, 06:18 to 06:29 UTC, the same figures) also failed a first
+form of the check of the peak's period, which asked for the first period of the greatest peak: at
+ff four periods of peak_all read the same 204.2511 uA to the printed digits and the run's peak lay
+in the third. The check now asks that the period that holds the run's peak by its time carry that
+peak (to 1e-6); the runs at tt and ss above were made again with it.
 
 CPU of the counting bench per corner, before and after the short run (issue figure: at most 250
 CPU-s per corner). Before: tests/cases/run_count.tcl, 2026-12-22, three runs at once on a loaded
@@ -299,7 +302,7 @@ signoff/serac.toml count --corner CORNER` (the deck as signoff runs it, signoff'
 included), 2026-12-23, one after the other beside the runs of `make -j2 case-count-full` and other
 jobs (load average 3.6 to 6.4 on 8 cores). The same deck inside the two runs of `make -j2
 case-count-full` took 193.1 and 214.1 s of CPU at tt, 189.1 and 219.3 s at ss: on this shared
-machine the CPU time of one run moves by about 10% with the load.
+machine the CPU time of one run moved by 11% (tt) and 16% (ss) between the two.
 
 | corner | before, CPU s | after, CPU s | after, wall s |
 |---|---|---|---|

@@ -66,4 +66,4 @@ repairs to the central cells' views and costs cover them.
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| U4 | The test of the short peak window either costs too much or goes stale. | benches/count.sp reads the peaks from a short run at 10 ps (from the count 247 by .ic, window 255 through the wrap to 16) and the counts and the charge per count from its run at 100 ps. Two one-off cases outside `make test`, `make -j2 case-count-full` (tests/cases/run_count.tcl -full, checks in tests/cases/countfull.tcl, unit tests in tests/unit/countfull.test): a full run at 10 ps beside the deck; (a) its peaks lie in the short window (within ngspice's reltol, 1e-3) and the short run reads them within 1%, and the short run counts 255 to 16; (b) its charge per count lies within 1% of the deck's. Run 2026-12-23 at tt and ss: both pass, short run / full run 0.99938 to 1.00000, charge full / deck 0.99948 to 1.00295 (docs/characterisation.md, section "Counting bench"). The Makefile, tests/cases/run_count.tcl and that section say that whoever changes serac_tcnt_1 runs them again. | covered; the counter issue runs the cases again on its final bit at tt and ss |
+| U4 | The test of the short peak window either costs too much or goes stale. | benches/count.sp reads the peaks from a short run at 10 ps (from the count 247 by .ic, window 255 through the wrap to 16, chosen from a full 10 ps run's largest peaks) and the counts and the charge per count from its run at 100 ps; `signoff sim signoff/serac.toml count`, 2026-12-23: 191.0 CPU-s at typ_1p20V_25C, 207.4 at slow_1p08V_125C, against 663.3 and 696.9 before. Two one-off cases outside `make test`, `make -j2 case-count-full` (tests/cases/run_count.tcl -full; checks in tests/cases/countfull.tcl, tested by tests/unit/countfull.test): a full run at 10 ps beside the deck; (a) its peaks lie in the short window (the window's largest period within ngspice's reltol, 1e-3, of the run's largest), the short run reads them within 1% and counts 255 to 16; (b) its charge per count lies within 1% of the deck's. Run 2026-12-23, 06:32 to 06:44 UTC, at tt and ss: both pass; short run / full run 0.99938 to 1.00000, charge full / deck 0.99948 to 1.00295 (docs/characterisation.md, section "Counting bench"). The Makefile, tests/cases/run_count.tcl, benches/count.sp and that section say that whoever changes serac_tcnt_1 runs them again. At ff (`make case-count-full-ff`, not a signed-off corner) (a) passes and (b) fails, the charge from the 100 ps run 3% high: a listed miss, pending row plan:check:count_charge_ff. | covered at tt and ss; the counter issue runs the cases again on its final bit at tt and ss; open at ff: `plan:check:count_charge_ff` |
