@@ -1,4 +1,4 @@
-# libtools.tcl: the project's Liberty as a user's tools read it (the hit latch's issue, part 1; SERAC
+# libtools.tcl: the project's Liberty as a user's tools read it (the repair of the hit latch's Liberty; SERAC
 # architecture, section 6). Plain tclsh.
 #
 #   tclsh scripts/libtools.tcl LIBDIR OUTDIR CORNER ...   (from any folder; exit 1 on a failure)

@@ -279,14 +279,19 @@ row, one per leakage state, and for a constraint or pulse width job the count of
 | serac_tbuf_2 | slow_1p08V_125C | **all** | 47 | 47 | 75.1 | 67.3 | 49.3 |
 | all |  |  | 560 | 542 | 1708.0 | 748.9 | 772.2 |
 
-Against the figures of issue 18 (SERAC architecture, section 11, gives the plan's budget: the
-full set at three corners within 30 CPU-minutes):
+Against the figures of the repair of the central cells' views and costs (SERAC architecture,
+section 11, gives the plan's budget: the full set at three corners within 30 CPU-minutes):
 
 | figure | limit | before | after | again | reached |
 |---|---|---|---|---|---|
 | serac_tcnt_1, typ_1p20V_25C | 4 CPU-minutes (240 s) | 608.3 s | 215.8 s | 229.9 s | yes, in both runs |
 | serac_tcnt_1, slow_1p08V_125C | 4 CPU-minutes (240 s) | 683.3 s | 237.6 s | 247.7 s | in "after" only |
 | the six cells at two corners | 12 CPU-minutes (720 s) | 1708.0 s | 748.9 s (12.5 min) | 772.2 s (12.9 min) | no |
+
+With the hit latch's setup and hold jobs merged in (91 runs a corner more), two more runs of the
+whole characteriser gave 737.8 and 780.8 CPU-s for the six cells at two corners, serac_tcnt_1
+195.7 and 201.9 CPU-s (typ and slow) in the first and 201.6 and 238.8 in the second (make -j5 and make -j6 lib in a clone of the merged work,
+2026-12-23, beside a counting-bench run): the six-cell figure is still not reached.
 
 What is not reached stands in signoff/pending (row plan:budget:char_cpu) with these figures.
 serac_tcnt_1 costs most: its clk and clr rows hold 14 and 28 copies of a 26-device cell; ngspice's
