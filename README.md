@@ -41,7 +41,7 @@ uses and then runs these two commands.
 ## Tools the project needs
 
 Magic, ngspice, KLayout, Netgen, OpenROAD, Yosys, OpenSTA (`sta`, for the Liberty check), Icarus Verilog (iverilog, for a unit test of the Verilog models) and `signoff`, all on PATH, the ihp-sg13g2 kit in
-`$PDK_ROOT`, and OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`. Tcl 8.6 with tcltest runs the unit tests; bash times the characterisation jobs.
+`$PDK_ROOT`, and OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`. Tcl 8.6 with tcltest runs the unit tests; bash times the characterisation jobs; GNU patch applies the planted Liberty case of the Liberty check (.ci/run installs it where it is missing).
 
 `signoff` is the project's sign-off command (`signoff help`). It judges what the project builds:
 DRC and LVS in the kit's decks, abutment with the kit's cells, extraction, LEF, originality,

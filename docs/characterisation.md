@@ -204,6 +204,13 @@ another worker on the machine. char/runs.tcl: 724 runs and 737.8 CPU-s for the s
 corners, serac_tcnt_1 195.7 CPU-s at typ_1p20V_25C and 201.9 at slow_1p08V_125C, serac_hitlatch_1
 71.4 and 69.8.
 
+In `.ci/run` on a fresh clone of 4d6250a with an empty HOME (2026-12-23, 8 cores, two other
+workers' simulations on the machine), the characterisation stage (`make -j8 lib verilog
+datasheets`) took 107.1 s wall and 784.0 CPU-s; char/runs.tcl: 724 runs and 770.8 CPU-s for the
+six cells at two corners, serac_tcnt_1 207.1 CPU-s at typ_1p20V_25C and 224.6 at slow_1p08V_125C.
+The whole run took 612.2 s wall and 2056.2 CPU-s (31bd60f: 1284.0 s and 3739.2 CPU-s); its
+stages and the budget row are in signoff/pending (plan:budget:ci_cpu).
+
 Runs and CPU seconds of each job (a row job's seven rows together; ngspice runs: one per table
 row, one per leakage state, and for a constraint or pulse width job the count of its trials):
 
@@ -520,7 +527,7 @@ ff four periods of peak_all read the same 204.2511 uA to the printed digits and 
 in the third. The check now asks that the period that holds the run's peak by its time carry that
 peak (to 1e-6); the runs at tt and ss above were made again with it.
 
-CPU of the counting bench per corner, before and after the short run (issue figure: at most 250
+CPU of the counting bench per corner, before and after the short run (the figure of the repair of the central cells' views and costs: at most 250
 CPU-s per corner). Before: tests/cases/run_count.tcl, 2026-12-22, three runs at once on a loaded
 machine, the deck with its second run at 10 ps over 0 to 1478 ns. After: `time signoff sim
 signoff/serac.toml count --corner CORNER` (the deck as signoff runs it, signoff's own time
