@@ -333,17 +333,27 @@ check-pg-cases: $(BLOCK_FINAL) block/check_pg.tcl tests/block/check_pg.test
 # build/extracted/serac_tcnt_1.spice, and fails without it; COUNT_NETLIST=cdl runs it on the CDL
 # schematic. Run folder: build/cases/count/<netlist>/ff/.
 COUNT_NETLIST ?= extracted
+# The kit's cells of the counting bench's second counter, as `signoff extract` writes them (the
+# extraction that signoff's own runs of the bench use): the one-off cases and the kit counter's
+# hand figure read them.
+KIT_CELLS := sg13g2_dfrbpq_1 sg13g2_inv_1
+KIT_NETS  := $(KIT_CELLS:%=build/kit/%.spice)
+$(KIT_NETS) &:
+	@mkdir -p build/kit
+	signoff extract signoff/serac.toml $(KIT_CELLS) --to build/kit --out build/kit/log >build/kit/extract.log 2>&1 || { cat build/kit/extract.log; exit 1; }
 COUNT_CELLNET := $(if $(filter cdl,$(COUNT_NETLIST)),cells/serac_tcnt_1/serac_tcnt_1.cdl,build/extracted/serac_tcnt_1.spice)
-case-count-ff:
+case-count-ff: $(KIT_NETS)
 	@$(STEPTIME) $(TCLSH) tests/cases/run_count.tcl -netlist $(COUNT_NETLIST) ff
 
 # The charge per count by hand (scripts/countcharge.tcl) against the bench's charge_fc at tt: runs
 # the counting bench at tt on the same netlist, then the check (band 0.7 to 1.4). Not part of
 # make test, which makes the same check on signoff's own run (check-count).
-check-count-charge:
+check-count-charge: $(KIT_NETS)
 	@$(STEPTIME) $(TCLSH) tests/cases/run_count.tcl -netlist $(COUNT_NETLIST) tt
 	@$(STEPTIME) $(TCLSH) scripts/countcharge.tcl $(COUNT_NETLIST) $(COUNT_CELLNET) \
 	    build/cases/count/$(COUNT_NETLIST)/tt/count_case.log
+	@if [ "$(COUNT_NETLIST)" = extracted ]; then $(TCLSH) scripts/countcharge.tcl kit $(KIT_NETS) \
+	    build/cases/count/extracted/tt/count_case.log; fi
 
 # The one-off cases of the counting bench's short run (design review, finding U4), at tt and ss,
 # one process a corner (make -j2 case-count-full): each runs the bench and a full run of its
@@ -356,19 +366,21 @@ check-count-charge:
 # make case-count-full-ff runs them at ff (mos_ff, 1.32 V, -40 C), a corner that signoff does not
 # run yet: a listed miss there, (b) fails (docs/characterisation.md, section "Counting bench").
 case-count-full: case-count-full-tt case-count-full-ss
-case-count-full-tt case-count-full-ss case-count-full-ff: case-count-full-%:
+case-count-full-tt case-count-full-ss case-count-full-ff: case-count-full-%: $(KIT_NETS)
 	@$(STEPTIME) $(TCLSH) tests/cases/run_count.tcl -netlist $(COUNT_NETLIST) -full $*
 
 signoff: all
 	@$(STEPTIME) signoff run signoff/serac.toml
 
 # Figures that signoff does not re-simulate, each against a hand calculation (scripts/countcharge.tcl),
-# with no simulation of their own: the counting bench's charge per count, read from signoff's own
-# run of benches/count.sp at typ_1p20V_25C; and the Liberty's energy per clock cycle of one
-# serac_tcnt_1 bit (signoff's arcs check does not simulate its CLK energy), at both corners.
+# with no simulation of their own: the counting bench's charge per count of each counter (SERAC's
+# and the kit's), read from signoff's own run of benches/count.sp at typ_1p20V_25C; and the
+# Liberty's energy per clock cycle of one serac_tcnt_1 bit (signoff's arcs check does not simulate
+# its CLK energy), at both corners.
 COUNT_LOG := build/signoff/serac/spec/count/typ_1p20V_25C/run.log
-check-count: signoff
+check-count: signoff $(KIT_NETS)
 	@$(TCLSH) scripts/countcharge.tcl extracted build/extracted/serac_tcnt_1.spice $(COUNT_LOG)
+	@$(TCLSH) scripts/countcharge.tcl kit $(KIT_NETS) $(COUNT_LOG)
 	@$(TCLSH) scripts/countcharge.tcl liberty build/extracted/serac_tcnt_1.spice build/lib/typ_1p20V_25C/serac_tcnt_1.lib 1.20
 	@$(TCLSH) scripts/countcharge.tcl liberty build/extracted/serac_tcnt_1.spice build/lib/slow_1p08V_125C/serac_tcnt_1.lib 1.08
 

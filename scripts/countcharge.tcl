@@ -25,6 +25,13 @@
 #                                             figure of one bit; a Tcl error outside the band
 #   tclsh scripts/countcharge.tcl liberty NETLIST LIB ?VDD?
 #                                          prints that report; exit 1 on a failed check or error
+#   countcharge::kit_hand FF INV ?VDD? ?LOAD?
+#                                          -> dict total_fc rows: the hand figure of the kit's
+#                                             counter in the same bench (see below)
+#   countcharge::kit_report FF INV LOG ?VDD?
+#                                          -> its table and verdict against kit_charge_fc of LOG
+#   tclsh scripts/countcharge.tcl kit FF INV LOG ?VDD?
+#                                          prints that report; exit 1 on a failed check or error
 #
 # The calculation. The bench counts with all eight bits in whole cycles over its wrap window of
 # 256 counts, so the charge drawn from the positive supplies per count is
@@ -225,8 +232,8 @@ proc ::countcharge::add {varname net part value} {
 # bit's and rises_per_count is summed over the eight bits; and the row "CLK (bits 1-7)". Fails on a
 # net of the netlist whose switching it does not know.
 proc ::countcharge::hand {path kind {vdd 1.20} {load 5e-15} {nbits ""}} {
-    variable bits
-    if {$nbits ne ""} { set bits $nbits }
+    # NBITS (cycle_report's one bit) holds for this call alone: the namespace's bits stays 8.
+    set bits [expr {$nbits ne "" ? $nbits : $::countcharge::bits}]
     variable clock
     variable data
     variable still
@@ -307,13 +314,13 @@ proc ::countcharge::hand {path kind {vdd 1.20} {load 5e-15} {nbits ""}} {
     return [dict create total_fc $total vdd $vdd wiring $how rows $rows]
 }
 
-# charge_fc (fC) of a bench log: spice::scan fails on an ngspice error, a failed measure or a
-# missing charge_fc; a value that is not a positive number fails here.
-proc ::countcharge::bench_figure {log} {
-    set measures [::spice::scan $log {charge_fc}]
-    set value [::spice::value $measures charge_fc]
+# NAME (fC; default charge_fc) of a bench log: spice::scan fails on an ngspice error, a failed
+# measure or a missing NAME; a value that is not a positive number fails here.
+proc ::countcharge::bench_figure {log {name charge_fc}} {
+    set measures [::spice::scan $log [list $name]]
+    set value [::spice::value $measures $name]
     if {$value <= 0} {
-        error "countcharge: $log: charge_fc is not positive: $value"
+        error "countcharge: $log: $name is not positive: $value"
     }
     return $value
 }
@@ -459,13 +466,158 @@ proc ::countcharge::cycle_report {path lib {vdd 1.20}} {
     return [join $lines \n]
 }
 
+# The kit's counter of the same bench (kit_charge_fc): eight sg13g2_dfrbpq_1, each with
+# sg13g2_inv_1 from Q to D, the inverter's output Y (the bit's D) clocking the next bit. The same
+# calculation, on the kit's netlists as `signoff extract` writes them (build/kit/, make
+# build/kit/sg13g2_dfrbpq_1.spice): the bench runs on that extraction, so the hand figure holds the
+# same wiring capacitors; the kit's CDL has none, and all its cells in one file. Nets of
+# sg13g2_dfrbpq_1 (its extracted netlist's names) by the way they switch, with RESET_B high:
+#   clock, one rise per clock cycle of bit k (1/2^k per count): clkneg (= !CLK, rises on each
+#     falling CLK) and clkpos (= CLK, rises on each rising CLK);
+#   data, one rise per two clock cycles (1/2^(k+1) per count): Q and D (with the inverter's A and
+#     Y, and the bench's 5 fF on Q), db (= !D), the master node net6 and its inverse net4, the
+#     slave node net5 (= Q) and its inverses net1 and net2, and the inner stack nodes net3, net7,
+#     net9, net12 (each between a data-gated and a clock-gated device), counted with a full
+#     swing as the toggle bit's are, on the high side;
+#   still: VDD, VSS, RESET_B and the stack nodes net8, net10, net11, each tied to VSS through an
+#     NMOS gated by RESET_B (on while counting);
+#   CLK of bits 1 to 7 is the Y of the bit before, charged at its clock rate; bit 0's CLK is the
+#     bench's source.
+namespace eval ::countcharge {
+    variable kit_clock {clkneg clkpos}
+    variable kit_data {q d db net1 net2 net3 net4 net5 net6 net7 net9 net12}
+    variable kit_still {vdd vss reset_b net8 net10 net11}
+    variable kit_input clk
+    variable kit_inv {a y vdd vss}
+}
+
+# dict lower-case net -> C (F) of the one .subckt of PATH (extracted), gate + junction + wiring;
+# two nets that differ only by case fail.
+proc ::countcharge::net_totals {path} {
+    set caps [node_caps [devices $path extracted] [::netcap::totals $path]]
+    set out [dict create]
+    dict for {net parts} $caps {
+        set key [string tolower $net]
+        if {[dict exists $out $key]} {
+            error "countcharge: $path: two nets named '$key' but for case"
+        }
+        dict set out $key [expr {[dict get $parts gate] + [dict get $parts junction] + [dict get $parts wiring]}]
+    }
+    return $out
+}
+
+# The hand figure of the kit's counter: FF and INV are the extracted netlists of sg13g2_dfrbpq_1
+# and sg13g2_inv_1. Returns a dict total_fc, vdd, rows as countcharge::hand does. Fails on a net of
+# either cell whose switching it does not know, or a switching net that is missing.
+proc ::countcharge::kit_hand {ff inv {vdd 1.20} {load 5e-15}} {
+    variable bits
+    variable kit_clock
+    variable kit_data
+    variable kit_still
+    variable kit_input
+    variable kit_inv
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "countcharge: VDD is not a positive number of volts: '$vdd'"
+    }
+    if {![string is double -strict $load] || $load < 0} {
+        error "countcharge: the load is not a capacitance of 0 F or more: '$load'"
+    }
+    set fc [net_totals $ff]
+    set ic [net_totals $inv]
+    foreach {path caps known} [list $ff $fc [concat $kit_clock $kit_data $kit_still [list $kit_input]] \
+                                    $inv $ic $kit_inv] {
+        set unknown {}
+        foreach key [lsort [dict keys $caps]] {
+            if {$key ni $known} {
+                lappend unknown $key
+            }
+        }
+        if {[llength $unknown]} {
+            error "countcharge: $path: nets of unknown switching: [join $unknown {, }]"
+        }
+    }
+    foreach key [concat $kit_clock $kit_data [list $kit_input]] {
+        if {![dict exists $fc $key]} {
+            error "countcharge: $ff: no net $key"
+        }
+    }
+    foreach key {a y} {
+        if {![dict exists $ic $key]} {
+            error "countcharge: $inv: no net [string toupper $key]"
+        }
+    }
+    set per_clock 0.0
+    set per_data 0.0
+    set per_input 0.0
+    for {set k 0} {$k < $bits} {incr k} {
+        set per_clock [expr {$per_clock + 1.0 / (2 ** $k)}]
+        set per_data [expr {$per_data + 1.0 / (2 ** ($k + 1))}]
+        if {$k > 0} {
+            set per_input [expr {$per_input + 1.0 / (2 ** $k)}]
+        }
+    }
+    set rows {}
+    set total 0.0
+    foreach key [concat $kit_clock $kit_data [list $kit_input]] {
+        set c [dict get $fc $key]
+        set label [expr {$key in {q d clk} ? [string toupper $key] : $key}]
+        if {$key eq "q"} {
+            set c [expr {$c + [dict get $ic a] + $load}]
+            set label "Q (+ inverter A, + [format %g [expr {$load * 1e15}]] fF load)"
+        } elseif {$key eq "d"} {
+            set c [expr {$c + [dict get $ic y]}]
+            set label "D (+ inverter Y)"
+        }
+        if {$key in $kit_clock} {
+            set rate $per_clock
+        } elseif {$key in $kit_data} {
+            set rate $per_data
+        } else {
+            set rate $per_input
+            set label "CLK (bits 1-7, from Y of the bit before)"
+        }
+        set q [expr {$c * $vdd * $rate * 1e15}]
+        set total [expr {$total + $q}]
+        lappend rows [list $label [format %.4f [expr {$c * 1e15}]] [format %.5f $rate] [format %.4f $q]]
+    }
+    return [dict create total_fc $total vdd $vdd wiring "the extracted netlists' capacitors per net" rows $rows]
+}
+
+# The kit's hand figure against kit_charge_fc of the bench log LOG, band [0.7, 1.4].
+proc ::countcharge::kit_report {ff inv log {vdd 1.20}} {
+    variable band
+    set result [kit_hand $ff $inv $vdd]
+    set lines {}
+    lappend lines "Charge per count of the kit's 8-bit ripple counter (sg13g2_dfrbpq_1 + sg13g2_inv_1, benches/count.sp), by hand"
+    lappend lines "netlists: $ff, $inv (extracted); VDD [format %.2f $vdd] V; wiring: [dict get $result wiring]"
+    lappend lines ""
+    set header {net {C of one bit, fF} {rises per count, 8 bits} {charge per count, fC}}
+    lappend lines [::case::table $header [dict get $result rows]]
+    lappend lines ""
+    set hand [dict get $result total_fc]
+    lappend lines [format "hand: %.3f fC per count" $hand]
+    set bench [bench_figure $log kit_charge_fc]
+    lappend lines [format "bench: %.3f fC per count (kit_charge_fc of %s)" $bench $log]
+    lassign $band low high
+    if {[catch {compare $hand $bench $low $high} ratio]} {
+        lappend lines "FAIL: [string map {{bench } {bench kit_charge_fc }} $ratio]"
+        error [join $lines \n]
+    }
+    lappend lines [format "bench / hand = %.3f, band \[%g, %g\]: pass" $ratio $low $high]
+    return [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 3 || [llength $argv] > 4} {
+    set kit [expr {[lindex $argv 0] eq "kit"}]
+    if {[llength $argv] < 3 + $kit || [llength $argv] > 4 + $kit} {
         puts stderr "usage: tclsh scripts/countcharge.tcl cdl|extracted NETLIST LOG ?VDD?"
         puts stderr "       tclsh scripts/countcharge.tcl liberty NETLIST LIB ?VDD?"
+        puts stderr "       tclsh scripts/countcharge.tcl kit DFRBPQ_NETLIST INV_NETLIST LOG ?VDD?"
         exit 1
     }
-    if {[lindex $argv 0] eq "liberty"} {
+    if {$kit} {
+        set cmd [list countcharge::kit_report {*}[lrange $argv 1 end]]
+    } elseif {[lindex $argv 0] eq "liberty"} {
         set cmd [list countcharge::cycle_report {*}[lrange $argv 1 end]]
     } else {
         set cmd [list countcharge::report {*}$argv]

@@ -7,16 +7,18 @@
 #   countfull::window_edges COUNT EDGES   -> the full run's rising edges n (40..295) whose period
 #                                            the short window holds: (n - 1) mod 256 is one of
 #                                            COUNT, COUNT + 1, ..., COUNT + EDGES - 1 (mod 256)
-#   countfull::periods MEASURES           -> dict all|c|pos|neg -> dict n -> peak (A), n = 40..295
+#   countfull::periods MEASURES ?FIGS?    -> dict all|c|pos|neg -> dict n -> peak (A), n = 40..295
+#                                            (FIGS: other figures, such as the kit counter's
+#                                            kall kneg kpos, read from pkall<n> and so on)
 #   countfull::edge_of T                  -> {n rising|falling}: the period of the full run that
 #                                            holds time T (s), and its half
-#   countfull::peak_times LOG             -> dict all|c|pos|neg -> time (s) of the full run's peak,
+#   countfull::peak_times LOG ?FIGS?      -> dict all|c|pos|neg -> time (s) of the full run's peak,
 #                                            the at= of its m_full_peak_* line
 #   countfull::time_check PERIODS FIGURE T PEAK
 #                                         -> {n rising|falling}: the period that holds the run's
 #                                            peak PEAK (A) at time T; a Tcl error unless that
 #                                            period's own peak is PEAK to 1e-6
-#   countfull::peak_check PERIODS WINDOW FULL SHORT ?TOL? ?BAND?
+#   countfull::peak_check PERIODS WINDOW FULL SHORT ?TOL? ?BAND? ?FIGS?
 #                                         -> rows, one a peak; a Tcl error (with the rows) on a
 #                                            failed check
 #   countfull::top PERIODS FIGURE K       -> the K largest periods of FIGURE, greatest first: each
@@ -130,12 +132,13 @@ proc ::countfull::window_edges {count edges} {
     return $out
 }
 
-proc ::countfull::periods {measures} {
+proc ::countfull::periods {measures {figs ""}} {
     variable figures
+    if {$figs eq ""} { set figs $figures }
     variable first
     variable last
     set out [dict create]
-    foreach f $figures {
+    foreach f $figs {
         for {set n $first} {$n <= $last} {incr n} {
             if {![dict exists $measures p$f$n]} {
                 error "countfull: the full run has no peak p$f$n"
@@ -162,8 +165,9 @@ proc ::countfull::edge_of {t} {
     return [list $n [expr {$offset < $period / 2.0 - $lead ? "rising" : "falling"}]]
 }
 
-proc ::countfull::peak_times {log} {
+proc ::countfull::peak_times {log {figs ""}} {
     variable figures
+    if {$figs eq ""} { set figs $figures }
     if {![file readable $log]} {
         error "countfull: no log $log"
     }
@@ -171,7 +175,7 @@ proc ::countfull::peak_times {log} {
     set text [read $f]
     close $f
     set out [dict create]
-    foreach fig $figures {
+    foreach fig $figs {
         set re [string map [list @F@ $fig] {^\s*m_full_peak_@F@\s*=\s*(\S+)\s+at=\s*(\S+)\s*$}]
         set found [regexp -all -inline -line $re $text]
         if {[llength $found] != 3} {
@@ -224,8 +228,9 @@ proc ::countfull::greatest {values keys} {
 # figure -> the full run's m_full_peak_* (A); SHORT a dict figure -> the bench's peak (uA).
 # Returns rows {figure full_uA edge from window_uA short_uA short/full}; a Tcl error holding
 # the rows and each failure when a check fails.
-proc ::countfull::peak_check {periods window full short {tol ""} {band ""}} {
+proc ::countfull::peak_check {periods window full short {tol ""} {band ""} {figs ""}} {
     variable figures
+    if {$figs eq ""} { set figs $figures }
     variable first
     variable last
     if {$tol eq ""} { set tol $::countfull::tol }
@@ -239,7 +244,7 @@ proc ::countfull::peak_check {periods window full short {tol ""} {band ""}} {
     }
     set rows {}
     set failures {}
-    foreach f $figures {
+    foreach f $figs {
         foreach {what d} [list "the full run's peak" $full "the short run's peak" $short] {
             if {![dict exists $d $f]} {
                 error "countfull: $what of '$f' is missing"

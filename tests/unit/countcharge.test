@@ -312,5 +312,91 @@ namespace eval ::countcharge_test {
         set out
     } -result {1 0}
 
+
+    # --- 6. the kit's counter (countcharge::kit_hand, kit_report) -----------------------------
+    # A planted sg13g2_dfrbpq_1: one NMOS gated by each net that the calculation names (W 1 um,
+    # L 0.1 um, drain and source on VSS), the net RESET_B and 1 fF of wiring on clkneg; and a
+    # planted sg13g2_inv_1: one NMOS from Y to VSS gated by A (ad = as = 1 pm2) and 1 fF on A.
+    variable kit_nets {clkneg clkpos Q D db net1 net2 net3 net4 net5 net6 net7 net9 net12 CLK RESET_B}
+    proc kit_ff {name {nets ""}} {
+        variable kit_nets
+        if {$nets eq ""} { set nets $kit_nets }
+        set lines [list "* planted" ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS"]
+        set i 0
+        foreach net $nets {
+            lappend lines "X$i VSS $net VSS VSS sg13_lv_nmos w=1u l=0.1u pre_layout=0"
+            incr i
+        }
+        lappend lines "Cw0 clkneg__label1xt0 VSS 1f" ".ends sg13g2_dfrbpq_1"
+        return [write $name [join $lines \n]]
+    }
+    proc kit_inv {name} {
+        return [write $name [join {"* planted" ".subckt sg13g2_inv_1 Y A VDD VSS"
+            "X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.1u ad=1p as=1p pre_layout=0"
+            "Cw0 A VSS 1f" ".ends sg13g2_inv_1"} \n]]
+    }
+    proc kit_log {name value} {
+        return [write $name "charge_fc = 45.0\nkit_charge_fc = $value\n"]
+    }
+    variable ff [kit_ff kit/ff.spice]
+    variable inv [kit_inv kit/inv.spice]
+
+    test countcharge-6.1 {the kit's hand figure equals the sum worked out by net} -body {
+        set gn [expr {3.9 * 8.8541878128e-12 / 2.65e-9 * 1e-6 * 0.1e-6}]
+        set clock [expr {2.0 - 1.0 / 128}]
+        set data [expr {1.0 - 1.0 / 256}]
+        set input [expr {1.0 - 1.0 / 128}]
+        # clkneg (+ 1 fF), clkpos; Q (+ A's gate and 1 fF, + 5 fF load), D (+ Y's junction),
+        # ten more data nets; CLK.
+        set c_clock [expr {2 * $gn + 1e-15}]
+        set c_data [expr {12 * $gn + $gn + 1e-15 + 5e-15 + 0.95e-3 * 1e-12}]
+        set expected [expr {1.2 * ($c_clock * $clock + $c_data * $data + $gn * $input) * 1e15}]
+        set got [dict get [::countcharge::kit_hand $ff $inv] total_fc]
+        expr {abs($got - $expected) < 1e-9}
+    } -result 1
+
+    test countcharge-6.2 {kit_charge_fc at 0.701 and 1.399 of the hand figure passes, at 0.699 and 1.401 fails} -body {
+        set hand [dict get [::countcharge::kit_hand $ff $inv] total_fc]
+        set out {}
+        foreach r {0.701 0.699 1.399 1.401} {
+            lappend out [catch {::countcharge::kit_report $ff $inv [kit_log kit/r$r.log [expr {$r * $hand}]]}]
+        }
+        set out
+    } -result {0 1 0 1}
+
+    test countcharge-6.3 {the kit's failing report names kit_charge_fc and the band} -body {
+        set hand [dict get [::countcharge::kit_hand $ff $inv] total_fc]
+        catch {::countcharge::kit_report $ff $inv [kit_log kit/low.log [expr {0.5 * $hand}]]} text
+        lindex [split $text \n] end
+    } -match glob -result {FAIL: countcharge: bench kit_charge_fc * fC over hand * fC per count is 0.500, outside \[0.7, 1.4\]}
+
+    test countcharge-6.4 {a log without kit_charge_fc fails} -body {
+        ::countcharge::kit_report $ff $inv [write kit/none.log "charge_fc = 45.0\n"]
+    } -returnCodes error -match glob -result {spice: */none.log: missing measure kit_charge_fc}
+
+    test countcharge-6.5 {a garbled kit_charge_fc fails} -body {
+        ::countcharge::kit_report $ff $inv [kit_log kit/garbled.log 9.x]
+    } -returnCodes error -match glob -result {spice: */garbled.log line 2: unparsed measure line: kit_charge_fc = 9.x}
+
+    test countcharge-6.6 {a missing log fails} -body {
+        ::countcharge::kit_report $ff $inv [file join $scratch kit nolog.log]
+    } -returnCodes error -match glob -result {spice: no log */nolog.log}
+
+    test countcharge-6.7 {a missing inverter netlist fails} -body {
+        ::countcharge::kit_hand $ff [file join $scratch kit noinv.spice]
+    } -returnCodes error -match glob -result {netcap: no netlist */noinv.spice}
+
+    test countcharge-6.8 {a net of the flip-flop whose switching is not known fails} -body {
+        ::countcharge::kit_hand [kit_ff kit/stray.spice [concat $kit_nets stray]] $inv
+    } -returnCodes error -match glob -result {countcharge: */stray.spice: nets of unknown switching: stray}
+
+    test countcharge-6.9 {a flip-flop without the net net12 fails} -body {
+        ::countcharge::kit_hand [kit_ff kit/nonet12.spice [lsearch -all -inline -not $kit_nets net12]] $inv
+    } -returnCodes error -match glob -result {countcharge: */nonet12.spice: no net net12}
+
+    test countcharge-6.10 {the inverter given as the flip-flop fails: its nets are unknown there} -body {
+        ::countcharge::kit_hand $inv $inv
+    } -returnCodes error -match glob -result {countcharge: */inv.spice: nets of unknown switching: a, y}
+
     cleanupTests
 }

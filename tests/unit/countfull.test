@@ -80,14 +80,15 @@ namespace eval ::countfull_test {
         ::countfull::circuit "* title\nV1 a 0 1\n.ic v(a)=1\n.control\ntran 1n 2n\n.endc\nR1 a 0 1k\n.end\n"
     } -result "V1 a 0 1\n.ic v(a)=1\nR1 a 0 1k"
 
-    test circuit-1.2 {the bench deck's own circuit holds its sources, its eight bits and its .ic} -body {
+    test circuit-1.2 {the bench deck's own circuit holds its sources, both counters' eight bits and their .ic} -body {
         variable root
         set f [open [file join $root benches count.sp]]
         set text [::countfull::circuit [read $f]]
         close $f
-        list [regexp -all -line {^X[0-7] .* serac_tcnt_1$} $text] [regexp -all -line {^\.ic } $text] \
-            [regexp -line {^VCLKA } $text] [regexp -nocase -line {^\s*(tran|meas|\.control|\.endc|\.end)\M} $text]
-    } -result {8 2 1 0}
+        list [regexp -all -line {^X[0-7] .* serac_tcnt_1$} $text] [regexp -all -line {^XK[0-7] .* sg13g2_dfrbpq_1$} $text] \
+            [regexp -all -line {^XI[0-7] .* sg13g2_inv_1$} $text] [regexp -all -line {^\.ic } $text] [regexp -line {^VCLKA } $text] \
+            [regexp -line {^VRSTB } $text] [regexp -nocase -line {^\s*(tran|meas|\.control|\.endc|\.end)\M} $text]
+    } -result {8 8 8 5 1 1 0}
 
     test circuit-2.1 {a deck without .control fails} -body {
         ::countfull::circuit "* title\nV1 a 0 1\n.end\n"
