@@ -357,7 +357,8 @@ check-count-charge: $(KIT_NETS)
 
 # The one-off cases of the counting bench's short run (design review, finding U4), at tt and ss,
 # one process a corner (make -j2 case-count-full): each runs the bench and a full run of its
-# circuit at a 10 ps maximum step (0 to 1478 ns, about 500 s of CPU), and checks (a) that the full
+# circuit, both counters, at a 10 ps maximum step (0 to 1478 ns, about 950 to 1000 s of CPU; with
+# the deck about 1400 s a corner, 2026-12-23), and checks (a) that the full
 # run's peaks lie in the short run's window and that the short run reads them within 1%, and (b)
 # that the full run's charge per count is within 1% of the bench's (tests/cases/run_count.tcl
 # -full, tests/cases/countfull.tcl). Not part of make test. Whoever changes serac_tcnt_1 (its

@@ -53,11 +53,14 @@
 * The .ic holds in run 1 as well: there the counter starts at 247 and the CLR pulse clears it to 0
 * before the first edge, so the clear is tried with seven bits set.
 * Cost on the extracted netlist, 2026-12-23, beside other jobs on 8 cores: `signoff sim
-* signoff/serac.toml count` took 191.0 s of CPU at typ_1p20V_25C and 207.4 s at slow_1p08V_125C;
-* inside two runs of make -j2 case-count-full the deck took 193.1 and 214.1 s at tt, 189.1 and
-* 219.3 s at ss, and one transient at a 10 ps maximum step over 0 to 1478 ns (the deck's former
-* second run) 437.9 to 529.8 s at tt and 478.3 to 566.6 s at ss.
-*
+* signoff/serac.toml count` took 191.0 s of CPU at typ_1p20V_25C and 207.4 s at slow_1p08V_125C
+* with SERAC's counter alone, and 424.5 s and 426.4 s with the kit's counter beside it (load
+* average 6 to 9): the kit's counter adds 233.5 and 219.0 s a corner. In one run at typ, run 1
+* took 40808 time points and 133486 iterations (ngspice's rusage); the hold, 2 us at 100 ps, holds
+* about 20000 of those points. Inside two runs of make -j2 case-count-full (SERAC's counter
+* alone) the deck took 193.1 and 214.1 s at tt, 189.1 and 219.3 s at ss, and one transient at a
+* 10 ps maximum step over 0 to 1478 ns (the deck's former second run) 437.9 to 529.8 s at tt and
+* 478.3 to 566.6 s at ss.
 * Why these transitions. In the full 10 ps run of make case-count-full (tests/cases/count_full.sp),
 * read one period at a time over the wrap window, each largest peak comes from a ripple that
 * overlaps an edge of the clock, and each repeats over the counts of its kind:
@@ -93,7 +96,11 @@
 * tests/cases/run_count.tcl -full (make -j2 case-count-full) runs that full 10 ps run again beside
 * the deck and checks that its peaks lie in the short window and that the short run reads them,
 * and that its charge per count is within 1% of run 1's, for both counters. Whoever changes
-* serac_tcnt_1 runs it again.
+* serac_tcnt_1 runs it again. For the kit's counter the charge check fails (2026-12-23, c6dd527):
+* run 1 at 100 ps reads its charge 1.1% (tt) and 1.2% (ss) above the 10 ps run, SERAC's 0.4% and
+* 0.3%, so charge_ratio reads about 0.7% low (signoff/pending, plan:check:count_charge_kit). With
+* the kit's counter in the circuit, run 1's time points are shared, and SERAC's charge_fc moved
+* from 45.804 to 46.059 fC at tt and from 41.627 to 41.730 fC at ss; its peaks did not move.
 *
 * Printed (the figures that rows may judge):
 *   count_edges   the count read from Q[7:0] (q0 is the least significant bit) at 1484 ns, 5 ns

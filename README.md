@@ -135,9 +135,12 @@ CPU time: docs/characterisation.md.
 
 ## Specification
 
-signoff's spec check runs benches/hyst.sp on the cells it extracts, at typ_1p20V_25C and
-slow_1p08V_125C, and holds each row at every corner. The loop minima are the noise, peak to peak,
-that each front end must turn into one edge per hit; the reasons are in signoff/serac.toml.
+signoff's spec check runs benches/hyst.sp, benches/count.sp and benches/tbuf.sp on the cells it
+extracts (the kit's cells too, for the counting bench's second counter and the read-out driver's
+rival), at typ_1p20V_25C and slow_1p08V_125C, and holds each row at every corner; stretch rows are
+printed and gate nothing, and rows that today's cells miss stand in signoff/pending. The loop
+minima are the noise, peak to peak, that each front end must turn into one edge per hit; the
+reasons are in signoff/serac.toml.
 
 | row | figure | limit |
 |---|---|---|
@@ -147,6 +150,8 @@ that each front end must turn into one edge per hit; the reasons are in signoff/
 | centre_r0p25, centre_r1, centre_r4 | (VIH+ + VIH-)/2 - VDD/2 | within 25 mV |
 | count_edges | count of an 8-bit ripple counter of serac_tcnt_1 after a clear and 296 rising edges: one full wrap and 40 more (benches/count.sp) | exactly 40 |
 | count_hold | the same count after the clock is held high for 1 us and low for 1 us | exactly 40 |
+| count_peak_ratio | peak supply current of that counter over the kit's counter (eight sg13g2_dfrbpq_1, each with sg13g2_inv_1 from Q to D) in the same deck, under the same clock, loads and measures; each counter's larger of the current drawn from its positive supplies and the current returned into its ground supplies, over the short run's window | at most 0.30 (stretch row: 0.15); pending, 0.587 at typ and 0.531 at slow |
+| count_charge_ratio | charge per count drawn from the positive supplies, SERAC's counter over the kit's, over the same 256 counts | at most 0.25 (stretch row: 0.15); pending, 0.433 at typ and 0.437 at slow |
 | tbuf_delay_ratio | serac_tbuf_2's A to Z delay over sg13g2_ebufn_2's at 0.0966 ns and 23.4 fF, the worse edge (benches/tbuf.sp) | at most 1.0 |
 
 Area goals ([[goal]] in signoff/serac.toml): serac_tcnt_1 at most 32.6592 um2 (18 sites, 0.6 of
@@ -170,7 +175,7 @@ sg13g2_dfrbpq_1 + sg13g2_inv_1, and states the operating condition VDDC <= VDD +
 | cells/CELL/ | CELL.mag (layout, written by draw.tcl beside it), CELL.cdl (the schematic, written as source, never extracted), cell.tcl (function, pins, sizes and their reasons), draw.tcl |
 | layout/ | template.tcl (the row template), stinv.tcl (the Schmitt inverter's drawing procedure), tcnt.tcl, hitlatch.tcl and tbuf.tcl (the toggle bit's, the hit latch's and the driver's), draw.tcl |
 | scripts/magic/ | gds.tcl, lef.tcl, pex.tcl: the batch views; lefcuts.tcl puts the via cuts, which Magic leaves out, into the LEF |
-| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances), countcharge.tcl (the counting bench's charge per count against a hand calculation), second_arcs.tcl (a second simulation of the figures that signoff's arcs check leaves out), libtools.tcl (Yosys's and OpenSTA's reads of lib/) |
+| scripts/ | cell.tcl (reads a cell.tcl), rowcheck.tcl (row numbers), netcap.tcl (capacitance per net, pex against signoff's extraction), blockcheck.tcl (the routed block's rows and instances), countcharge.tcl (the counting bench's charge per count of each counter, SERAC's and the kit's, against a hand calculation), second_arcs.tcl (a second simulation of the figures that signoff's arcs check leaves out), libtools.tcl (Yosys's and OpenSTA's reads of lib/) |
 | char/ | the characteriser, Magic Tcl jobs: char.tcl (one job), dc.sp and row.sp (the decks of a combinational cell), seq.tcl (the jobs and decks of a flip-flop), arcs.tcl (those of a latch or a tri-state driver, one table at a time), write_lib.tcl, liberty.tcl, libff.tcl and libgen.tcl (Liberty), libread.tcl (the Liberty reader), write_verilog.tcl and verilog.tcl (Verilog), datasheet.tcl (datasheets), runs.tcl (runs and CPU), setup.tcl (corners and grid) |
 | lef/, lib/CORNER/, verilog/, datasheets/ | committed views, written by the scripts above (datasheets by char/datasheet.tcl) and compared with the rebuilt ones by signoff's rebuilt check |
 | benches/ | hyst.sp (the hysteresis bench), count.sp (the counting bench) and tbuf.sp (the driver against the kit's), which signoff runs on the extracted cells at every corner |

@@ -410,8 +410,10 @@ benches/count.sp, run by signoff's spec check on the extracted netlists at each 
 serac_tcnt_1 as a ripple counter (each Q_N clocks the next bit), 5 fF on each Q, each supply its
 own source; a clear, 296 rising edges at 5 ns (one full wrap, 255 to 0, and 40 more; design
 review, finding T4), then the clock held high for 1 us and low for 1 us. Rows count_edges and
-count_hold: exactly 40 at every corner. The peaks and the charge feed the noise proof (plan step
-6) and have no rows yet. Two transients in one deck:
+count_hold: exactly 40 at every corner. Beside it, in the same deck and on the same clock, the
+kit's counter (section "The kit's counter beside SERAC's" below); rows count_peak_ratio and
+count_charge_ratio judge SERAC's figures over the kit's. The peaks and the charge also feed the
+noise proof (plan step 6). Two transients in one deck, each running both counters:
 
 | run | span | maximum step | read from it |
 |---|---|---|---|
@@ -550,11 +552,122 @@ The Liberty's energy per clock cycle of one bit against the same hand calculatio
 (`make check-count`; run on the committed Liberty, 2026-12-22): 20.405 fJ against 19.380 fJ at
 typ (1.053), 16.731 fJ against 15.698 fJ at slow (1.066).
 
-The schematic study of the plan (SERAC architecture, section 12) gave 0.13 to 0.15 of the kit
-counter's charge per count. On the extracted netlist the bit draws 45.8 fC per count at tt, 0.46
-of the 99 fC that the plan quotes for the kit counter's schematic run; that run is not on
-extracted netlists, so no ratio is claimed here. The noise goals stay open (plan:goal:noise)
-until plan step 6 runs both counters under one supply model.
+### The kit's counter beside SERAC's (design review, finding U2)
+
+The deck holds a second counter of the kit's cells: eight sg13g2_dfrbpq_1, each with
+sg13g2_inv_1 from Q to D, as signoff extracts the kit's cells (the same extraction as `signoff
+extract signoff/serac.toml sg13g2_dfrbpq_1 sg13g2_inv_1`, written to build/kit/ by `make
+build/kit/sg13g2_dfrbpq_1.spice`). It runs on the same clock source as SERAC's, with the same 5 fF
+on each Q, the same reads of the counts, and the same measures of the peaks and the charge; it has
+its own supply sources, VKDD and VKSS, and its own reset source: RESET_B, active low, is the CLR
+pulse inverted, and is held high in the short run. The inverter's output clocks the next bit: it
+is !Q, and it rises exactly when its bit falls from 1 to 0, which is the carry, so with flip-flops
+that take D on a rising clock the counter counts up, as SERAC's does (each Q_N clocks the next
+bit); clocked from Q it would count down. The short run starts it from the same count 247, set
+by .ic on each bit's Q, slave node net5 and master node net6. One deck holds both counters
+because signoff's benches are decks judged one run at a time: a figure of one deck cannot be
+divided by a figure of another, and the shared clock and method then come from one file.
+
+**Its window.** In a full 10 ps run of the kit's counter alone (its circuit as in the deck, the
+stimulus up to 1478 ns; 2026-12-23, deck not kept, 449.1 s of CPU at tt and 447.4 s at ss) and
+in the full run of `make case-count-full-tt` (both counters, below), read one period at a time:
+
+| corner | peak | transitions with the largest peaks of the full run | in the short window |
+|---|---|---|---|
+| tt | kit peak_all, peak_neg (into VSS) | rising edge of a ripple of six bits or more: 63 to 64 and 191 to 192, 250.7811 uA; 127 to 128 and 255 to 0, 250.7287 uA, 2.1e-4 below (ngspice's reltol 1e-3); every other period at most 249.1874 uA | 255 to 0 |
+| tt | kit peak from VDD | 255 to 0 and every count of 31 mod 32, 233.4664 to 233.4671 uA | 255 to 0, 15 to 16 |
+| ss | kit peak_all, peak_neg | the wrap 255 to 0, 206.885 uA; 127 to 128, 201.143 uA; every other period at most 140.840 uA | 255 to 0, the largest |
+| ss | kit peak from VDD | 127 to 128, 201.143 uA; 255 to 0, 170.434 uA | not in the window |
+
+So the short window that serves SERAC's counter, 255 through the wrap to 16, serves the kit's for
+its peak_all (the row's figure) and peak_neg at tt and ss, and no second window is needed. The
+kit's peak from VDD alone is not printed: at ss its largest comes at 127 to 128, outside the
+window. (The review's figures, 250.8 uA at 320.2 ns, 1.2 ns into 63 to 64, and 233.5 uA drawn at
+1279.7 ns in the wrap, are the tt rows above.)
+
+**Figures.** `signoff sim signoff/serac.toml count --corner CORNER` on the deck as committed in
+c6dd527 (2026-12-23; tt 07:16 to 07:23 UTC, ss 07:24 to 07:31 UTC, beside other jobs, load
+average 6 to 9 on 8 cores; the tt run also printed the kit's peak from VDD, since dropped); the
+decks of `make case-count-full-tt` and `-ss` read the same figures to the last digit.
+
+| corner | counter | counts (edges, hold) | peak_all uA | charge per count fC | bench / hand (hand figure; scripts/countcharge.tcl at the corner's VDD) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | SERAC's | 40, 40 | 147.255 | 46.059 | 1.050 (43.885 fC) |
+| typ_1p20V_25C | the kit's | 40, 40 | 250.841 | 106.327 | 1.091 (97.482 fC) |
+| slow_1p08V_125C | SERAC's | 40, 40 | 110.821 | 41.730 | 1.057 (39.497 fC) |
+| slow_1p08V_125C | the kit's | 40, 40 | 208.527 | 95.454 | 1.088 (87.734 fC) |
+
+| corner | peak_ratio | charge_ratio | rows (at most 0.30 and 0.25; stretch 0.15) |
+|---|---|---|---|
+| typ_1p20V_25C | 0.5870 | 0.4332 | both missed; pending |
+| slow_1p08V_125C | 0.5314 | 0.4372 | both missed; pending |
+
+The deck prints both ratios as -1, which fails their rows, unless the kit's counter reads 40 at
+both counts of run 1 and 255 and 16 at the short window's start and after it. With the kit's
+counter in the same circuit, run 1's time points are shared, and SERAC's own charge per count
+moved from 45.804 to 46.059 fC at tt and from 41.627 to 41.730 fC at ss; its peaks did not move
+(147.255 and 110.821 uA).
+
+**One-off cases with both counters.** `make case-count-full-tt` and `make case-count-full-ss`
+(tests/cases/run_count.tcl -full, run side by side on c6dd527's deck, 2026-12-23; tt 07:26 to
+07:49 UTC, ss 07:33 to 07:56 UTC, beside other jobs): the deck, then count_full.sp, which now runs
+both counters in its one transient at 10 ps and prints the kit's peaks per period (pkall, pkpos,
+pkneg) and its charges. Case (a) checks the kit's peak_all and peak_neg as SERAC's four peaks
+(tests/cases/countfull.tcl, figures kall and kneg); case (b) the kit's two charges as SERAC's
+three. CPU: tt 1363.8 s (the deck 427.6 s, the full run 936.2 s), ss 1401.4 s (386.8 s and
+1014.6 s).
+
+| corner | peak | full run uA | its period | largest in the window, full run uA | short run uA | short / full |
+|---|---|---|---|---|---|---|
+| tt | kit peak_all, peak_neg | 250.7811 | edge 64, rising (63 to 64) | 250.7287 (255 to 0) | 250.841 | 1.00024 |
+| ss | kit peak_all, peak_neg | 206.8850 | edge 256, falling (255 to 0) | 206.8850 | 208.527 | 1.00794 |
+
+SERAC's four peaks read as in the table of the one-off cases above, to 1e-4 uA (tt short / full
+1.00000; ss 0.99938 to 0.99998). Case (a) passes at both corners, for both counters.
+
+| corner | charge per count | full run at 10 ps, fC | deck, run 1 at 100 ps, fC | full / deck |
+|---|---|---|---|---|
+| tt | charge_fc | 45.8627 | 46.0588 | 0.99574 |
+| tt | charge_neg_fc | 45.8516 | 45.9911 | 0.99697 |
+| tt | charge_c_fc | 45.8715 | 46.0636 | 0.99583 |
+| tt | kit_charge_fc | 105.1280 | 106.3270 | 0.98872 |
+| tt | kit_charge_neg_fc | 105.1540 | 106.0550 | 0.99150 |
+| ss | charge_fc | 41.6057 | 41.7302 | 0.99702 |
+| ss | charge_neg_fc | 41.6001 | 41.7782 | 0.99574 |
+| ss | charge_c_fc | 41.6037 | 41.6092 | 0.99987 |
+| ss | kit_charge_fc | 94.3466 | 95.4538 | 0.98840 |
+| ss | kit_charge_neg_fc | 94.3478 | 96.1223 | 0.98154 |
+
+Case (b) fails for the kit's counter at both corners: its charge from run 1 at 100 ps reads 1.1%
+(tt) and 1.2% (ss) above the 10 ps run, against the 1% band; SERAC's reads 0.4% and 0.3% above.
+So charge_ratio reads about 0.7% low against the 10 ps runs' ratio: 0.4332 against 0.4363 at tt,
+0.4372 against 0.4410 at ss. A listed miss, pending row plan:check:count_charge_kit; far from the
+0.25 limit on today's bit, but a bit near the limit needs the 10 ps ratio of these cases beside
+the row's. A smaller maximum step in run 1 would hold it, at a cost the CI budget lacks (below).
+
+**The kit's charge by hand.** scripts/countcharge.tcl (`tclsh scripts/countcharge.tcl kit
+build/kit/sg13g2_dfrbpq_1.spice build/kit/sg13g2_inv_1.spice LOG`, and `make check-count` on
+signoff's own run at typ) sums C x VDD over the switching nets of the kit's cells, each net's C
+from the same figures as SERAC's (Cox W L, the junction areas, the extracted netlist's capacitors
+per net), times its rises per count: clkneg and clkpos once per clock cycle of their bit; Q (with
+the inverter's A and the 5 fF), D (with the inverter's Y), db, net1, net2, net4, net5, net6 and
+the inner stack nodes net3, net7, net9 and net12 once per two; the CLK of bits 1 to 7 as the Y of
+the bit before; RESET_B and the stack nodes net8, net10 and net11 (tied to VSS through an NMOS on
+RESET_B) not at all. The extracted netlists, not the kit's CDL: the bench runs on that extraction,
+so the hand figure holds the same wiring capacitors, which the CDL lacks (it would read only the
+devices). At tt: 97.482 fC by hand, clkneg and clkpos 38.4 fC of it; the bench's 106.327 fC is
+1.091 of it (band 0.7 to 1.4), the full 10 ps run's 105.128 fC 1.078. The plan's schematic run of
+the kit's counter quoted 99 fC.
+
+**Cost.** `signoff sim ... count`: 424.5 s of CPU at typ_1p20V_25C and 426.4 s at
+slow_1p08V_125C with both counters, against 191.0 and 207.4 s with SERAC's alone: the kit's
+counter adds 233.5 and 219.0 s a corner, about 450 s to a run of .ci/run, which took about 2100
+to 2200 CPU-s before it: with it about 2550 to 2650, above the 2400 of 40 CPU-minutes. Run 1
+holds most of the cost: at typ 40808 time points, about 20000 of them in the hold (2 us at 100 ps,
+little switching), the rest in the 296 edges; the kit's cells (34 devices a bit against SERAC's
+26) about double each point's cost.
+`make case-count-full-tt` took 1362.6 s of CPU (the deck 427.6 s, the full run of both counters
+936.2 s).
 
 ## The hit latch and the read-out driver (char/arcs.tcl)
 
