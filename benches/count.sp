@@ -23,7 +23,7 @@
 * D on a rising CLK, and kd(k) rises exactly when bit k falls from 1 to 0, which is the carry into
 * bit k+1, so the counter counts up, as SERAC's does (clocked from Q it would count down). 5 fF
 * from each kq to ground. RESET_B of all eight (rstb) is one source, active low: the CLR pulse
-* inverted (high, low from 0.55 to 1.95 ns, high again). Supplies VKDD (kvdd) at {vdd} and VKSS
+* inverted (it falls from 0.5 to 0.55 ns and rises from 1.95 to 2.0 ns). Supplies VKDD (kvdd) at {vdd} and VKSS
 * (kvss) at 0 V, the kit cells' VDD and VSS.
 *
 * Stimulus: CLR rises from 0.5 to 0.55 ns and falls from 1.95 to 2.0 ns. Then 296 rising CLK

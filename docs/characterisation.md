@@ -667,7 +667,11 @@ holds most of the cost: at typ 40808 time points, about 20000 of them in the hol
 little switching), the rest in the 296 edges; the kit's cells (34 devices a bit against SERAC's
 26) about double each point's cost.
 `make case-count-full-tt` took 1362.6 s of CPU (the deck 427.6 s, the full run of both counters
-936.2 s).
+936.2 s). `signoff run signoff/serac.toml --only spec` on cd0aae3 (2026-12-23, 08:00 to 08:07
+UTC, after `make -j3 views extracted`): 395.8 s wall, 808.0 s of CPU for the hysteresis, counting
+and read-out benches at both corners; the counting bench printed the figures above to the last
+digit; count_edges and count_hold 40 at both corners; count_peak_ratio and count_charge_ratio
+open (signoff/pending), their stretch rows printed as missed; SIGNOFF PARTIAL (open: spec).
 
 ## The hit latch and the read-out driver (char/arcs.tcl)
 

@@ -17,7 +17,7 @@ whose cover is not built yet has a row in `signoff/pending`, which CI prints.
 | B2 | The noise bench ran twice per corner. | Plan step 6: benches run once, inside signoff; reports read report.json. | open: `plan:bench:noise` |
 | B3 | The clean-edge bench on the whole slice had no bound. | Plan step 7: front ends alone, N = 20 ramps of 1 us, 3 amplitudes. | open: `plan:bench:edges` |
 | B4 | The toggle-bit area goal was denser than any kit sequential cell. | serac_tcnt_1 is a static C2MOS master-slave of 26 devices. Two [[goal]] rows in signoff/serac.toml: `serac_tcnt_1.area_um2` at most 32.6592 um2 (18 sites, 0.6 of sg13g2_dfrbpq_1 + sg13g2_inv_1) and `tcnt_area_share` (the area over the pair's 54.432 um2) at most 0.5. The cell is 15 sites, 27.216 um2: `signoff run --only ...,goals` on 2026-12-22 passed both (tcnt_area_share = 0.5). The bit holds its count with the clock idle in either phase: spec row count_hold of the counting bench. | covered |
-| B5 | The disturbance goal compared an ideal VDDC/VSSC with a resistive rail. | Plan step 6: the same rail and pad impedance on every supply net of either counter. | open: `plan:goal:noise` |
+| B5 | The disturbance goal compared an ideal VDDC/VSSC with a resistive rail. | Plan step 6: the same rail and pad impedance on every supply net of either counter. | open: `plan:spec:noise_disturbance` |
 
 Figures above name their run: the loop widths come from the schematic sweep of
 tests/cases/stinv_loop.sp (two-direction DC sweep, tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V
