@@ -569,7 +569,7 @@ because signoff's benches are decks judged one run at a time: a figure of one de
 divided by a figure of another, and the shared clock and method then come from one file.
 
 **Its window.** In a full 10 ps run of the kit's counter alone (its circuit as in the deck, the
-stimulus up to 1478 ns; 2026-12-23, deck not kept, 449.1 s of CPU at tt and 447.4 s at ss) and
+stimulus up to 1478 ns; 2026-12-23, deck not kept, 448.6 s of CPU at tt and 447.4 s at ss) and
 in the full run of `make case-count-full-tt` (both counters, below), read one period at a time:
 
 | corner | peak | transitions with the largest peaks of the full run | in the short window |
