@@ -66,98 +66,86 @@ echo "peak_neg_ua = $&peak_neg"
 echo "t_pos = $&tpos"
 echo "peak_pos_ua = $&peak_pos"
 * the counts at the window's start and 10 ns after its end, as the bench reads them
-foreach at 42.75n 137.75n
-  let count = 0
-  let weight = 1
-  foreach k 0 1 2 3 4 5 6 7
-    meas tran lv$k find v(q$k) at=$at
-    let level = lv$k
-    if level gt 0.9 * vsup
-      let count = count + weight
-    end
-    let weight = 2 * weight
-  end
-  echo "count at $at = $&count"
+foreach k 0 1 2 3 4 5 6 7
+  meas tran la$k find v(q$k) at=42.75n
+  meas tran lb$k find v(q$k) at=137.75n
 end
-let cs = 255
-echo "short_start = $&cs"
-let ce = 16
-echo "short_end_expected = $&ce"
-foreach tp $&tneg $&tpos
-  echo "at $tp"
-  foreach k 0 1 2 3 4 5 6 7
+foreach tv tneg tpos
+  let tcur = $tv
+  echo "at $&tcur"
+  foreach p v.x0. v.x1. v.x2. v.x3. v.x4. v.x5. v.x6. v.x7.
     let sn = 0
     let sp = 0
-    foreach d vmnc3 vmn13 vmn33 vmn43 vmn53 vmn73 vmn93 vmn103 vmn123
-      meas tran cur find i(v.x$k.$d) at=$tp
+    foreach d @NDEV@
+      let y = i($p$d) * (time eq tcur)
+      let cur = vecmax(y) + vecmin(y)
       let sn = sn + cur
-      if k lt 2
-        let u = 1e6 * cur
-        echo "d$k_$d = $&u"
-      end
+      let u = 1e6 * cur
+      echo "$p$d = $&u"
     end
-    foreach d vmpc3 vmp13 vmp33 vmp53 vmp73 vmp93 vmp103
-      meas tran cur find i(v.x$k.$d) at=$tp
+    foreach d @PDEV@
+      let y = i($p$d) * (time eq tcur)
+      let cur = vecmax(y) + vecmin(y)
       let sp = sp + cur
-      if k lt 2
-        let u = 1e6 * cur
-        echo "d$k_$d = $&u"
-      end
+      let u = 1e6 * cur
+      echo "$p$d = $&u"
     end
     let sn = 1e6 * sn
     let sp = 1e6 * sp
-    echo "n$k_ua = $&sn"
-    echo "p$k_ua = $&sp"
+    echo "$p nmos sum = $&sn"
+    echo "$p pmos sum = $&sp"
   end
-  foreach k 0 1
-    foreach n ckb m mb q q_n n1 n5 n7 n10 p1 p5 p7 p11
-      meas tran lvl find v(x$k.$n) at=$tp
-      echo "v$k_$n = $&lvl"
+  foreach p x0. x1. x2.
+    foreach n ckb m mb n1 n5 n7 n10 p1 p5 p7 p11
+      let y = v($p$n) * (time eq tcur)
+      let lvl = vecmax(y) + vecmin(y)
+      echo "$p$n = $&lvl"
     end
   end
-  meas tran lvl find v(c0) at=$tp
-  echo "v0_clk = $&lvl"
-  meas tran lvl find v(c1) at=$tp
-  echo "v1_clk = $&lvl"
-  meas tran lvl find v(c2) at=$tp
-  echo "v2_clk = $&lvl"
+  foreach n c0 c1 c2 c3 q0 q1 q2
+    let y = v($n) * (time eq tcur)
+    let lvl = vecmax(y) + vecmin(y)
+    echo "$n = $&lvl"
+  end
 end
-* Local clock against CLK, bits 0 and 1, at the rising edge 11 (1 to 2, 54 ns) and the falling
-* edge after it: crossing times of 50 % and of the levels 0.35 V and VDD - 0.35 V.
+* Local clock against CLK, bits 0 and 1, at the rising edge of the peak (bit 0: c0 at 54 ns
+* for 1 to 2; the search starts at 53.9 ns) and the falling edge after it: crossing times of
+* 50 % and of the levels 0.35 V and VDD - 0.35 V.
 let lo = 0.35
 let hi = vsup - 0.35
 let mid = vsup / 2
-foreach k 0 1
-  if k eq 0
-    let from = 53.9n
-  else
-    let from = 53.9n
-  end
-  meas tran clk_r_mid when v(c$k)=mid rise=1 from=53.9n
-  meas tran clk_r_lo when v(c$k)=lo rise=1 from=53.9n
-  meas tran clk_r_hi when v(c$k)=hi rise=1 from=53.9n
-  meas tran ckb_f_mid when v(x$k.ckb)=mid fall=1 from=53.9n
-  meas tran ckb_f_lo when v(x$k.ckb)=lo fall=1 from=53.9n
-  meas tran ckb_f_hi when v(x$k.ckb)=hi fall=1 from=53.9n
-  meas tran clk_f_mid when v(c$k)=mid fall=1 from=55n
-  meas tran clk_f_lo when v(c$k)=lo fall=1 from=55n
-  meas tran clk_f_hi when v(c$k)=hi fall=1 from=55n
-  meas tran ckb_r_mid when v(x$k.ckb)=mid rise=1 from=55n
-  meas tran ckb_r_lo when v(x$k.ckb)=lo rise=1 from=55n
-  meas tran ckb_r_hi when v(x$k.ckb)=hi rise=1 from=55n
-  let delay_r = 1e12 * (ckb_f_mid - clk_r_mid)
-  let delay_f = 1e12 * (ckb_r_mid - clk_f_mid)
-  let nov_r = 1e12 * (ckb_f_lo - clk_r_lo)
-  let pov_r = 1e12 * (clk_r_hi - ckb_f_hi)
-  let nov_f = 1e12 * (clk_f_lo - ckb_r_lo)
-  let pov_f = 1e12 * (ckb_r_hi - clk_f_hi)
-  echo "bit$k_clk_rise_t = $&clk_r_mid"
-  echo "bit$k_ckb_delay_rise_ps = $&delay_r"
-  echo "bit$k_ckb_delay_fall_ps = $&delay_f"
-  echo "bit$k_n_overlap_rise_ps = $&nov_r"
-  echo "bit$k_p_overlap_rise_ps = $&pov_r"
-  echo "bit$k_n_overlap_fall_ps = $&nov_f"
-  echo "bit$k_p_overlap_fall_ps = $&pov_f"
+set kk = 0
+foreach p x0.ckb x1.ckb
+  meas tran clk_r_mid$kk when v(c$kk)=mid rise=1 from=53.9n
+  meas tran clk_r_lo$kk when v(c$kk)=lo rise=1 from=53.9n
+  meas tran clk_r_hi$kk when v(c$kk)=hi rise=1 from=53.9n
+  meas tran ckb_f_mid$kk when v($p)=mid fall=1 from=53.9n
+  meas tran ckb_f_lo$kk when v($p)=lo fall=1 from=53.9n
+  meas tran ckb_f_hi$kk when v($p)=hi fall=1 from=53.9n
+  meas tran clk_f_mid$kk when v(c$kk)=mid fall=1 from=55n
+  meas tran clk_f_lo$kk when v(c$kk)=lo fall=1 from=55n
+  meas tran clk_f_hi$kk when v(c$kk)=hi fall=1 from=55n
+  meas tran ckb_r_mid$kk when v($p)=mid rise=1 from=55n
+  meas tran ckb_r_lo$kk when v($p)=lo rise=1 from=55n
+  meas tran ckb_r_hi$kk when v($p)=hi rise=1 from=55n
+  let delay_r = 1e12 * (ckb_f_mid$kk - clk_r_mid$kk)
+  let delay_f = 1e12 * (ckb_r_mid$kk - clk_f_mid$kk)
+  let nov_r = 1e12 * (ckb_f_lo$kk - clk_r_lo$kk)
+  let pov_r = 1e12 * (clk_r_hi$kk - ckb_f_hi$kk)
+  let nov_f = 1e12 * (clk_f_lo$kk - ckb_r_lo$kk)
+  let pov_f = 1e12 * (ckb_r_hi$kk - clk_f_hi$kk)
+  let t_r = clk_r_mid$kk
+  let t_f = clk_f_mid$kk
+  echo "bit $kk clk rise t = $&t_r"
+  echo "bit $kk clk fall t = $&t_f"
+  echo "bit $kk ckb delay after rising CLK ps = $&delay_r"
+  echo "bit $kk ckb delay after falling CLK ps = $&delay_f"
+  echo "bit $kk rising CLK: CLK above 0.35 V to ckb below 0.35 V ps = $&nov_r"
+  echo "bit $kk rising CLK: ckb below VDD-0.35 V to CLK above VDD-0.35 V ps = $&pov_r"
+  echo "bit $kk falling CLK: ckb above 0.35 V to CLK below 0.35 V ps = $&nov_f"
+  echo "bit $kk falling CLK: CLK below VDD-0.35 V to ckb above VDD-0.35 V ps = $&pov_f"
+  let kk = 1
+  set kk = "$&kk"
 end
 .endc
 .end

@@ -21,7 +21,7 @@ set names(serac) {count_edges count_hold peak_all_ua peak_c_ua peak_pos_ua peak_
     charge_neg_fc charge_c_fc short_start short_end}
 set names(kit) {count_edges kit_charge_fc kit_charge_neg_fc a_start a_end a_peak_all_ua
     a_peak_pos_ua a_peak_neg_ua b_start b_end b_peak_all_ua b_peak_pos_ua b_peak_neg_ua}
-set names(anatomy) {t_peak peak_neg_ua short_start short_end}
+set names(anatomy) {t_peak peak_neg_ua t_pos peak_pos_ua}
 
 proc children_cpu {} {
     set f [open /proc/self/stat]
@@ -39,21 +39,28 @@ proc cdl_copy {cdl out {probe 0}} {
     if {!$probe} {
         return $out
     }
-    set f [open $out]
+    return [cdl_probe $out $out]
+}
+
+# The probes of cdl_copy on the netlist IN (CDL calls XM..., or extracted X0...), written to OUT;
+# the names of the 0 V sources go to ::probes(VSSC) and ::probes(VDDC).
+proc cdl_probe {in out} {
+    set f [open $in]
     set lines [split [read $f] \n]
     close $f
     set result {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase xm* [lindex $words 0]]} {
+        if {[regexp -nocase {^x(m\S*|[0-9]+)$} [lindex $words 0]] && [llength $words] > 5} {
             set dev [string range [lindex $words 0] 1 end]
             set extra {}
             foreach i {1 3} {
                 set net [lindex $words $i]
-                if {[string toupper $net] in {VDDC VSSC}} {
+                if {[regexp -nocase {^(VDDC|VSSC)(__|$)} $net -> rail]} {
                     set tap "${net}_$dev"
                     lset words $i $tap
                     lappend extra "V$dev$i $tap $net 0"
+                    lappend ::probes([string toupper $rail]) [string tolower "v$dev$i"]
                 }
             }
             lappend result [join $words " "] {*}$extra
@@ -158,6 +165,33 @@ proc scale_ckb {extracted out factor} {
     return $n
 }
 
+# The clock inverter of an extracted netlist PATH (the two devices with the gate on CLK and a
+# diffusion on ckb) at the length L (um), in place.
+proc set_ckinv_l {path l} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set n 0
+    set result {}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x[0-9]+$} [lindex $w 0]] && [regexp {^CLK(__|$)} [lindex $w 2]] &&
+            ([regexp {^ckb(__|$)} [lindex $w 1]] || [regexp {^ckb(__|$)} [lindex $w 3]])} {
+            if {![regsub {(^|\s)l=0\.13u(\s|$)} $line "\\1l=${l}u\\2" line]} {
+                error "run: $path: the clock inverter's device has no l=0.13u: $line"
+            }
+            incr n
+        }
+        lappend result $line
+    }
+    if {$n != 2} {
+        error "run: $path: found $n devices of the clock inverter, not 2"
+    }
+    set f [open $path w]
+    puts $f [join $result \n]
+    close $f
+}
+
 lassign $argv mode netlist corner
 if {[llength $argv] != 3 || $mode ni {serac kit anatomy} || ![dict exists $corners $corner]} {
     puts stderr "usage: tclsh study/run.tcl serac|kit|anatomy NETLIST tt|ss|ff"
@@ -207,11 +241,20 @@ if {[catch {
         set probe [expr {$mode eq "anatomy"}]
         if {$netlist eq "extracted"} {
             if {$probe} {
-                error "run: the anatomy run probes a CDL netlist"
+                cdl_probe [file join $root build extracted serac_tcnt_1.spice] $out
+            } else {
+                file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
             }
+        } elseif {[regexp {^extracted(?:_ckb([0-9]+))?(?:_l([0-9]+))?$} $netlist -> pct lnm]} {
+            # extracted_ckbNN: ckb's extracted capacitors at NN %; _lNNN: the clock inverter's L at
+            # NNN/100 um (0.13 um in the layout); either or both.
             file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
-        } elseif {[regexp {^extracted_ckb([0-9]+)$} $netlist -> pct]} {
-            scale_ckb [file join $root build extracted serac_tcnt_1.spice] $out [expr {$pct / 100.0}]
+            if {$pct ne ""} {
+                scale_ckb $out $out [expr {$pct / 100.0}]
+            }
+            if {$lnm ne ""} {
+                set_ckinv_l $out [expr {$lnm / 100.0}]
+            }
         } elseif {$netlist eq "cdl"} {
             cdl_copy [file join $root cells serac_tcnt_1 serac_tcnt_1.cdl] $out $probe
         } else {
@@ -227,7 +270,8 @@ if {[catch {
                 DECK $bench]
         } else {
             set template [file join $root study anatomy.sp]
-            set map [dict create NETLIST serac_tcnt_1.spice SECTION $section VDD $vdd TEMP $temp]
+            set map [dict create NETLIST serac_tcnt_1.spice SECTION $section VDD $vdd TEMP $temp \
+                NDEV [lsort -dictionary $::probes(VSSC)] PDEV [lsort -dictionary $::probes(VDDC)]]
         }
     }
     if {$mode ne "kit"} {
