@@ -81,31 +81,31 @@ foreach tv tneg tpos
       let cur = vecmax(y) + vecmin(y)
       let sn = sn + cur
       let u = 1e6 * cur
-      echo "$p$d = $&u"
+      echo "$p$d at $tv = $&u"
     end
     foreach d @PDEV@
       let y = i($p$d) * (time eq tcur)
       let cur = vecmax(y) + vecmin(y)
       let sp = sp + cur
       let u = 1e6 * cur
-      echo "$p$d = $&u"
+      echo "$p$d at $tv = $&u"
     end
     let sn = 1e6 * sn
     let sp = 1e6 * sp
-    echo "$p nmos sum = $&sn"
-    echo "$p pmos sum = $&sp"
+    echo "$p nmos sum at $tv = $&sn"
+    echo "$p pmos sum at $tv = $&sp"
   end
   foreach p x0. x1. x2.
     foreach n ckb m mb n1 n5 n7 n10 p1 p5 p7 p11
       let y = v($p$n) * (time eq tcur)
       let lvl = vecmax(y) + vecmin(y)
-      echo "$p$n = $&lvl"
+      echo "$p$n at $tv = $&lvl"
     end
   end
   foreach n c0 c1 c2 c3 q0 q1 q2
     let y = v($n) * (time eq tcur)
     let lvl = vecmax(y) + vecmin(y)
-    echo "$n = $&lvl"
+    echo "$n at $tv = $&lvl"
   end
 end
 * Local clock against CLK, bits 0 and 1, at the rising edge of the peak (bit 0: c0 at 54 ns

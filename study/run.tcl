@@ -192,99 +192,101 @@ proc set_ckinv_l {path l} {
     close $f
 }
 
-lassign $argv mode netlist corner
-if {[llength $argv] != 3 || $mode ni {serac kit anatomy} || ![dict exists $corners $corner]} {
-    puts stderr "usage: tclsh study/run.tcl serac|kit|anatomy NETLIST tt|ss|ff"
-    exit 1
-}
-lassign [dict get $corners $corner] section vdd temp
-set rundir [file join $root build study $mode $netlist $corner]
-file delete -force $rundir
-file mkdir $rundir
-set cpu0 [children_cpu]
-if {[catch {
-    if {$mode eq "kit"} {
-        set net [file join $rundir kitcells.spice]
-        if {$netlist eq "cdl"} {
-            set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
-            kit_cdl $src [file join $rundir kitcells.cdl]
-            cdl_copy [file join $rundir kitcells.cdl] $net
-        } elseif {$netlist eq "extracted"} {
-            set f [open $net w]
-            foreach c {sg13g2_dfrbpq_1 sg13g2_inv_1} {
-                set p [file join $root build study extracted $c.spice]
-                if {![file readable $p]} {
-                    error "run: no extracted netlist $p"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv mode netlist corner
+    if {[llength $argv] != 3 || $mode ni {serac kit anatomy} || ![dict exists $corners $corner]} {
+        puts stderr "usage: tclsh study/run.tcl serac|kit|anatomy NETLIST tt|ss|ff"
+        exit 1
+    }
+    lassign [dict get $corners $corner] section vdd temp
+    set rundir [file join $root build study $mode $netlist $corner]
+    file delete -force $rundir
+    file mkdir $rundir
+    set cpu0 [children_cpu]
+    if {[catch {
+        if {$mode eq "kit"} {
+            set net [file join $rundir kitcells.spice]
+            if {$netlist eq "cdl"} {
+                set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
+                kit_cdl $src [file join $rundir kitcells.cdl]
+                cdl_copy [file join $rundir kitcells.cdl] $net
+            } elseif {$netlist eq "extracted"} {
+                set f [open $net w]
+                foreach c {sg13g2_dfrbpq_1 sg13g2_inv_1} {
+                    set p [file join $root build study extracted $c.spice]
+                    if {![file readable $p]} {
+                        error "run: no extracted netlist $p"
+                    }
+                    set g [open $p]
+                    puts $f [read $g]
+                    close $g
                 }
-                set g [open $p]
-                puts $f [read $g]
-                close $g
-            }
-            close $f
-        } else {
-            error "run: the kit's netlist is cdl or extracted, not '$netlist'"
-        }
-        # Run a: from 247 (run 1 and the window 255 to 16); run b: from 55 (the window 63 to 80).
-        set measures {}
-        foreach {p start long} {a 247 1 b 55 0} {
-            set map [dict create NETLIST [file tail $net] SECTION $section VDD $vdd TEMP $temp \
-                START $start LONG $long P $p IC [kit_ic $start]]
-            set deck [spice::fill [file join $root study kitcount.sp] $map [file join $rundir kitcount_$p.sp]]
-            set want [lsearch -all -inline -glob $names(kit) ${p}_*]
-            if {$long} {
-                lappend want count_edges kit_charge_fc kit_charge_neg_fc
-            }
-            set measures [dict merge $measures [spice::run $deck $rundir $want]]
-        }
-    } else {
-        set out [file join $rundir serac_tcnt_1.spice]
-        set probe [expr {$mode eq "anatomy"}]
-        if {$netlist eq "extracted"} {
-            if {$probe} {
-                cdl_probe [file join $root build extracted serac_tcnt_1.spice] $out
+                close $f
             } else {
+                error "run: the kit's netlist is cdl or extracted, not '$netlist'"
+            }
+            # Run a: from 247 (run 1 and the window 255 to 16); run b: from 55 (the window 63 to 80).
+            set measures {}
+            foreach {p start long} {a 247 1 b 55 0} {
+                set map [dict create NETLIST [file tail $net] SECTION $section VDD $vdd TEMP $temp \
+                    START $start LONG $long P $p IC [kit_ic $start]]
+                set deck [spice::fill [file join $root study kitcount.sp] $map [file join $rundir kitcount_$p.sp]]
+                set want [lsearch -all -inline -glob $names(kit) ${p}_*]
+                if {$long} {
+                    lappend want count_edges kit_charge_fc kit_charge_neg_fc
+                }
+                set measures [dict merge $measures [spice::run $deck $rundir $want]]
+            }
+        } else {
+            set out [file join $rundir serac_tcnt_1.spice]
+            set probe [expr {$mode eq "anatomy"}]
+            if {$netlist eq "extracted"} {
+                if {$probe} {
+                    cdl_probe [file join $root build extracted serac_tcnt_1.spice] $out
+                } else {
+                    file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
+                }
+            } elseif {[regexp {^extracted(?:_ckb([0-9]+))?(?:_l([0-9]+))?$} $netlist -> pct lnm]} {
+                # extracted_ckbNN: ckb's extracted capacitors at NN %; _lNNN: the clock inverter's L at
+                # NNN/100 um (0.13 um in the layout); either or both.
                 file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
+                if {$pct ne ""} {
+                    scale_ckb $out $out [expr {$pct / 100.0}]
+                }
+                if {$lnm ne ""} {
+                    set_ckinv_l $out [expr {$lnm / 100.0}]
+                }
+            } elseif {$netlist eq "cdl"} {
+                cdl_copy [file join $root cells serac_tcnt_1 serac_tcnt_1.cdl] $out $probe
+            } else {
+                cdl_copy [file join $root study levers $netlist.cdl] $out $probe
             }
-        } elseif {[regexp {^extracted(?:_ckb([0-9]+))?(?:_l([0-9]+))?$} $netlist -> pct lnm]} {
-            # extracted_ckbNN: ckb's extracted capacitors at NN %; _lNNN: the clock inverter's L at
-            # NNN/100 um (0.13 um in the layout); either or both.
-            file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
-            if {$pct ne ""} {
-                scale_ckb $out $out [expr {$pct / 100.0}]
+            if {$mode eq "serac"} {
+                set template [file join $root study serac_case.sp]
+                set bench [file join $root benches count.sp]
+                if {$netlist eq "nockb"} {
+                    set bench [nockb_deck $bench [file join $rundir count_nockb.sp]]
+                }
+                set map [dict create NETLIST serac_tcnt_1.spice SECTION $section VDD $vdd TEMP $temp \
+                    DECK $bench]
+            } else {
+                set template [file join $root study anatomy.sp]
+                set map [dict create NETLIST serac_tcnt_1.spice SECTION $section VDD $vdd TEMP $temp \
+                    NDEV [lsort -dictionary $::probes(VSSC)] PDEV [lsort -dictionary $::probes(VDDC)]]
             }
-            if {$lnm ne ""} {
-                set_ckinv_l $out [expr {$lnm / 100.0}]
-            }
-        } elseif {$netlist eq "cdl"} {
-            cdl_copy [file join $root cells serac_tcnt_1 serac_tcnt_1.cdl] $out $probe
-        } else {
-            cdl_copy [file join $root study levers $netlist.cdl] $out $probe
         }
-        if {$mode eq "serac"} {
-            set template [file join $root study serac_case.sp]
-            set bench [file join $root benches count.sp]
-            if {$netlist eq "nockb"} {
-                set bench [nockb_deck $bench [file join $rundir count_nockb.sp]]
-            }
-            set map [dict create NETLIST serac_tcnt_1.spice SECTION $section VDD $vdd TEMP $temp \
-                DECK $bench]
-        } else {
-            set template [file join $root study anatomy.sp]
-            set map [dict create NETLIST serac_tcnt_1.spice SECTION $section VDD $vdd TEMP $temp \
-                NDEV [lsort -dictionary $::probes(VSSC)] PDEV [lsort -dictionary $::probes(VDDC)]]
+        if {$mode ne "kit"} {
+            set deck [spice::fill $template $map [file join $rundir [file tail $template]]]
+            set measures [spice::run $deck $rundir $names($mode)]
         }
+    } message]} {
+        puts "run: $mode $netlist $corner FAILED: $message"
+        exit 1
     }
-    if {$mode ne "kit"} {
-        set deck [spice::fill $template $map [file join $rundir [file tail $template]]]
-        set measures [spice::run $deck $rundir $names($mode)]
+    set cpu [expr {[children_cpu] - $cpu0}]
+    puts "run: $mode $netlist $corner, [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1], [lindex [split [exec cat /proc/loadavg]] 0] load"
+    foreach name $names($mode) {
+        puts "$name = [spice::value $measures $name]"
     }
-} message]} {
-    puts "run: $mode $netlist $corner FAILED: $message"
-    exit 1
+    puts [format "cpu_s = %.1f" $cpu]
 }
-set cpu [expr {[children_cpu] - $cpu0}]
-puts "run: $mode $netlist $corner, [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1], [lindex [split [exec cat /proc/loadavg]] 0] load"
-foreach name $names($mode) {
-    puts "$name = [spice::value $measures $name]"
-}
-puts [format "cpu_s = %.1f" $cpu]
