@@ -192,6 +192,41 @@ proc set_ckinv_l {path l} {
     close $f
 }
 
+# The NMOS of the slave input stack of an extracted netlist PATH (MN7 and MN8: the two devices
+# on the net n7) at the length L (um), in place.
+proc set_slave_l {path l} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set n 0
+    set result {}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x[0-9]+$} [lindex $w 0]] && [lindex $w 5] eq "sg13_lv_nmos" &&
+            ([lindex $w 1] eq "n7" || [lindex $w 3] eq "n7")} {
+            if {![regsub {(^|\s)l=0\.13u(\s|$)} $line "\\1l=${l}u\\2" line]} {
+                error "run: $path: a device of the slave input stack has no l=0.13u: $line"
+            }
+            incr n
+        }
+        lappend result $line
+    }
+    if {$n != 2} {
+        error "run: $path: found $n NMOS on n7, not 2"
+    }
+    set f [open $path w]
+    puts $f [join $result \n]
+    close $f
+}
+
+# DIGITS / 100 as a number, read as a decimal integer: "050" is 0.5 (expr alone reads 050 as octal).
+proc hundredths {digits} {
+    if {![regexp {^[0-9]+$} $digits]} {
+        error "run: '$digits' is not a number of hundredths"
+    }
+    return [expr {[scan $digits %d] / 100.0}]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv mode netlist corner
     if {[llength $argv] != 3 || $mode ni {serac kit anatomy} || ![dict exists $corners $corner]} {
@@ -246,15 +281,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 } else {
                     file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
                 }
-            } elseif {[regexp {^extracted(?:_ckb([0-9]+))?(?:_l([0-9]+))?$} $netlist -> pct lnm]} {
+            } elseif {[regexp {^extracted(?:_ckb([0-9]+))?(?:_l([0-9]+))?(?:_s([0-9]+))?$} $netlist -> pct lnm snm]} {
                 # extracted_ckbNN: ckb's extracted capacitors at NN %; _lNNN: the clock inverter's L at
-                # NNN/100 um (0.13 um in the layout); either or both.
+                # NNN/100 um (0.13 um in the layout); _sNNN: the slave input stack's NMOS MN7 and
+                # MN8 at NNN/100 um; any of them, in this order.
                 file copy -force [file join $root build extracted serac_tcnt_1.spice] $out
                 if {$pct ne ""} {
-                    scale_ckb $out $out [expr {$pct / 100.0}]
+                    scale_ckb $out $out [hundredths $pct]
                 }
                 if {$lnm ne ""} {
-                    set_ckinv_l $out [expr {$lnm / 100.0}]
+                    set_ckinv_l $out [hundredths $lnm]
+                }
+                if {$snm ne ""} {
+                    set_slave_l $out [hundredths $snm]
                 }
             } elseif {$netlist eq "cdl"} {
                 cdl_copy [file join $root cells serac_tcnt_1 serac_tcnt_1.cdl] $out $probe

@@ -81,6 +81,24 @@ test nockb-seven {a deck with seven bits fails} -body {
     nockb_deck [write [file join $tmp seven.sp] $t] [file join $tmp seven2.sp]
 } -returnCodes error -match glob -result {*found 7 of the 8 instance lines*}
 
+# hundredths: the lever names' digits are decimal ("050" was once read as octal, 0.40).
+test hundredths-050 {050 is 0.5, 026 is 0.26, 25 is 0.25} -body {
+    list [hundredths 050] [hundredths 026] [hundredths 25] [hundredths 0]
+} -result {0.5 0.26 0.25 0.0}
+test hundredths-garbled {a name part that is not digits fails} -body {
+    hundredths 0x5
+} -returnCodes error -match glob -result {*not a number of hundredths}
+
+# set_slave_l: the two NMOS on n7, or it fails.
+test slave_l-1 {MN7 and MN8 only} -body {
+    set p [write [file join $tmp sl.spice] "X12 n7 CLK Q VSS sg13_lv_nmos w=0.15u l=0.13u\nX25 VSSC m n7 VSS sg13_lv_nmos w=0.15u l=0.13u\nX7 VDDC m p7 VDD sg13_lv_pmos w=0.15u l=0.13u\n"]
+    set_slave_l $p 0.26
+    slurp $p
+} -result "X12 n7 CLK Q VSS sg13_lv_nmos w=0.15u l=0.26u\nX25 VSSC m n7 VSS sg13_lv_nmos w=0.15u l=0.26u\nX7 VDDC m p7 VDD sg13_lv_pmos w=0.15u l=0.13u\n\n"
+test slave_l-three {three NMOS on n7 fail} -body {
+    set_slave_l [write [file join $tmp sl3.spice] "X1 n7 a b VSS sg13_lv_nmos w=0.15u l=0.13u\nX2 n7 c d VSS sg13_lv_nmos w=0.15u l=0.13u\nX3 e f n7 VSS sg13_lv_nmos w=0.15u l=0.13u\n"] 0.26
+} -returnCodes error -match glob -result {*found 3 NMOS on n7, not 2}
+
 # nodecharge::table: the figures of docs/characterisation.md (ckb 13.6 of 43.9 fC by hand), the
 # CDL's total, and the failures of countcharge on a missing or garbled netlist.
 test nodecharge-1 {ckb and the totals, CDL against extracted} -constraints extracted -body {

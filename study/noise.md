@@ -69,3 +69,124 @@ Checks at one point (SERAC architecture, section 11):
 
 The peak ratio is already 0.40 on the CDL, with no wiring at all; the charge ratio is 0.20 on
 the CDL and 0.43 extracted. The wiring doubles the charge; the peak is mostly in the devices.
+
+## Anatomy of SERAC's peak, tt
+
+Runs: anatomy cdl tt (07:21, load 9.44, 30.5 s of CPU) and anatomy extracted tt (07:22, load
+10.26, 43.2 s of CPU), 2026-12-23. The short run of the bench, from the count 247; t_peak is the
+time of the largest current returned into VSS + VSSC in the window, t_pos that of the largest
+drawn from VDD + VDDC. Both runs read the bench's peaks again: 96.1209 uA (CDL) and 147.255 uA
+(extracted) at t_peak; 54.951 and 90.6924 uA at t_pos.
+
+| netlist | t_peak | edge | transition | t_pos | edge |
+|---|---|---|---|---|---|
+| CDL | 64.05 ns | rising edge 13, 50 ps after its start | 3 to 4 (bits 0 and 1 fall, bit 2 rises) | 51.55 ns | falling edge after 0 to 1 |
+| extracted | 54.05 ns | rising edge 11, 50 ps after its start | 1 to 2 (bit 0 falls, bit 1 rises) | 126.55 ns | falling edge after 15 to 16 |
+
+Both peaks fall at the top of the input's 50 ps ramp: they are bit 0's answer to the edge.
+
+Device currents at t_peak, uA, positive from the device's source into VSSC, negative from VDDC
+into the device (each source on VDDC or VSSC through its own 0 V source; in the extracted netlist
+the devices are X0..X25, named here by the CDL device they extract: X2 MNC, X25 MN7, X22 MN9, X9
+MN3, X17 MN1, X16 MN5, X1 MN10, X13 MN4, X3 MN12, X10 MPC, X0 MP1, X11 MP10, X24 MP5, X20 MP3,
+X7 MP7, X4 MP9):
+
+| device | part | bit 0, CDL | bit 0, extracted | bit 1, CDL | bit 1, extracted |
+|---|---|---|---|---|---|
+| MNC | local clock inverter, NMOS: discharges ckb | 66.251 | 83.151 | -0.026 | -0.027 |
+| MN7 | slave input stack MN7-MN8 (gates m, CLK): discharges Q | 43.237 | 47.901 | -0.040 | -0.003 |
+| MN9 | output inverter Q -> Q_N, NMOS | -5.034 | 1.630 | -0.009 | -0.002 |
+| MN3 | master NOR2, NMOS on m | -1.157 | 0.557 | -0.013 | -0.003 |
+| MN1, MN5, MN10, MN4, MN12 | the stacks of the other phase (gates Q_N, mb, Q_N), CLR | within ±0.04 | within ±0.04 | within ±0.06 | within ±0.06 |
+| MPC | local clock inverter, PMOS | 1.829 | 1.352 | -0.150 | -0.040 |
+| MP1, MP10 | master input and slave feedback stacks, PMOS | 1.559, 1.583 | 1.158, 1.127 | -0.115, -0.041 | -0.001, -0.001 |
+| MP5, MP3, MP7, MP9 | | -5.678, -0.508, -0.509, -0.611 | -0.723, -0.198, -0.198, -0.280 | within ±0.01 | within ±0.01 |
+| sum of the NMOS sources | | 103.228 | 133.146 | -0.085 | -0.120 |
+| sum of the PMOS sources | | -2.335 | 2.239 | -0.304 | -0.061 |
+
+Bits 2 to 7 carry less than 0.02 uA each at t_peak. Of the 147.255 uA returned at t_peak on the
+extracted netlist, bit 0's clock inverter carries 83.2 uA (56%) and its slave input stack 47.9 uA
+(33%); about 14 uA flows through no probed source (into VSS through the substrate ties, and the
+displacement current of the extracted capacitors to VSS and VSSC). On the CDL the NMOS sources
+carry 103.2 uA and 7.1 uA flows back out of VSS (body terminals). The probe at a source also
+carries the displacement current of that device's gate-source capacitance; the input's 24 V/ns
+ramp drives the gates of MNC, MPC, MP2, MN6, MN8 and MP12 directly.
+
+Nodes at t_peak, V (bit 0; bit 1 had not started: its CLK, bit 0's Q_N, at 0.012 V on the CDL,
+0.009 V extracted):
+
+| netlist | CLK (c0) | ckb | Q (q0) | m | n7 | n1 | n10 |
+|---|---|---|---|---|---|---|---|
+| CDL | 1.200 | 0.370 | 1.106 | 1.157 | 0.193 | 0.564 | 0.565 |
+| extracted | 1.200 | 1.145 | 1.185 | 1.236 | 0.184 | 0.814 | 0.816 |
+
+Switching at that instant: ckb (falling; on the extracted netlist it has barely started), Q
+(starting to fall through MN7-MN8), n7 (fallen), and the stack nodes n1 and n10, pulled down
+through the ckb-gated MN2 and MN11 while ckb is still high. m stays high; it is held.
+
+At t_pos the current is the clock inverter's PMOS charging ckb after the falling edge: MPC
+-46.001 uA (CDL; with MP1 -22.715 uA, the master input stack taking the new level into m) and
+-49.324 uA (extracted; bit 0's PMOS sources -57.091 uA in all). On the extracted netlist bit 5
+adds 33.0 uA on its NMOS and -20.7 uA on its PMOS sources at that instant: the falling edge of
+bit 0's clock meets bit 5's own clock edge at the end of the ripple 15 to 16.
+
+Peak returned over peak drawn: 147.255 / 90.692 = 1.62 (extracted). The rising edge discharges
+both ckb and Q of bit 0 (on counts 1 mod 4 bit 0 falls), the falling edge charges ckb alone.
+
+### The local clock against CLK
+
+Runs as above. Crossing times on the rising edge of the peak (bit 0: edge 11 at 54 ns; bit 1:
+its CLK, bit 0's Q_N, rises about 0.2 to 0.4 ns later) and on the falling edge after it. The
+levels 0.35 V and VDD - 0.35 V stand in for the threshold of the NMOS and PMOS; they were not
+measured here. "NMOS of both phases" is the time during which CLK is above 0.35 V while ckb is
+still above 0.35 V (MN6, MN8 and MN2, MN11 all on); "PMOS of both phases" the time during which
+CLK is below VDD - 0.35 V while ckb is still below it (MP2, MP12 and MP6, MP8 all on). A
+negative figure is a gap.
+
+| bit | netlist | ckb delay after rising CLK, 50 %, ps | after falling CLK, ps | NMOS of both phases after rising CLK, ps | PMOS of both phases after rising CLK, ps | NMOS after falling CLK, ps | PMOS after falling CLK, ps |
+|---|---|---|---|---|---|---|---|
+| 0 | CDL | 20.9 | 30.3 | 35.8 | -4.9 | -13.4 | 48.7 |
+| 0 | extracted | 56.6 | 94.3 | 84.1 | -31.1 | -54.6 | 143.1 |
+| 1 | CDL | 36.1 | 44.1 | 66.7 | 1.7 | -8.1 | 79.5 |
+| 1 | extracted | 124.8 | 133.5 | 212.3 | -26.1 | -50.6 | 219.4 |
+
+So yes: the clock inverter's delay lets the clocked stages of both phases conduct at once, the
+NMOS after each rising CLK and the PMOS after each falling CLK, for 84 and 143 ps in bit 0 and
+212 and 219 ps in bit 1 at tt on the extracted netlist, 2.3 to 3.2 times as long as on the CDL:
+ckb's 5.7 fF (4.2 fF of it wiring) triple the inverter's delay. At t_peak the overlap draws no
+current of its own: the stacks of the other phase are cut by their data devices (MN1 and MN10 by
+Q_N = 0, MN5 by mb = 0), and carry less than 0.04 uA. The peak is charge, not a fight: ckb's and
+Q's, taken by bit 0 at the same instant. The overlap matters for the count (a race through both
+latches), not for the peak at tt.
+
+## Charge per count by net, CDL against extracted
+
+Run: `tclsh study/nodecharge.tcl cells/serac_tcnt_1/serac_tcnt_1.cdl
+build/extracted/serac_tcnt_1.spice` (2026-12-23, 07:09, no simulation; the hand calculation of
+scripts/countcharge.tcl: C x VDD x rises per count, summed over the eight bits, at 1.20 V; gate
+Cox W L, junction Cj x area, the CDL's areas W x z1 and the extracted netlist's ad and as; wiring
+the extracted capacitors on the net, none in the CDL). C of one bit, fF; charge per count, fC.
+
+| net | CDL C | extracted gate | extracted junction | extracted wiring | extracted C | rises per count | CDL fC | extracted fC |
+|---|---|---|---|---|---|---|---|---|
+| ckb | 1.150 | 1.058 | 0.410 | 4.221 | 5.689 | 1.992 | 2.749 | 13.599 |
+| m | 1.242 | 1.058 | 0.308 | 3.568 | 4.934 | 0.996 | 1.484 | 5.897 |
+| mb | 0.669 | 0.529 | 0.303 | 1.429 | 2.260 | 0.996 | 0.800 | 2.702 |
+| Q (+ 5 fF load) | 5.761 | 0.529 | 0.462 | 2.335 | 8.326 | 0.996 | 6.886 | 9.953 |
+| Q_N | 1.150 | 1.058 | 0.412 | 3.033 | 4.502 | 0.996 | 1.374 | 5.381 |
+| n1, n5, n7, n10 (each) | 0.097 | 0 | 0.057 to 0.076 | 0.005 | 0.062 to 0.081 | 0.996 | 0.116 | 0.074 to 0.097 |
+| p1, p5, p7, p11 (each) | 0.087 | 0 | 0.051 to 0.068 | 0.004 to 0.007 | 0.055 to 0.075 | 0.996 | 0.104 | 0.065 to 0.089 |
+| CLK (bits 1-7, from Q_N of the bit before) | 1.587 | 1.587 | 0 | 3.230 | 4.817 | 0.992 | 1.889 | 5.735 |
+| total | | | | | | | 16.060 | 43.885 |
+
+By part, extracted: gate 8.21 fC, junction 3.33 fC, wiring 26.37 fC, the bench's 5 fF loads
+5.98 fC: the wiring is 60% of the hand figure. On the CDL there is no wiring: 16.06 fC. The
+benches read 18.576 fC on the CDL (1.157 x the hand figure) and 45.804 fC extracted (1.044 x).
+ckb alone carries 13.6 fC extracted, 10.1 fC of it its wiring (4.2 fF charged 1.99 times per
+count); m, Q_N and the CLK of bits 1 to 7 (bit k-1's Q_N) carry 3.0 to 3.6 fF of wiring each.
+ckb and m run side by side on Metal2 (tracks T3 and T4 of layout/tcnt.tcl): the extracted netlist
+holds 1.56 fF between them (four capacitors of 0.391 fF), counted on both nets here.
+
+The goal of 0.25 of the kit's 106.3 fC (extracted, tt) is 26.6 fC. With no wiring at all the bench
+would read about 16.1 x 1.16 = 18.6 fC (the CDL run); with today's devices the wiring may add at
+most about 7 fC, a quarter of today's 26.4 fC by hand.
