@@ -295,6 +295,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {$snm ne ""} {
                     set_slave_l $out [hundredths $snm]
                 }
+                if {$probe} {
+                    cdl_probe $out $out
+                }
             } elseif {$netlist eq "cdl"} {
                 cdl_copy [file join $root cells serac_tcnt_1 serac_tcnt_1.cdl] $out $probe
             } else {

@@ -190,3 +190,119 @@ holds 1.56 fF between them (four capacitors of 0.391 fF), counted on both nets h
 The goal of 0.25 of the kit's 106.3 fC (extracted, tt) is 26.6 fC. With no wiring at all the bench
 would read about 16.1 x 1.16 = 18.6 fC (the CDL run); with today's devices the wiring may add at
 most about 7 fC, a quarter of today's 26.4 fC by hand.
+
+## Levers, tried on netlists
+
+Each lever runs the whole bench (benches/count.sp through study/serac_case.sp): both counts (296
+edges from a clear, 40; the hold, 40), the charge per count from run 1 (100 ps maximum step), the
+peaks from the short run (10 ps maximum step, the window 255 to 16). No lever is drawn. Levers of
+the devices run on the CDL, with the CDL's own base beside them; levers of the wiring run on the
+extracted netlist, changed as its name says, with the extracted base beside them. Ratios are over
+the kit counter on the same kind of netlist at the same corner: kit CDL 238.290 uA and 93.542 fC
+at tt, 200.441 uA and 82.735 fC at ss (kit cdl ss, 07:25, load 12.38, 173.4 s of CPU); kit
+extracted 250.893 uA and 106.327 fC at tt, 208.528 uA and 95.454 fC at ss (kit extracted ss,
+07:25, load 12.51, 181.3 s). At ss the kit's peak is the larger of windows a (208.528, the wrap)
+and b (141.299); its largest peak over a whole run at ss was not searched, so SERAC's ratio at ss
+may read high, never low.
+
+Lever files: study/levers/ckinv_l050.cdl, ckinv_l130.cdl (MNC and MPC at L = 0.50 and 1.30 um),
+order_rail.cdl (in each of the four clocked stacks the clocked device next to the rail, the data
+device next to the output; MP10 on CLR stays at the rail, MP12 on CLK moves between it and MP11),
+nockb.cdl (no local clock inverter: 24 devices and a port CKB after CLK; in the counter bit k's
+CKB is bit k-1's Q, and bit 0's comes from an inverter of the input of two minimum devices on VDDC
+and VSSC, kept in the deck, so that its current counts), slave_l026.cdl (the slave input stack's
+NMOS MN7 and MN8 at L = 0.26 um; a lever of this study, from the anatomy), and
+ckinv_l050_slave_l026.cdl (both). Extracted variants: extracted_ckbNN (every extracted capacitor
+on a piece of ckb at NN %, which stands in for shorter clock wiring), extracted_lNNN (the clock
+inverter's two devices at L = NNN/100 um, the wiring as drawn), extracted_sNNN (MN7 and MN8 at
+NNN/100 um), and their combinations.
+
+Sites: today's bit is 15 sites (7.20 um, drawn). The other figures are estimates, not drawn:
+today's width plus the added gate lengths in the floor plan of layout/tcnt.tcl (one full column
+for the clock inverter; MN7 in a full column, MN8 in a split one), rounded up to whole sites.
+
+| lever | netlist | devices | sites | tt peak_all uA (ratio) | tt charge fC (ratio) | tt counts | ss peak_all uA (ratio) | ss charge fC (ratio) | ss counts |
+|---|---|---|---|---|---|---|---|---|---|
+| today's bit | CDL | 26 | 15 | 96.121 (0.403) | 18.576 (0.199) | 40, 40 | 61.948 (0.309) | 16.329 (0.197) | 40, 40 |
+| clock inverter L 0.50 um | CDL | 26 | 16 | 90.824 (0.381) | 20.998 (0.224) | 40, 40 | 56.983 (0.284) | 18.092 (0.219) | 40, 40 |
+| clock inverter L 1.30 um | CDL | 26 | 18 | 104.100 (0.437) | 25.235 (0.270) | 40, 40 | 69.097 (0.345) | 21.735 (0.263) | 40, 40 |
+| clocked devices at the rails | CDL | 26 | 15 to 16 (new Euler paths) | 95.815 (0.402) | 19.906 (0.213) | 40, 40 | 57.547 (0.287) | 17.320 (0.209) | 40, 40 |
+| no local clock inverter (CKB from bit k-1's Q) | CDL | 24 + a pin | 14 to 15 | 94.606 (0.397) | 17.581 (0.188) | 40, 40 | 60.987 (0.304) | 15.311 (0.185) | 40, 40 |
+| slave input NMOS L 0.26 um | CDL | 26 | 16 | 83.029 (0.348) | 20.074 (0.215) | 40, 40 | 53.609 (0.267) | 16.716 (0.202) | 40, 40 |
+| clock inverter L 0.50 um + slave input NMOS L 0.26 um | CDL | 26 | 16 | 75.931 (0.319) | 21.593 (0.231) | 40, 40 | CDLCOMBO_SS | | |
+| today's bit | extracted | 26 | 15 | 147.255 (0.587) | 45.804 (0.431) | 40, 40 | 110.821 (0.531) | 41.627 (0.436) | 40, 40 |
+| ckb wiring at 50 % | extracted | 26 | 15 | 143.220 (0.571) | 38.536 (0.362) | 40, 40 | 97.701 (0.469) | 35.004 (0.367) | 40, 40 |
+| ckb wiring at 25 % | extracted | 26 | 15 | 140.130 (0.559) | 34.882 (0.328) | 40, 40 | 98.773 (0.474) | 31.613 (0.331) | 40, 40 |
+| ckb wiring at 0 (a bound, not a layout) | extracted | 26 | | 131.069 (0.522) | 31.085 (0.292) | 40, 40 | not run | | |
+| clock inverter L 0.40 um | extracted | 26 | 16 | 129.183 (0.515) | 47.701 (0.449) | 40, 40 | not run | | |
+| clock inverter L 0.50 um | extracted | 26 | 16 | 127.950 (0.510) | 48.426 (0.455) | 40, 40 | 96.395 (0.462) | 43.493 (0.456) | 40, 40 |
+| ckb wiring 25 % + clock inverter L 0.40 um | extracted | 26 | 16 | 125.492 (0.500) | 36.618 (0.344) | 40, 40 | not run | | |
+| ckb wiring 25 % + clock inverter L 0.50 um | extracted | 26 | 16 | 124.182 (0.495) | 37.141 (0.349) | 40, 40 | 86.833 (0.416) | 33.636 (0.352) | 40, 40 |
+| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.26 um | extracted | 26 | 16 | 111.325 (0.444) | 37.596 (0.354) | 40, 40 | EXTCOMBO_SS | | |
+
+"counts": count_edges and count_hold of the bench; every run above also read 255 at the short
+window's start and 16 after it. Runs (2026-12-23, `tclsh study/run.tcl serac NETLIST CORNER`,
+time at the run's end, load average, CPU seconds of ngspice):
+
+| NETLIST | tt | ss |
+|---|---|---|
+| cdl | 07:10, 7.36, 155.1 | 07:27, 9.38, 130.8 |
+| ckinv_l050 | 07:20, 9.15, 135.7 | 07:32, 5.80, 129.6 |
+| ckinv_l130 | 07:14, 4.73, 133.4 | 07:33, 5.44, 129.8 |
+| order_rail | 07:17, 5.35, 139.0 | 07:34, 5.08, 128.6 |
+| nockb | 07:17, 5.32, 127.0 | 07:35, 5.16, 120.1 |
+| slave_l026 | 07:29, 10.06, 134.8 | 07:43, 3.93, 123.2 |
+| ckinv_l050_slave_l026 | 07:41, 4.05, 128.0 | CDLCOMBO_RUN |
+| extracted | 07:10, 7.10, 193.0 | 07:28, 11.73, 180.1 |
+| extracted_ckb50 | 07:22, 9.33, 171.1 | 07:38, 5.03, 164.7 |
+| extracted_ckb25 | 07:18, 5.23, 174.7 | 07:37, 5.06, 166.2 |
+| extracted_ckb0 | 07:26, 9.43, 181.0 | |
+| extracted_l040 | 07:30, 7.62, 183.6 (run as extracted_l050 before a fix: study/run.tcl read "050" as octal, 0.40 um; the netlist is that of extracted_l040 now) | |
+| extracted_l050 | 07:36, 5.05, 169.2 | 07:40, 5.06, 168.9 |
+| extracted_ckb25_l040 | 07:31, 7.73, 181.0 (run as extracted_ckb25_l050 before the same fix) | |
+| extracted_ckb25_l050 | 07:39, 5.04, 163.7 | 07:41, 4.59, 170.3 |
+| extracted_ckb25_l050_s026 | 07:33, 5.34, 165.3 | EXTCOMBO_RUN |
+
+### What each lever gives, and why
+
+- **Clock inverter L.** A longer L slows ckb and lowers the clock inverter's current at the
+  input's edge: at L = 0.50 um the peak falls by 5.5% on the CDL and by 13% on the extracted
+  netlist (where ckb's 5.7 fF make the inverter's share larger), but the charge rises by 13% and
+  6%: the longer gates load CLK (charged by the bit before) and ckb's slow edges let the stages of
+  both phases conduct longer (bit 0's NMOS of both phases 96.5 ps, PMOS 285.5 ps at tt on the
+  extracted combination, against 84.1 and 143.1 ps today: anatomy extracted_ckb25_l050_s026 tt,
+  07:43, load 4.17, 41.7 s). At L = 1.30 um the peak rises by 8% and the charge by 36% on the
+  CDL: in its anatomy (anatomy ckinv_l130 tt, ended 07:18, 37.5 s of CPU; the run stopped on a duplicate
+  name of the deck's first form after printing its figures) ckb rises to 1.98 V, above VDD,
+  coupled through the long gate from CLK, and MNC still carries 45.6 uA at t_peak beside MN7's
+  51.1 uA. The plan's L = 1.3 um does not lower the peak under this bench.
+- **Slave input NMOS L.** The second part of the peak is Q of bit 0 discharged through MN7-MN8 at
+  the input's edge. At L = 0.26 um the peak falls by 14% (CDL), the charge rises by 8%; with the
+  clock inverter at 0.50 um, by 21% to 75.9 uA, 0.319 of the kit's CDL counter. It slows the
+  bit's clock to Q (not measured here).
+- **Shorter clock wiring.** ckb's wiring is the largest single part of the charge: at 25% of
+  today's capacitance the charge falls by 24% (34.9 fC), at 0 by 32% (31.1 fC, 0.292), but the
+  peak only by 5% and 11%. Shorter wiring alone reaches neither goal.
+- **Order of the clocked stacks.** Clocked devices at the rails change the peak by 0.3% and raise
+  the charge by 7% (CDL): the inner stack nodes then follow the output's full swing.
+- **No local clock inverter.** CKB from the bit before removes the clock inverter from bits 1 to
+  7; the peak is bit 0's and stays (the inverter for bit 0 is still there): -1.6% peak, -5.4%
+  charge (CDL). It changes the cell's pins (CKB), the slice (bit 0 needs CLK and its complement)
+  and the Liberty's clocking.
+- **Single-phase clocking** was not tried: a static single-phase master-slave bit with clear
+  needs more devices than this one, and the time of this study went to the levers above.
+
+### Ranking, by what the levers give at tt (peak first: it is the farther goal)
+
+| rank | lever | peak, extracted unless named | charge | cost |
+|---|---|---|---|---|
+| 1 | slave input NMOS longer (L 0.26 um), with the clock inverter at L 0.50 um | -24% with ckb wiring at 25% (147.3 to 111.3 uA, 0.444); -21% on the CDL (0.319) | +0.5 fC (extracted) and +0.6 fC (CDL) against the same without it | 1 site; slower clock to Q |
+| 2 | clock inverter L 0.40 to 0.50 um (not 1.3 um) | -12 to -13% (0.510 to 0.515) | +4 to +6% | 1 site |
+| 3 | shorter ckb wiring (and with it the ckb-m coupling of 1.56 fF) | -3% (50%), -5% (25%), -11% (none) | -16%, -24%, -32% (0.362, 0.328, 0.292) | a redraw of the clock's Metal2 |
+| 4 | no local clock inverter | -1.6% (CDL) | -5.4% (CDL) | new pin CKB; an inverter for bit 0 in the slice |
+| 5 | clocked devices at the rails | -0.3% (CDL) | +7% (CDL) | new Euler paths |
+
+No lever and no combination tried reaches the binding goals on the extracted netlist: the best
+peak is 0.444 at tt and the best charge 0.292 (with no ckb wiring at all). On the CDL, without
+wiring, the combination of ranks 1 and 2 reaches 0.319 of the kit's peak at tt and 0.231 of its
+charge.
