@@ -5,6 +5,26 @@ current at most 0.30 and charge per count at most 0.25 of the kit counter's, str
 architecture, section 12), and tries the levers of part 3 on netlists before any redraw. It
 changes no cell, layout, bench or sign-off row.
 
+## Findings, at tt
+
+- Side by side (the bench's stimulus, same loads): SERAC's counter draws 0.587 of the kit
+  counter's peak and 0.431 of its charge per count on extracted netlists, 0.403 and 0.199 on the
+  CDL (section "Both counters side by side").
+- The peak is bit 0's answer to the input's 50 ps edge: at the top of the ramp its clock inverter
+  discharges ckb (83.2 of 147.3 uA, extracted) while its slave input stack discharges Q (47.9 uA),
+  and the CLK net's 1.19 fF to VSS and VSSC returns the input source's own current. The other
+  bits carry nothing then. The kit counter's peak lies in its ripple, 1.2 ns into 63 to 64.
+- The local clock lags CLK by 57 ps (rising) and 94 ps (falling) in bit 0 on the extracted
+  netlist, 21 and 30 ps on the CDL; the clocked stages of both phases conduct together for 84 ps
+  (NMOS, after the rising edge) and 143 ps (PMOS, after the falling edge) in bit 0, 212 and 219 ps
+  in bit 1. At the peak that overlap carries no current: the data devices of the other phase are
+  off.
+- Of the 43.9 fC per count by hand (extracted), 26.4 fC is wiring; ckb alone carries 13.6 fC,
+  10.1 fC of it wiring. Without wiring the hand figure is 16.1 fC.
+- No lever tried reaches the binding goals on the extracted netlist. The best peak is 0.444
+  (ckb wiring at 25 %, clock inverter L 0.50 um, slave input NMOS L 0.26 um), the best charge
+  0.292 (no ckb wiring at all). The clock inverter at L = 1.3 um raises both.
+
 ## Runs
 
 Every figure below names its run by the line that `study/run.tcl` prints at the run's end (date
@@ -110,7 +130,15 @@ extracted netlist, bit 0's clock inverter carries 83.2 uA (56%) and its slave in
 displacement current of the extracted capacitors to VSS and VSSC). On the CDL the NMOS sources
 carry 103.2 uA and 7.1 uA flows back out of VSS (body terminals). The probe at a source also
 carries the displacement current of that device's gate-source capacitance; the input's 24 V/ns
-ramp drives the gates of MNC, MPC, MP2, MN6, MN8 and MP12 directly.
+ramp drives the gates of MNC, MPC, MP2, MN6, MN8 and MP12 directly. The extracted netlist holds
+1.19 fF between the pieces of CLK and those of VSS (0.42 fF) and VSSC (0.77 fF); at the input's
+24 V/ns that alone is 28.6 uA (C x dV/dt, a hand figure) returned into VSS and VSSC during the
+ramp, which ends at t_peak. That current comes from the bench's clock source, not from a supply,
+and no probe sees it; the bench counts it in peak_neg. On the combination of levers below (ckb
+wiring 25 %, clock inverter L 0.50 um, MN7 and MN8 L 0.26 um; anatomy extracted_ckb25_l050_s026
+tt, 07:43, load 4.17, 41.7 s of CPU) the peak is still at 54.05 ns, 111.326 uA: MNC 45.487 uA,
+MN7 32.684 uA, MN9 3.677 uA, MN3 3.042 uA (bit 0's NMOS sources 84.873 uA), and 26.5 uA through
+no probed source.
 
 Nodes at t_peak, V (bit 0; bit 1 had not started: its CLK, bit 0's Q_N, at 0.012 V on the CDL,
 0.009 V extracted):
@@ -306,3 +334,25 @@ No lever and no combination tried reaches the binding goals on the extracted net
 peak is 0.444 at tt and the best charge 0.292 (with no ckb wiring at all). On the CDL, without
 wiring, the combination of ranks 1 and 2 reaches 0.319 of the kit's peak at tt and 0.231 of its
 charge.
+
+## What this study did not do
+
+- No lever is drawn; its sites are estimates, and its wiring is today's (CDL levers: none at
+  all). The extracted variants change ckb's capacitors or the devices' L in today's extracted
+  netlist; a redraw moves other nets' wiring too.
+- Each lever's peak is read over the bench's short window only. The one-off cases of that window
+  (`make -j2 case-count-full`) were shown for today's bit; they were not run on any lever, and a
+  changed bit may move its largest peak to other transitions. The kit's peaks are read over two
+  such windows (255 to 16, 63 to 80).
+- The levers' clock to Q at the library's stated point (0.3294 ns, 23.4 fF) was not measured.
+- ff: see the section below for the two runs made; the other levers were not run at ff.
+- The levels 0.35 V and VDD - 0.35 V stand in for the devices' thresholds; they were not
+  measured. A device's probe at its source also carries its gate-source displacement current.
+- The kit cells' extracted views that signoff gives hold capacitors and no resistors; SERAC's hold
+  both (parasitics rc).
+- The disturbance on a quiet node, the supply model and the substrate (plan step 6) are not part
+  of this study.
+- The first forms of study/anatomy.sp stopped on a name printed twice after printing their
+  figures (runs anatomy cdl tt before 07:21 and anatomy ckinv_l130 tt); the deck now prints each
+  name once, and anatomy cdl tt and anatomy extracted tt were run again with it. anatomy
+  ckinv_l130 tt was not run again; its figures above are from its first form.
