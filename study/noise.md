@@ -40,6 +40,10 @@ Commands, from the project's root:
 | anatomy | `tclsh study/run.tcl anatomy NETLIST tt` | study/anatomy.sp: the bench's short run, each source of a device on VDDC or VSSC through its own 0 V source |
 | charge by net | `tclsh study/nodecharge.tcl cells/serac_tcnt_1/serac_tcnt_1.cdl build/extracted/serac_tcnt_1.spice` | countcharge::hand of scripts/countcharge.tcl on both netlists |
 
+study/runs.txt lists every run of this study, one a line; `xargs -P 3 -L 1 tclsh study/run.tcl <
+study/runs.txt` runs them all, three at a time (about 80 CPU-minutes). `tclsh study/study.test`
+runs the tcltest cases of study/run.tcl's helpers and study/nodecharge.tcl (18 cases, all pass).
+
 NETLIST: `cdl` (the CDL, each device a call of the kit's subcircuit model, as spice::cdl_netlist
 writes it), `extracted` (build/extracted/serac_tcnt_1.spice of `make -j3 views extracted` on
 4d6250a, parasitics rc), a lever's CDL of study/levers/, or `extracted_ckbNN[_lNNN]` (the
@@ -257,7 +261,7 @@ for the clock inverter; MN7 in a full column, MN8 in a split one), rounded up to
 | clocked devices at the rails | CDL | 26 | 15 to 16 (new Euler paths) | 95.815 (0.402) | 19.906 (0.213) | 40, 40 | 57.547 (0.287) | 17.320 (0.209) | 40, 40 |
 | no local clock inverter (CKB from bit k-1's Q) | CDL | 24 + a pin | 14 to 15 | 94.606 (0.397) | 17.581 (0.188) | 40, 40 | 60.987 (0.304) | 15.311 (0.185) | 40, 40 |
 | slave input NMOS L 0.26 um | CDL | 26 | 16 | 83.029 (0.348) | 20.074 (0.215) | 40, 40 | 53.609 (0.267) | 16.716 (0.202) | 40, 40 |
-| clock inverter L 0.50 um + slave input NMOS L 0.26 um | CDL | 26 | 16 | 75.931 (0.319) | 21.593 (0.231) | 40, 40 | CDLCOMBO_SS | | |
+| clock inverter L 0.50 um + slave input NMOS L 0.26 um | CDL | 26 | 16 | 75.931 (0.319) | 21.593 (0.231) | 40, 40 | 48.077 (0.240) | 18.495 (0.224) | 40, 40 |
 | today's bit | extracted | 26 | 15 | 147.255 (0.587) | 45.804 (0.431) | 40, 40 | 110.821 (0.531) | 41.627 (0.436) | 40, 40 |
 | ckb wiring at 50 % | extracted | 26 | 15 | 143.220 (0.571) | 38.536 (0.362) | 40, 40 | 97.701 (0.469) | 35.004 (0.367) | 40, 40 |
 | ckb wiring at 25 % | extracted | 26 | 15 | 140.130 (0.559) | 34.882 (0.328) | 40, 40 | 98.773 (0.474) | 31.613 (0.331) | 40, 40 |
@@ -266,7 +270,7 @@ for the clock inverter; MN7 in a full column, MN8 in a split one), rounded up to
 | clock inverter L 0.50 um | extracted | 26 | 16 | 127.950 (0.510) | 48.426 (0.455) | 40, 40 | 96.395 (0.462) | 43.493 (0.456) | 40, 40 |
 | ckb wiring 25 % + clock inverter L 0.40 um | extracted | 26 | 16 | 125.492 (0.500) | 36.618 (0.344) | 40, 40 | not run | | |
 | ckb wiring 25 % + clock inverter L 0.50 um | extracted | 26 | 16 | 124.182 (0.495) | 37.141 (0.349) | 40, 40 | 86.833 (0.416) | 33.636 (0.352) | 40, 40 |
-| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.26 um | extracted | 26 | 16 | 111.325 (0.444) | 37.596 (0.354) | 40, 40 | EXTCOMBO_SS | | |
+| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.26 um | extracted | 26 | 16 | 111.325 (0.444) | 37.596 (0.354) | 40, 40 | 93.156 (0.447) | 34.059 (0.357) | 40, 40 |
 
 "counts": count_edges and count_hold of the bench; every run above also read 255 at the short
 window's start and 16 after it. Runs (2026-12-23, `tclsh study/run.tcl serac NETLIST CORNER`,
@@ -280,7 +284,7 @@ time at the run's end, load average, CPU seconds of ngspice):
 | order_rail | 07:17, 5.35, 139.0 | 07:34, 5.08, 128.6 |
 | nockb | 07:17, 5.32, 127.0 | 07:35, 5.16, 120.1 |
 | slave_l026 | 07:29, 10.06, 134.8 | 07:43, 3.93, 123.2 |
-| ckinv_l050_slave_l026 | 07:41, 4.05, 128.0 | CDLCOMBO_RUN |
+| ckinv_l050_slave_l026 | 07:41, 4.05, 128.0 | 07:48, 2.99, 126.0 |
 | extracted | 07:10, 7.10, 193.0 | 07:28, 11.73, 180.1 |
 | extracted_ckb50 | 07:22, 9.33, 171.1 | 07:38, 5.03, 164.7 |
 | extracted_ckb25 | 07:18, 5.23, 174.7 | 07:37, 5.06, 166.2 |
@@ -289,7 +293,28 @@ time at the run's end, load average, CPU seconds of ngspice):
 | extracted_l050 | 07:36, 5.05, 169.2 | 07:40, 5.06, 168.9 |
 | extracted_ckb25_l040 | 07:31, 7.73, 181.0 (run as extracted_ckb25_l050 before the same fix) | |
 | extracted_ckb25_l050 | 07:39, 5.04, 163.7 | 07:41, 4.59, 170.3 |
-| extracted_ckb25_l050_s026 | 07:33, 5.34, 165.3 | EXTCOMBO_RUN |
+| extracted_ckb25_l050_s026 | 07:33, 5.34, 165.3 | 07:46, 4.73, 174.2 |
+
+At ss the slave input NMOS at L = 0.26 um raises the extracted combination's peak (93.156 uA
+against 86.833 uA without it): at ss the largest peak is not bit 0's answer to the edge but a
+ripple (the bench's ss peak lies at 0 to 1, while the wrap's ripple still runs;
+docs/characterisation.md, section "Counting bench"), and the slower slave stretches it. Which
+transition holds each lever's peak at ss was not read.
+
+### ff: counts of three candidates
+
+ff is mos_ff, 1.32 V, -40 C, a corner that signoff does not run yet. Runs 2026-12-23, `tclsh
+study/run.tcl serac NETLIST ff`:
+
+| NETLIST | count_edges | count_hold | short window | peak_all uA | charge fC | run |
+|---|---|---|---|---|---|---|
+| ckinv_l130 (CDL) | 40 | 40 | 255, 16 | 149.615 | 30.169 | 07:47, load 3.77, 130.1 s |
+| ckinv_l050_slave_l026 (CDL) | 40 | 40 | 255, 16 | 118.151 | 24.887 | 07:45, load 4.78, 132.0 s |
+| extracted_ckb25_l050_s026 | 40 | 40 | 255, 16 | 154.343 | 43.111 | 07:47, load 4.85, 186.7 s |
+
+All three count at ff; so does today's bit extracted (docs/characterisation.md, section "Counting
+bench": 40 and 40, 204.251 uA, 52.203 fC). The kit counter was not run at ff here, so no ratio is
+given at ff.
 
 ### What each lever gives, and why
 
