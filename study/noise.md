@@ -23,7 +23,10 @@ changes no cell, layout, bench or sign-off row.
   10.1 fC of it wiring. Without wiring the hand figure is 16.1 fC.
 - No lever tried reaches the binding goals on the extracted netlist. The best peak is 0.444
   (ckb wiring at 25 %, clock inverter L 0.50 um, slave input NMOS L 0.26 um), the best charge
-  0.292 (no ckb wiring at all). The clock inverter at L = 1.3 um raises both.
+  0.292 (no ckb wiring at all). The clock inverter at L = 1.3 um raises both. On the CDL alone
+  (no wiring) the clock inverter at L 0.50 um with the slave input NMOS at L 0.52 um meets both
+  binding goals at tt and ss and counts at ff; extracted, its slower ripple moves the peak to the
+  edge after the wrap.
 
 ## Runs
 
@@ -46,9 +49,9 @@ runs the tcltest cases of study/run.tcl's helpers and study/nodecharge.tcl (18 c
 
 NETLIST: `cdl` (the CDL, each device a call of the kit's subcircuit model, as spice::cdl_netlist
 writes it), `extracted` (build/extracted/serac_tcnt_1.spice of `make -j3 views extracted` on
-4d6250a, parasitics rc), a lever's CDL of study/levers/, or `extracted_ckbNN[_lNNN]` (the
-extracted netlist with ckb's extracted capacitors at NN % and the clock inverter's L at NNN/100
-um). Corners: tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C).
+4d6250a, parasitics rc), a lever's CDL of study/levers/, or `extracted[_ckbNN][_lNNN][_sNNN]` (the
+extracted netlist with ckb's extracted capacitors at NN %, the clock inverter's L at NNN/100 um,
+the slave input stack's NMOS MN7 and MN8 at NNN/100 um). Corners: tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C).
 
 The kit counter (SERAC architecture, section 9): eight sg13g2_dfrbpq_1, each with sg13g2_inv_1
 from Q to D, the inverter's output clocking the next bit; RESET_B, active low, is the bench's CLR
@@ -92,7 +95,8 @@ Checks at one point (SERAC architecture, section 11):
   run of 32 counts at a 50 ps step), 6% apart. No hand figure of the kit's charge was made here.
 
 The peak ratio is already 0.40 on the CDL, with no wiring at all; the charge ratio is 0.20 on
-the CDL and 0.43 extracted. The wiring doubles the charge; the peak is mostly in the devices.
+the CDL and 0.43 extracted. From the CDL to the extracted netlist SERAC's charge grows 2.47 times
+(18.6 to 45.8 fC) and its peak 1.53 times (96.1 to 147.3 uA); the kit's 1.14 and 1.05 times.
 
 ## Anatomy of SERAC's peak, tt
 
@@ -243,15 +247,19 @@ device next to the output; MP10 on CLR stays at the rail, MP12 on CLK moves betw
 nockb.cdl (no local clock inverter: 24 devices and a port CKB after CLK; in the counter bit k's
 CKB is bit k-1's Q, and bit 0's comes from an inverter of the input of two minimum devices on VDDC
 and VSSC, kept in the deck, so that its current counts), slave_l026.cdl (the slave input stack's
-NMOS MN7 and MN8 at L = 0.26 um; a lever of this study, from the anatomy), and
-ckinv_l050_slave_l026.cdl (both). Extracted variants: extracted_ckbNN (every extracted capacitor
+NMOS MN7 and MN8 at L = 0.26 um; a lever of this study, from the anatomy),
+ckinv_l050_slave_l026.cdl and ckinv_l050_slave_l052.cdl (the clock inverter at 0.50 um with the
+slave NMOS at 0.26 or 0.52 um). Extracted variants: extracted_ckbNN (every extracted capacitor
 on a piece of ckb at NN %, which stands in for shorter clock wiring), extracted_lNNN (the clock
 inverter's two devices at L = NNN/100 um, the wiring as drawn), extracted_sNNN (MN7 and MN8 at
 NNN/100 um), and their combinations.
 
 Sites: today's bit is 15 sites (7.20 um, drawn). The other figures are estimates, not drawn:
-today's width plus the added gate lengths in the floor plan of layout/tcnt.tcl (one full column
-for the clock inverter; MN7 in a full column, MN8 in a split one), rounded up to whole sites.
+today's width plus the added gate lengths in the floor plan of layout/tcnt.tcl (the clock
+inverter in one full column; MN7 in a full column with MP7, MN8 in a split column with MP8),
+rounded up to whole sites: L 0.50 um adds 0.37 um, the slave NMOS at 0.26 um 0.26 um and at
+0.52 um 0.78 um. A longer MN7 in a full column lengthens MP7's gate with it, or the column's
+GatPoly needs a step; the CDL levers change MN7 and MN8 alone.
 
 | lever | netlist | devices | sites | tt peak_all uA (ratio) | tt charge fC (ratio) | tt counts | ss peak_all uA (ratio) | ss charge fC (ratio) | ss counts |
 |---|---|---|---|---|---|---|---|---|---|
@@ -261,7 +269,8 @@ for the clock inverter; MN7 in a full column, MN8 in a split one), rounded up to
 | clocked devices at the rails | CDL | 26 | 15 to 16 (new Euler paths) | 95.815 (0.402) | 19.906 (0.213) | 40, 40 | 57.547 (0.287) | 17.320 (0.209) | 40, 40 |
 | no local clock inverter (CKB from bit k-1's Q) | CDL | 24 + a pin | 14 to 15 | 94.606 (0.397) | 17.581 (0.188) | 40, 40 | 60.987 (0.304) | 15.311 (0.185) | 40, 40 |
 | slave input NMOS L 0.26 um | CDL | 26 | 16 | 83.029 (0.348) | 20.074 (0.215) | 40, 40 | 53.609 (0.267) | 16.716 (0.202) | 40, 40 |
-| clock inverter L 0.50 um + slave input NMOS L 0.26 um | CDL | 26 | 16 | 75.931 (0.319) | 21.593 (0.231) | 40, 40 | 48.077 (0.240) | 18.495 (0.224) | 40, 40 |
+| clock inverter L 0.50 um + slave input NMOS L 0.26 um | CDL | 26 | 17 | 75.931 (0.319) | 21.593 (0.231) | 40, 40 | 48.077 (0.240) | 18.495 (0.224) | 40, 40 |
+| clock inverter L 0.50 um + slave input NMOS L 0.52 um | CDL | 26 | 18 | 66.833 (0.280) | 22.419 (0.240) | 40, 40 | 51.813 (0.258) | 19.248 (0.233) | 40, 40 |
 | today's bit | extracted | 26 | 15 | 147.255 (0.587) | 45.804 (0.431) | 40, 40 | 110.821 (0.531) | 41.627 (0.436) | 40, 40 |
 | ckb wiring at 50 % | extracted | 26 | 15 | 143.220 (0.571) | 38.536 (0.362) | 40, 40 | 97.701 (0.469) | 35.004 (0.367) | 40, 40 |
 | ckb wiring at 25 % | extracted | 26 | 15 | 140.130 (0.559) | 34.882 (0.328) | 40, 40 | 98.773 (0.474) | 31.613 (0.331) | 40, 40 |
@@ -270,7 +279,10 @@ for the clock inverter; MN7 in a full column, MN8 in a split one), rounded up to
 | clock inverter L 0.50 um | extracted | 26 | 16 | 127.950 (0.510) | 48.426 (0.455) | 40, 40 | 96.395 (0.462) | 43.493 (0.456) | 40, 40 |
 | ckb wiring 25 % + clock inverter L 0.40 um | extracted | 26 | 16 | 125.492 (0.500) | 36.618 (0.344) | 40, 40 | not run | | |
 | ckb wiring 25 % + clock inverter L 0.50 um | extracted | 26 | 16 | 124.182 (0.495) | 37.141 (0.349) | 40, 40 | 86.833 (0.416) | 33.636 (0.352) | 40, 40 |
-| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.26 um | extracted | 26 | 16 | 111.325 (0.444) | 37.596 (0.354) | 40, 40 | 93.156 (0.447) | 34.059 (0.357) | 40, 40 |
+| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.26 um | extracted | 26 | 17 | 111.325 (0.444) | 37.596 (0.354) | 40, 40 | 93.156 (0.447) | 34.059 (0.357) | 40, 40 |
+| slave input NMOS L 0.26 um | extracted | 26 | 16 | 134.779 (0.537) | 46.459 (0.437) | 40, 40 | not run | | |
+| ckb wiring 0 + clock inverter L 0.50 um + slave input NMOS L 0.26 um (a bound) | extracted | 26 | | 110.303 (0.440) | 34.023 (0.320) | 40, 40 | not run | | |
+| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.52 um | extracted | 26 | 18 | 127.532 (0.508) | 38.572 (0.363) | 40, 40 | EXTS052_SS | | |
 
 "counts": count_edges and count_hold of the bench; every run above also read 255 at the short
 window's start and 16 after it. Runs (2026-12-23, `tclsh study/run.tcl serac NETLIST CORNER`,
@@ -285,6 +297,7 @@ time at the run's end, load average, CPU seconds of ngspice):
 | nockb | 07:17, 5.32, 127.0 | 07:35, 5.16, 120.1 |
 | slave_l026 | 07:29, 10.06, 134.8 | 07:43, 3.93, 123.2 |
 | ckinv_l050_slave_l026 | 07:41, 4.05, 128.0 | 07:48, 2.99, 126.0 |
+| ckinv_l050_slave_l052 | 07:52, 3.71, 126.5 | 07:55, 5.63, 134.7 |
 | extracted | 07:10, 7.10, 193.0 | 07:28, 11.73, 180.1 |
 | extracted_ckb50 | 07:22, 9.33, 171.1 | 07:38, 5.03, 164.7 |
 | extracted_ckb25 | 07:18, 5.23, 174.7 | 07:37, 5.06, 166.2 |
@@ -294,6 +307,9 @@ time at the run's end, load average, CPU seconds of ngspice):
 | extracted_ckb25_l040 | 07:31, 7.73, 181.0 (run as extracted_ckb25_l050 before the same fix) | |
 | extracted_ckb25_l050 | 07:39, 5.04, 163.7 | 07:41, 4.59, 170.3 |
 | extracted_ckb25_l050_s026 | 07:33, 5.34, 165.3 | 07:46, 4.73, 174.2 |
+| extracted_s026 | 07:52, 3.71, 165.5 | |
+| extracted_ckb0_l050_s026 | 07:52, 3.71, 162.7 | |
+| extracted_ckb25_l050_s052 | 07:55, 5.69, 173.4 | EXTS052_RUN |
 
 At ss the slave input NMOS at L = 0.26 um raises the extracted combination's peak (93.156 uA
 against 86.833 uA without it): at ss the largest peak is not bit 0's answer to the edge but a
@@ -301,7 +317,7 @@ ripple (the bench's ss peak lies at 0 to 1, while the wrap's ripple still runs;
 docs/characterisation.md, section "Counting bench"), and the slower slave stretches it. Which
 transition holds each lever's peak at ss was not read.
 
-### ff: counts of three candidates
+### ff: counts of four candidates
 
 ff is mos_ff, 1.32 V, -40 C, a corner that signoff does not run yet. Runs 2026-12-23, `tclsh
 study/run.tcl serac NETLIST ff`:
@@ -310,9 +326,10 @@ study/run.tcl serac NETLIST ff`:
 |---|---|---|---|---|---|---|
 | ckinv_l130 (CDL) | 40 | 40 | 255, 16 | 149.615 | 30.169 | 07:47, load 3.77, 130.1 s |
 | ckinv_l050_slave_l026 (CDL) | 40 | 40 | 255, 16 | 118.151 | 24.887 | 07:45, load 4.78, 132.0 s |
+| ckinv_l050_slave_l052 (CDL) | 40 | 40 | 255, 16 | 103.068 | 26.144 | 07:55, load 5.63, 134.3 s |
 | extracted_ckb25_l050_s026 | 40 | 40 | 255, 16 | 154.343 | 43.111 | 07:47, load 4.85, 186.7 s |
 
-All three count at ff; so does today's bit extracted (docs/characterisation.md, section "Counting
+All four count at ff; so does today's bit extracted (docs/characterisation.md, section "Counting
 bench": 40 and 40, 204.251 uA, 52.203 fC). The kit counter was not run at ff here, so no ratio is
 given at ff.
 
@@ -330,9 +347,18 @@ given at ff.
   coupled through the long gate from CLK, and MNC still carries 45.6 uA at t_peak beside MN7's
   51.1 uA. The plan's L = 1.3 um does not lower the peak under this bench.
 - **Slave input NMOS L.** The second part of the peak is Q of bit 0 discharged through MN7-MN8 at
-  the input's edge. At L = 0.26 um the peak falls by 14% (CDL), the charge rises by 8%; with the
-  clock inverter at 0.50 um, by 21% to 75.9 uA, 0.319 of the kit's CDL counter. It slows the
-  bit's clock to Q (not measured here).
+  the input's edge. At L = 0.26 um the peak falls by 14% on the CDL and by 8.5% extracted (134.8
+  uA), the charge rises by 8% and 1.4%; with the clock inverter at 0.50 um, by 21% to 75.9 uA on
+  the CDL (0.319 of the kit's CDL counter), and with ckb's wiring at 25 % as well by 24% to 111.3
+  uA extracted (0.444). At L = 0.52 um the CDL reaches 66.8 uA (0.280) and 22.4 fC (0.240) at tt,
+  0.258 and 0.233 at ss, and still counts at ff; but extracted the peak rises again, to 127.5 uA:
+  its anatomy (anatomy extracted_ckb25_l050_s052 tt, 07:56, load 4.38, 47.2 s of CPU) puts the
+  peak at 49.05 ns, the edge 0 to 1 just after the wrap, where the slower slaves leave the wrap's
+  ripple through bits 6 and 7 still running (bit 6's PMOS sources -26.8 uA, bit 7's NMOS 16.2 uA)
+  beside bit 0's answer (its NMOS sources 70.4 uA, MNC 45.4 uA). This is the ss peak of today's
+  bit, moved to tt. A slower slave lowers bit 0's part and lengthens the ripples; the two meet
+  near L = 0.26 um on the extracted netlist. It also slows the bit's clock to Q (not measured
+  here).
 - **Shorter clock wiring.** ckb's wiring is the largest single part of the charge: at 25% of
   today's capacitance the charge falls by 24% (34.9 fC), at 0 by 32% (31.1 fC, 0.292), but the
   peak only by 5% and 11%. Shorter wiring alone reaches neither goal.
@@ -347,18 +373,29 @@ given at ff.
 
 ### Ranking, by what the levers give at tt (peak first: it is the farther goal)
 
-| rank | lever | peak, extracted unless named | charge | cost |
+Each change is against the same netlist without the lever, at tt; extracted unless named.
+
+| rank | lever | peak | charge | cost |
 |---|---|---|---|---|
-| 1 | slave input NMOS longer (L 0.26 um), with the clock inverter at L 0.50 um | -24% with ckb wiring at 25% (147.3 to 111.3 uA, 0.444); -21% on the CDL (0.319) | +0.5 fC (extracted) and +0.6 fC (CDL) against the same without it | 1 site; slower clock to Q |
-| 2 | clock inverter L 0.40 to 0.50 um (not 1.3 um) | -12 to -13% (0.510 to 0.515) | +4 to +6% | 1 site |
-| 3 | shorter ckb wiring (and with it the ckb-m coupling of 1.56 fF) | -3% (50%), -5% (25%), -11% (none) | -16%, -24%, -32% (0.362, 0.328, 0.292) | a redraw of the clock's Metal2 |
-| 4 | no local clock inverter | -1.6% (CDL) | -5.4% (CDL) | new pin CKB; an inverter for bit 0 in the slice |
-| 5 | clocked devices at the rails | -0.3% (CDL) | +7% (CDL) | new Euler paths |
+| 1 | clock inverter L 0.40 to 0.50 um (not 1.3 um) | -12 to -13% (0.515, 0.510); CDL -5.5% | +4 to +6%; CDL +13% | 1 site |
+| 2 | slave input NMOS L 0.26 um | -8.5% alone (0.537); -10% on top of rank 1 and ckb wiring at 25 % (124.2 to 111.3 uA, 0.444); CDL -14%, -16% on top of rank 1 | +1.4%; +1.2% on top; CDL +8% | 16 sites alone, 17 with rank 1; slower clock to Q; at 0.52 um the wrap's ripple meets the next edge (peak +15% against 0.26 um) |
+| 3 | shorter ckb wiring (and with it the ckb-m coupling of 1.56 fF) | -3% (50%), -5% (25%), -11% (none, a bound) | -16%, -24%, -32% (0.362, 0.328, 0.292) | a redraw of the clock's Metal2 |
+| 4 | no local clock inverter | CDL -1.6% | CDL -5.4% | 24 devices, a new pin CKB; an inverter for bit 0 in the slice |
+| 5 | clocked devices at the rails | CDL -0.3% | CDL +7% | new Euler paths |
+
+For the charge the order is the other way: only shorter wiring lowers it (rank 3, and rank 4 a
+little); ranks 1, 2 and 5 raise it.
 
 No lever and no combination tried reaches the binding goals on the extracted netlist: the best
-peak is 0.444 at tt and the best charge 0.292 (with no ckb wiring at all). On the CDL, without
-wiring, the combination of ranks 1 and 2 reaches 0.319 of the kit's peak at tt and 0.231 of its
-charge.
+peak is 0.440 (no ckb wiring, clock inverter L 0.50 um, slave NMOS L 0.26 um; a bound) and 0.444
+with ckb's wiring at 25 %, 0.416 at ss (ckb wiring 25 %, clock inverter L 0.50 um); the best
+charge is 0.292 (no ckb wiring at all). On the CDL, without any wiring, the clock inverter at
+L 0.50 um with the slave NMOS at 0.52 um meets both binding goals at tt and ss (0.280 and 0.240 at
+tt; 0.258 and 0.233 at ss) in an estimated 18 sites. The extracted netlist adds, at tt, about 50
+uA to the peak and 27 fC to the charge of today's bit; the goals leave room for neither. A redraw
+that reaches them would need the devices of that CDL candidate and wiring on every switching net
+(not on ckb alone) cut to about a quarter of today's, and its ripple kept away from the next
+edge; none of that was tried here.
 
 ## What this study did not do
 
@@ -370,7 +407,8 @@ charge.
   changed bit may move its largest peak to other transitions. The kit's peaks are read over two
   such windows (255 to 16, 63 to 80).
 - The levers' clock to Q at the library's stated point (0.3294 ns, 23.4 fF) was not measured.
-- ff: see the section below for the two runs made; the other levers were not run at ff.
+- ff: four runs (section "ff: counts of four candidates"); the other levers were not run at
+  ff.
 - The levels 0.35 V and VDD - 0.35 V stand in for the devices' thresholds; they were not
   measured. A device's probe at its source also carries its gate-source displacement current.
 - The kit cells' extracted views that signoff gives hold capacitors and no resistors; SERAC's hold
