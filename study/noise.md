@@ -25,8 +25,9 @@ changes no cell, layout, bench or sign-off row.
   (ckb wiring at 25 %, clock inverter L 0.50 um, slave input NMOS L 0.26 um), the best charge
   0.292 (no ckb wiring at all). The clock inverter at L = 1.3 um raises both. On the CDL alone
   (no wiring) the clock inverter at L 0.50 um with the slave input NMOS at L 0.52 um meets both
-  binding goals at tt and ss and counts at ff; extracted, its slower ripple moves the peak to the
-  edge after the wrap.
+  binding goals at tt and ss and counts at ff; on the extracted netlist (ckb wiring at 25 %) its
+  slower ripple moves the peak to the edge after the wrap (0.508), and at ss it fails the count
+  after the 296 edges.
 
 ## Runs
 
@@ -85,7 +86,7 @@ All runs 2026-12-23. Ratios, SERAC over the kit, on the same kind of netlist at 
 
 Checks at one point (SERAC architecture, section 11):
 - SERAC extracted: the same figures to the last printed digit as signoff's and `make -j2
-  case-count-full`'s runs of the bench at tt (docs/characterisation.md, section "Counting bench":
+  case-count-full`'s runs of the bench at tt (the project's Characterisation, section "Counting bench":
   147.255 uA, 45.804 fC).
 - SERAC CDL: 18.576 fC against 16.060 fC by hand on the CDL (below), ratio 1.157, inside the
   project's band 0.7 to 1.4.
@@ -156,9 +157,11 @@ Nodes at t_peak, V (bit 0; bit 1 had not started: its CLK, bit 0's Q_N, at 0.012
 | CDL | 1.200 | 0.370 | 1.106 | 1.157 | 0.193 | 0.564 | 0.565 |
 | extracted | 1.200 | 1.145 | 1.185 | 1.236 | 0.184 | 0.814 | 0.816 |
 
-Switching at that instant: ckb (falling; on the extracted netlist it has barely started), Q
-(starting to fall through MN7-MN8), n7 (fallen), and the stack nodes n1 and n10, pulled down
-through the ckb-gated MN2 and MN11 while ckb is still high. m stays high; it is held.
+Switching at that instant: ckb (falling; on the extracted netlist it has barely started) and Q
+(starting to fall through MN7-MN8); n7, held at VSSC by MN7 before the edge, is lifted to about
+0.19 V as MN8 opens it onto Q. m stays high (it is held; coupled a little above VDD on the
+extracted netlist). n1 and n10 sit below m and Q through the ckb-gated MN2 and MN11 (0.56 V on the
+CDL, 0.81 V extracted); their stacks' data devices (MN1, MN10, on Q_N = 0) are off.
 
 At t_pos the current is the clock inverter's PMOS charging ckb after the falling edge: MPC
 -46.001 uA (CDL; with MP1 -22.715 uA, the master input stack taking the new level into m) and
@@ -189,7 +192,11 @@ negative figure is a gap.
 So yes: the clock inverter's delay lets the clocked stages of both phases conduct at once, the
 NMOS after each rising CLK and the PMOS after each falling CLK, for 84 and 143 ps in bit 0 and
 212 and 219 ps in bit 1 at tt on the extracted netlist, 2.3 to 3.2 times as long as on the CDL:
-ckb's 5.7 fF (4.2 fF of it wiring) triple the inverter's delay. At t_peak the overlap draws no
+ckb's 5.7 fF (4.2 fF of it wiring) triple the inverter's delay. A hand check of the
+extracted fall: taking ckb from 1.20 to 0.60 V removes 5.689 fF x 0.60 V = 3.41 fC; at MNC's
+83.2 uA of t_peak that takes 41 ps, against the 56.6 ps from CLK's 50 % to ckb's 50 % (CLK's 50 %
+comes 25 ps before the top of its ramp, where MNC is not yet fully on): the same order, within a
+factor of 1.4. At t_peak the overlap draws no
 current of its own: the stacks of the other phase are cut by their data devices (MN1 and MN10 by
 Q_N = 0, MN5 by mb = 0), and carry less than 0.04 uA. The peak is charge, not a fight: ckb's and
 Q's, taken by bit 0 at the same instant. The overlap matters for the count (a race through both
@@ -282,10 +289,13 @@ GatPoly needs a step; the CDL levers change MN7 and MN8 alone.
 | ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.26 um | extracted | 26 | 17 | 111.325 (0.444) | 37.596 (0.354) | 40, 40 | 93.156 (0.447) | 34.059 (0.357) | 40, 40 |
 | slave input NMOS L 0.26 um | extracted | 26 | 16 | 134.779 (0.537) | 46.459 (0.437) | 40, 40 | not run | | |
 | ckb wiring 0 + clock inverter L 0.50 um + slave input NMOS L 0.26 um (a bound) | extracted | 26 | | 110.303 (0.440) | 34.023 (0.320) | 40, 40 | not run | | |
-| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.52 um | extracted | 26 | 18 | 127.532 (0.508) | 38.572 (0.363) | 40, 40 | EXTS052_SS | | |
+| ckb wiring 25 % + clock inverter L 0.50 um + slave input NMOS L 0.52 um | extracted | 26 | 18 | 127.532 (0.508) | 38.572 (0.363) | 40, 40 | 89.372 (0.429) | 34.805 (0.365) | **-1**, 40: fails |
 
 "counts": count_edges and count_hold of the bench; every run above also read 255 at the short
-window's start and 16 after it. Runs (2026-12-23, `tclsh study/run.tcl serac NETLIST CORNER`,
+window's start and 16 after it. One run fails a count: extracted_ckb25_l050_s052 at ss reads
+count_edges = -1, a bit between 0.1 and 0.9 x VDD at 1484 ns, 5 ns after the 296th edge (the
+bench's read); its hold count is 40. With the slave NMOS at 0.52 um the extracted bit's ripple
+at ss does not end within 5 ns. Runs (2026-12-23, `tclsh study/run.tcl serac NETLIST CORNER`,
 time at the run's end, load average, CPU seconds of ngspice):
 
 | NETLIST | tt | ss |
@@ -309,12 +319,12 @@ time at the run's end, load average, CPU seconds of ngspice):
 | extracted_ckb25_l050_s026 | 07:33, 5.34, 165.3 | 07:46, 4.73, 174.2 |
 | extracted_s026 | 07:52, 3.71, 165.5 | |
 | extracted_ckb0_l050_s026 | 07:52, 3.71, 162.7 | |
-| extracted_ckb25_l050_s052 | 07:55, 5.69, 173.4 | EXTS052_RUN |
+| extracted_ckb25_l050_s052 | 07:55, 5.69, 173.4 | 07:58, 3.92, 162.8 |
 
 At ss the slave input NMOS at L = 0.26 um raises the extracted combination's peak (93.156 uA
 against 86.833 uA without it): at ss the largest peak is not bit 0's answer to the edge but a
 ripple (the bench's ss peak lies at 0 to 1, while the wrap's ripple still runs;
-docs/characterisation.md, section "Counting bench"), and the slower slave stretches it. Which
+Characterisation, section "Counting bench"), and the slower slave stretches it. Which
 transition holds each lever's peak at ss was not read.
 
 ### ff: counts of four candidates
@@ -329,7 +339,7 @@ study/run.tcl serac NETLIST ff`:
 | ckinv_l050_slave_l052 (CDL) | 40 | 40 | 255, 16 | 103.068 | 26.144 | 07:55, load 5.63, 134.3 s |
 | extracted_ckb25_l050_s026 | 40 | 40 | 255, 16 | 154.343 | 43.111 | 07:47, load 4.85, 186.7 s |
 
-All four count at ff; so does today's bit extracted (docs/characterisation.md, section "Counting
+All four count at ff; so does today's bit extracted (Characterisation, section "Counting
 bench": 40 and 40, 204.251 uA, 52.203 fC). The kit counter was not run at ff here, so no ratio is
 given at ff.
 
@@ -351,7 +361,8 @@ given at ff.
   uA), the charge rises by 8% and 1.4%; with the clock inverter at 0.50 um, by 21% to 75.9 uA on
   the CDL (0.319 of the kit's CDL counter), and with ckb's wiring at 25 % as well by 24% to 111.3
   uA extracted (0.444). At L = 0.52 um the CDL reaches 66.8 uA (0.280) and 22.4 fC (0.240) at tt,
-  0.258 and 0.233 at ss, and still counts at ff; but extracted the peak rises again, to 127.5 uA:
+  0.258 and 0.233 at ss, and still counts at ff; but extracted the peak rises again, to 127.5 uA,
+  and at ss the count after the 296 edges fails (-1, a bit still between the rails at the read):
   its anatomy (anatomy extracted_ckb25_l050_s052 tt, 07:56, load 4.38, 47.2 s of CPU) puts the
   peak at 49.05 ns, the edge 0 to 1 just after the wrap, where the slower slaves leave the wrap's
   ripple through bits 6 and 7 still running (bit 6's PMOS sources -26.8 uA, bit 7's NMOS 16.2 uA)
@@ -378,7 +389,7 @@ Each change is against the same netlist without the lever, at tt; extracted unle
 | rank | lever | peak | charge | cost |
 |---|---|---|---|---|
 | 1 | clock inverter L 0.40 to 0.50 um (not 1.3 um) | -12 to -13% (0.515, 0.510); CDL -5.5% | +4 to +6%; CDL +13% | 1 site |
-| 2 | slave input NMOS L 0.26 um | -8.5% alone (0.537); -10% on top of rank 1 and ckb wiring at 25 % (124.2 to 111.3 uA, 0.444); CDL -14%, -16% on top of rank 1 | +1.4%; +1.2% on top; CDL +8% | 16 sites alone, 17 with rank 1; slower clock to Q; at 0.52 um the wrap's ripple meets the next edge (peak +15% against 0.26 um) |
+| 2 | slave input NMOS L 0.26 um | -8.5% alone (0.537); -10% on top of rank 1 and ckb wiring at 25 % (124.2 to 111.3 uA, 0.444); CDL -14%, -16% on top of rank 1 | +1.4%; +1.2% on top; CDL +8% | 16 sites alone, 17 with rank 1; slower clock to Q; at 0.52 um the wrap's ripple meets the next edge (peak +15% against 0.26 um) and the extracted bit fails count_edges at ss |
 | 3 | shorter ckb wiring (and with it the ckb-m coupling of 1.56 fF) | -3% (50%), -5% (25%), -11% (none, a bound) | -16%, -24%, -32% (0.362, 0.328, 0.292) | a redraw of the clock's Metal2 |
 | 4 | no local clock inverter | CDL -1.6% | CDL -5.4% | 24 devices, a new pin CKB; an inverter for bit 0 in the slice |
 | 5 | clocked devices at the rails | CDL -0.3% | CDL +7% | new Euler paths |
