@@ -45,8 +45,9 @@ Commands, from the project's root:
 | charge by net | `tclsh study/nodecharge.tcl cells/serac_tcnt_1/serac_tcnt_1.cdl build/extracted/serac_tcnt_1.spice` | countcharge::hand of scripts/countcharge.tcl on both netlists |
 
 study/runs.txt lists every run of this study, one a line; `xargs -P 3 -L 1 tclsh study/run.tcl <
-study/runs.txt` runs them all, three at a time (the runs below took 114 CPU-minutes in all, 47 runs of ngspice). `tclsh study/study.test`
-runs the tcltest cases of study/run.tcl's helpers and study/nodecharge.tcl (18 cases, all pass).
+study/runs.txt` runs them all, three at a time (the runs below took 114 CPU-minutes in all, 47
+runs of ngspice). `tclsh study/study.test` runs the tcltest cases of study/run.tcl's helpers and
+study/nodecharge.tcl (18 cases, all pass).
 
 NETLIST: `cdl` (the CDL, each device a call of the kit's subcircuit model, as spice::cdl_netlist
 writes it), `extracted` (build/extracted/serac_tcnt_1.spice of `make -j3 views extracted` on
