@@ -67,6 +67,6 @@ repairs to the central cells' views and costs cover them.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | U1 | A load index per output breaks the Verilog writer and skews every comparison of delay. | Every output's index holds 1 fF and 23.4 fF (setup::loads, char/setup.tcl; tests/unit/loadindex.test, cases loads-1.1 to loads-2.5 and out-1.1 to out-1.7), and the library's stated point is 0.3294 ns and 23.4 fF (setup::stated). char/verilog.tcl reads every delay table there and fails when a table's indices lack it, in place of its check of one middle point per cell (tests/unit/verilog.test, cases 1.4b, 3.19, 3.19b, 9.21 and 9.21b; tests/unit/libread.test, cases 2.18 to 2.21); the datasheets (tests/unit/datasheet.test, cases 5.1 and 7.1) and scripts/second_arcs.tcl read there too. The run "after" of docs/characterisation.md, section Runs and CPU time (`make -j3 lib` at e1f8e7c, 2026-12-23), then `make -j3 verilog datasheets`: serac_tcnt_1's Q ends at 65 fF and Q_N at 128.3 fF, and verilog/serac_tcnt_1.v gives CLK to Q 0.931244 / 0.505439 ns and CLK to Q_N 0.580578 / 0.611726 ns at 23.4 fF; `make check-loadindex`: 7 of 7 outputs passed; `signoff run signoff/serac.toml --only liberty,arcs,logic,rebuilt`: 33, 74, 29 and 166 items passed. | covered |
-| U2 | The counter ratios cannot be [[goal]] rows and still carry three attempts' records. | [[spec]] rows count_peak_ratio (at most 0.30) and count_charge_ratio (at most 0.25), each with a stretch row at 0.15 (stretch = true), in signoff/serac.toml, judged at every corner on benches/count.sp, which holds SERAC's counter and the kit's (eight sg13g2_dfrbpq_1, each with sg13g2_inv_1 from Q to D, the inverter's output clocking the next bit; RESET_B for CLR) on one clock source, with the same loads, reads and measures, each counter on its own supply sources, and prints peak_ratio and charge_ratio (SERAC's over the kit's; -1, which fails the rows, when the kit's counter does not count). `signoff sim signoff/serac.toml count` on c6dd527, 2026-12-23: typ_1p20V_25C peak 0.5870 (147.255 / 250.841 uA), charge 0.4332 (46.059 / 106.327 fC); slow_1p08V_125C 0.5314 (110.821 / 208.527 uA) and 0.4372 (41.730 / 95.454 fC); both binding rows missed on today's bit and pending (serac:spec:count_peak_ratio, serac:spec:count_charge_ratio, with these figures; out_of_reach waits for the bit's three attempts, issue 19's part 3). The row plan:goal:noise is gone; plan:spec:noise_disturbance keeps the disturbance goal (at most a tenth, plan step 6). The kit's window: the short window 255 through 16 holds the kit's largest peak_all at ss and one within 2.1e-4 of it at tt (docs/characterisation.md, section "The kit's counter beside SERAC's"); `make case-count-full-tt` and `-ss` (c6dd527, 2026-12-23) run both counters' full 10 ps run beside the deck: case (a) passes for the kit's peak_all and peak_neg (short / full 1.00024 at tt, 1.00794 at ss) and for SERAC's four peaks; case (b) fails for the kit's charge, which reads 1.1% (tt) and 1.2% (ss) high from run 1 at 100 ps, so charge_ratio reads about 0.7% low (0.4332 against 0.4363 from the 10 ps runs at tt): pending row plan:check:count_charge_kit. The kit's charge by hand (scripts/countcharge.tcl kit, in `make check-count`; tests/unit/countcharge.test, cases 6.1 to 6.10): 97.482 fC at tt, bench / hand 1.091. CPU: the kit's counter adds 233.5 s at typ and 219.0 s at slow to the bench. | covered; the binding rows pending on today's bit; open: the kit's charge at 100 ps (`plan:check:count_charge_kit`); .ci/run with the kit's counter about 2550 to 2650 CPU-s, above 40 CPU-minutes |
-| U4 | The test of the short peak window either costs too much or goes stale. | benches/count.sp reads the peaks from a short run at 10 ps (from the count 247 by .ic, window 255 through the wrap to 16, chosen from a full 10 ps run's largest peaks) and the counts and the charge per count from its run at 100 ps; `signoff sim signoff/serac.toml count`, 2026-12-23: 191.0 CPU-s at typ_1p20V_25C, 207.4 at slow_1p08V_125C, against 663.3 and 696.9 before. Two one-off cases outside `make test`, `make -j2 case-count-full` (tests/cases/run_count.tcl -full; checks in tests/cases/countfull.tcl, tested by tests/unit/countfull.test): a full run at 10 ps beside the deck; (a) its peaks lie in the short window (the window's largest period within ngspice's reltol, 1e-3, of the run's largest), the short run reads them within 1% and counts 255 to 16; (b) its charge per count lies within 1% of the deck's. Run 2026-12-23, 06:32 to 06:44 UTC, at tt and ss: both pass; short run / full run 0.99938 to 1.00000, charge full / deck 0.99948 to 1.00295 (docs/characterisation.md, section "Counting bench"). The Makefile, tests/cases/run_count.tcl, benches/count.sp and that section say that whoever changes serac_tcnt_1 runs them again. At ff (`make case-count-full-ff`, not a signed-off corner) (a) passes and (b) fails, the charge from the 100 ps run 3% high: a listed miss, pending row plan:check:count_charge_ff. | covered at tt and ss; the counter issue runs the cases again on its final bit at tt and ss; open at ff: `plan:check:count_charge_ff` |
+| U2 | The counter ratios cannot be [[goal]] rows and still carry three attempts' records. | [[spec]] rows count_peak_ratio (at most 0.30) and count_charge_ratio (at most 0.25), each with a stretch row at 0.15 (stretch = true), in signoff/serac.toml, judged at every corner on benches/count.sp, which holds SERAC's counter and the kit's (eight sg13g2_dfrbpq_1, each with sg13g2_inv_1 from Q to D, the inverter's output clocking the next bit; RESET_B for CLR) on one clock source, with the same loads, reads and measures, each counter on its own supply sources, and prints peak_ratio and charge_ratio (SERAC's over the kit's; -1, which fails the rows, when the kit's counter does not count). `signoff sim signoff/serac.toml count` on c6dd527, 2026-12-23: typ_1p20V_25C peak 0.5870 (147.255 / 250.841 uA), charge 0.4332 (46.059 / 106.327 fC); slow_1p08V_125C 0.5314 (110.821 / 208.527 uA) and 0.4372 (41.730 / 95.454 fC); both binding rows missed on today's bit and pending (serac:spec:count_peak_ratio, serac:spec:count_charge_ratio, with these figures; out_of_reach waits for the bit's three attempts, part 3 of the repair of serac_tcnt_1 against its counter goals). The row plan:goal:noise is gone; plan:spec:noise_disturbance keeps the disturbance goal (at most a tenth, plan step 6). The kit's window: the short window 255 through 16 holds the kit's largest peak_all at ss and one within 2.1e-4 of it at tt (docs/characterisation.md, section "The kit's counter beside SERAC's"); `make case-count-full-tt` and `-ss` (c6dd527, 2026-12-23) run both counters' full 10 ps run beside the deck: case (a) passes for the kit's peak_all and peak_neg (short / full 1.00024 at tt, 1.00794 at ss) and for SERAC's four peaks; case (b) fails for the kit's charge, which reads 1.1% (tt) and 1.2% (ss) high from run 1 at 100 ps, so charge_ratio reads about 0.7% low (0.4332 against 0.4363 from the 10 ps runs at tt): pending row plan:check:count_charge_kit. The kit's charge by hand (scripts/countcharge.tcl kit, in `make check-count`; tests/unit/countcharge.test, cases 6.1 to 6.10): 97.482 fC at tt, bench / hand 1.091. CPU: the kit's counter adds 233.5 s at typ and 219.0 s at slow to the bench. | covered; the binding rows pending on today's bit; open: the kit's charge at 100 ps (`plan:check:count_charge_kit`); .ci/run with the kit's counter about 2550 to 2650 CPU-s, above 40 CPU-minutes |
+| U4 | The test of the short peak window either costs too much or goes stale. | benches/count.sp reads the peaks from a short run at 10 ps (from the count 247 by .ic, window 255 through the wrap to 16, chosen from a full 10 ps run's largest peaks) and the counts and the charge per count from its run at 100 ps; `signoff sim signoff/serac.toml count`, 2026-12-23: 191.0 CPU-s at typ_1p20V_25C, 207.4 at slow_1p08V_125C, against 663.3 and 696.9 before. Two one-off cases outside `make test`, `make -j2 case-count-full` (tests/cases/run_count.tcl -full; checks in tests/cases/countfull.tcl, tested by tests/unit/countfull.test): a full run at 10 ps beside the deck; (a) its peaks lie in the short window (the window's largest period within ngspice's reltol, 1e-3, of the run's largest), the short run reads them within 1% and counts 255 to 16; (b) its charge per count lies within 1% of the deck's. Run 2026-12-23, 06:32 to 06:44 UTC, at tt and ss: both pass; short run / full run 0.99938 to 1.00000, charge full / deck 0.99948 to 1.00295 (docs/characterisation.md, section "Counting bench"). The Makefile, tests/cases/run_count.tcl, benches/count.sp and that section say that whoever changes serac_tcnt_1 runs them again. At ff (`make case-count-full-ff`, not a signed-off corner) (a) passes and (b) fails, the charge from the 100 ps run 3% high: a listed miss, pending row plan:check:count_charge_ff.  With the kit's counter in the same deck (the counter repair, part 1), the cases at tt and ss pass (a) for both counters and SERAC's (b), and fail (b) for the kit's counter, whose charge from the 100 ps run reads 1.1% (tt) and 1.2% (ss) above its 10 ps run: a listed miss, pending row plan:check:count_charge_kit (docs/characterisation.md, section "The kit's counter beside SERAC's"). | covered for SERAC's counter at tt and ss; open for the kit's counter's charge (`plan:check:count_charge_kit`) and at ff (`plan:check:count_charge_ff`); the counter issue runs the cases again on its final bit |
 | U5 | The latch's enable form needs a setup and hold that nothing makes, and the fallback misfiled a refusal as a tool's fault. | serac_hitlatch_1's Liberty is a latch group with enable "(!HIT_N) \| RST" and data_in "!RST" (cells/serac_hitlatch_1/cell.tcl); HIT_N's arc is falling_edge, RST's arcs combinational, the release with when "!HIT_N". char/arcs.tcl (arcs::constraint, jobs `setup` and `hold`, `make lib`) makes setup_rising and hold_rising of RST falling against HIT_N rising as 2 x 2 fall_constraint tables, by bisection to 1 ps from each neighbour's result, as the toggle bit's recovery and removal: at typ 117.2 / -116.4 ps at the smallest slews, 44 and 47 runs, 16.0 CPU-s each (`make -j3 lib verilog datasheets`, 2026-12-23; docs/characterisation.md). `signoff run --only liberty,arcs,logic,rebuilt` after that build, 2026-12-23: liberty 74 of 74, logic 29 of 29, arcs 176 of 176 (the setup "works at 123.2 ps and is disturbed at 82.04 ps", the hold "works at -110.4 ps and is disturbed at -151.3 ps" at typ), rebuilt 33 of 33; signoff asked for no entry the project lacked, and no 'tool:' row was needed for this form. `make check-libtools` (scripts/libtools.tcl, in `make test`): Yosys reads every file of lib/ as ORFS's synthesis does, without -lib the second time, and OpenSTA's report_power on block/serac_slice.v with no global activity exits 0 with a figure in each row, at both corners; tests/unit/libtools.test plants the former preset and clear group (tests/faults/hitlatch_preset_clear.patch) and both tools fail on it (Yosys's "no data_in and/or enable", sta exit 139), and has cases for a garbled, empty and missing input. The flow reports power from the Liberty: `make -j3 block`, 2026-12-23, with no PLATFORM_TCL (block/activity.tcl removed), 3.22 uW at typ (docs/block.md). Unit cases: tests/unit/arcs.test (cons-*: the stimulus in both orders, the 10% limit either way, the 2 x 2 bisection with a model trial, garbled input; gen-2.*: the 2 x 2 Liberty lines), tests/unit/verilog.test (10.*: the gated model, iverilog against the set-reset form), tests/unit/datasheet.test (7.23 to 7.26), tests/unit/char.test (runs-6, runs-7). | covered |

@@ -62,7 +62,7 @@ maximum step of 100 ps) reads the count after 296 edges from the clear and the c
 over the bench's wrap window (256 whole periods); the kit run has no hold phase. The short runs
 (10 ps maximum step) start from .ic on each bit's slave node net5 (= Q) and master node net6 and
 read the peaks over the bench's window of 17 periods: window a holds 255 through the wrap to 16,
-window b 63 to 80, where the kit counter's largest peak lies (the issue's run on 43911bc: 250.8 uA
+window b 63 to 80, where the kit counter's largest peak lies (a review run on 43911bc: 250.8 uA
 at 320.2 ns, 1.2 ns into 63 to 64). Both short runs read their counts at the window's start (255,
 63) and 10 ns after its end (16, 80); every run below read them right. Kit netlists: the kit's
 CDL (sg13g2_stdcell.cdl, the two subcircuits), and `signoff extract signoff/serac.toml
@@ -91,7 +91,7 @@ Checks at one point (SERAC architecture, section 11):
   147.255 uA, 45.804 fC).
 - SERAC CDL: 18.576 fC against 16.060 fC by hand on the CDL (below), ratio 1.157, inside the
   project's band 0.7 to 1.4.
-- Kit extracted: 250.893 uA in window b and 233.478 uA drawn in window a, against the issue's
+- Kit extracted: 250.893 uA in window b and 233.478 uA drawn in window a, against the review run's
   250.8 uA (at 63 to 64) and 233.5 uA (in the wrap) of its run on 43911bc; the kit's charge per
   count, 93.5 fC on its CDL, against the plan's 99 fC (SERAC architecture, section 9: a schematic
   run of 32 counts at a 50 ps step), 6% apart. No hand figure of the kit's charge was made here.
