@@ -1,17 +1,17 @@
 # study.test: tcltest cases of the study's own scripts (study/run.tcl, study/nodecharge.tcl).
-#   tclsh study/study.test     (from any folder; needs build/extracted/serac_tcnt_1.spice of
-#                               make -j3 views extracted for the cases on the extracted netlist)
+#   tclsh tests/unit/study.test   (or sourced by tests/unit/all.tcl, in make unit; the case on the
+#                                 extracted netlist needs build/extracted/serac_tcnt_1.spice of
+#                                 make views extracted, and fails without it)
 package require tcltest
 namespace import ::tcltest::*
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set here [file join $root study]
 source [file join $here run.tcl]
 source [file join $here nodecharge.tcl]
 set cdl [file join $root cells serac_tcnt_1 serac_tcnt_1.cdl]
 set extracted [file join $root build extracted serac_tcnt_1.spice]
 set tmp [makeDirectory study_test]
-testConstraint extracted [file readable $extracted]
 
 proc write {path text} {
     set f [open $path w]
@@ -101,7 +101,7 @@ test slave_l-three {three NMOS on n7 fail} -body {
 
 # nodecharge::table: the figures of docs/characterisation.md (ckb 13.6 of 43.9 fC by hand), the
 # CDL's total, and the failures of countcharge on a missing or garbled netlist.
-test nodecharge-1 {ckb and the totals, CDL against extracted} -constraints extracted -body {
+test nodecharge-1 {ckb and the totals, CDL against extracted} -body {
     set rows [nodecharge::table $cdl $extracted 1.20]
     set ckb [lsearch -inline -index 0 $rows ckb]
     list [lindex $ckb 4] [lindex $ckb 8] [lrange [lindex $rows end] 7 8]

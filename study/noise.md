@@ -46,7 +46,7 @@ Commands, from the project's root:
 
 study/runs.txt lists every run of this study, one a line; `xargs -P 3 -L 1 tclsh study/run.tcl <
 study/runs.txt` runs them all, three at a time (the runs below took 114 CPU-minutes in all, 47
-runs of ngspice). `tclsh study/study.test` runs the tcltest cases of study/run.tcl's helpers and
+runs of ngspice). `tclsh tests/unit/study.test` (in `make unit`) runs the tcltest cases of study/run.tcl's helpers and
 study/nodecharge.tcl (18 cases, all pass).
 
 NETLIST: `cdl` (the CDL, each device a call of the kit's subcircuit model, as spice::cdl_netlist
