@@ -231,6 +231,40 @@ proc ::countcharge::add {varname net part value} {
 # one per net of the cell that switches: {net C_fF rises_per_count charge_fC}, where C is one
 # bit's and rises_per_count is summed over the eight bits; and the row "CLK (bits 1-7)". Fails on a
 # net of the netlist whose switching it does not know.
+# Rises per count of a ripple counter of BITS bits, summed over the bits -> {clock data input}:
+# bit k's clock nets rise 1 / 2^k times a count, its data nets 1 / 2^(k+1), and the input of bit
+# k > 0 (the output of bit k - 1 that clocks it) 1 / 2^k.
+proc ::countcharge::rises {bits} {
+    set per_clock 0.0
+    set per_data 0.0
+    set per_input 0.0
+    for {set k 0} {$k < $bits} {incr k} {
+        set per_clock [expr {$per_clock + 1.0 / (2 ** $k)}]
+        set per_data [expr {$per_data + 1.0 / (2 ** ($k + 1))}]
+        if {$k > 0} {
+            set per_input [expr {$per_input + 1.0 / (2 ** $k)}]
+        }
+    }
+    return [list $per_clock $per_data $per_input]
+}
+
+# One row of a hand table: {label C fF rises charge fC} of net KEY with C (F) at VDD; its rises per
+# count are RATES' first (KEY in CLOCK), second (KEY in DATA) or third (the input of bits 1-7,
+# labelled INPUTLABEL). Returns {ROW Q}: the row, and its charge in fC unrounded.
+proc ::countcharge::row {key label inputlabel c clock data rates vdd} {
+    lassign $rates per_clock per_data per_input
+    if {$key in $clock} {
+        set rate $per_clock
+    } elseif {$key in $data} {
+        set rate $per_data
+    } else {
+        set rate $per_input
+        set label $inputlabel
+    }
+    set q [expr {$c * $vdd * $rate * 1e15}]
+    return [list [list $label [format %.4f [expr {$c * 1e15}]] [format %.5f $rate] [format %.4f $q]] $q]
+}
+
 proc ::countcharge::hand {path kind {vdd 1.20} {load 5e-15} {nbits ""}} {
     # NBITS (cycle_report's one bit) holds for this call alone: the namespace's bits stays 8.
     set bits [expr {$nbits ne "" ? $nbits : $::countcharge::bits}]
@@ -279,16 +313,7 @@ proc ::countcharge::hand {path kind {vdd 1.20} {load 5e-15} {nbits ""}} {
     }
 
     # Rises per count, summed over the bits.
-    set per_clock 0.0
-    set per_data 0.0
-    set per_input 0.0
-    for {set k 0} {$k < $bits} {incr k} {
-        set per_clock [expr {$per_clock + 1.0 / (2 ** $k)}]
-        set per_data [expr {$per_data + 1.0 / (2 ** ($k + 1))}]
-        if {$k > 0} {
-            set per_input [expr {$per_input + 1.0 / (2 ** $k)}]
-        }
-    }
+    lassign [rises $bits] per_clock per_data per_input
     set rows {}
     set total 0.0
     foreach key [concat $clock $data [list $input]] {
@@ -299,17 +324,10 @@ proc ::countcharge::hand {path kind {vdd 1.20} {load 5e-15} {nbits ""}} {
             set c [expr {$c + $load}]
             set label "$net (+ [format %g [expr {$load * 1e15}]] fF load)"
         }
-        if {$key in $clock} {
-            set rate $per_clock
-        } elseif {$key in $data} {
-            set rate $per_data
-        } else {
-            set rate $per_input
-            set label "$net (bits 1-7, from Q_N of the bit before)"
-        }
-        set q [expr {$c * $vdd * $rate * 1e15}]
+        lassign [row $key $label "$net (bits 1-7, from Q_N of the bit before)" $c $clock $data \
+            [list $per_clock $per_data $per_input] $vdd] r q
+        lappend rows $r
         set total [expr {$total + $q}]
-        lappend rows [list $label [format %.4f [expr {$c * 1e15}]] [format %.5f $rate] [format %.4f $q]]
     }
     return [dict create total_fc $total vdd $vdd wiring $how rows $rows]
 }
@@ -344,21 +362,30 @@ proc ::countcharge::compare {hand bench {low 0.7} {high 1.4}} {
 }
 
 proc ::countcharge::report {kind path log {vdd 1.20}} {
+    return [judged [hand $path $kind $vdd] \
+        "Charge per count of the 8-bit ripple counter of serac_tcnt_1 (benches/count.sp), by hand" \
+        "netlist: $path ($kind)" $log charge_fc]
+}
+
+# The report of a hand figure RESULT (titled TITLE, its netlists NETS) against the bench's figure
+# NAME in LOG: the table, both figures and their ratio; an error with the same text when the ratio
+# lies outside the band.
+proc ::countcharge::judged {result title nets log name} {
     variable band
-    set result [hand $path $kind $vdd]
     set lines {}
-    lappend lines "Charge per count of the 8-bit ripple counter of serac_tcnt_1 (benches/count.sp), by hand"
-    lappend lines "netlist: $path ($kind); VDD [format %.2f $vdd] V; wiring: [dict get $result wiring]"
+    lappend lines $title
+    lappend lines "$nets; VDD [format %.2f [dict get $result vdd]] V; wiring: [dict get $result wiring]"
     lappend lines ""
     set header {net {C of one bit, fF} {rises per count, 8 bits} {charge per count, fC}}
     lappend lines [::case::table $header [dict get $result rows]]
     lappend lines ""
     set hand [dict get $result total_fc]
     lappend lines [format "hand: %.3f fC per count" $hand]
-    set bench [bench_figure $log]
-    lappend lines [format "bench: %.3f fC per count (charge_fc of %s)" $bench $log]
+    set bench [bench_figure $log $name]
+    lappend lines [format "bench: %.3f fC per count (%s of %s)" $bench $name $log]
     lassign $band low high
     if {[catch {compare $hand $bench $low $high} ratio]} {
+        if {$name ne "charge_fc"} { set ratio [string map [list {bench } "bench $name "] $ratio] }
         lappend lines "FAIL: $ratio"
         error [join $lines \n]
     }
@@ -546,16 +573,7 @@ proc ::countcharge::kit_hand {ff inv {vdd 1.20} {load 5e-15}} {
             error "countcharge: $inv: no net [string toupper $key]"
         }
     }
-    set per_clock 0.0
-    set per_data 0.0
-    set per_input 0.0
-    for {set k 0} {$k < $bits} {incr k} {
-        set per_clock [expr {$per_clock + 1.0 / (2 ** $k)}]
-        set per_data [expr {$per_data + 1.0 / (2 ** ($k + 1))}]
-        if {$k > 0} {
-            set per_input [expr {$per_input + 1.0 / (2 ** $k)}]
-        }
-    }
+    lassign [rises $bits] per_clock per_data per_input
     set rows {}
     set total 0.0
     foreach key [concat $kit_clock $kit_data [list $kit_input]] {
@@ -568,43 +586,19 @@ proc ::countcharge::kit_hand {ff inv {vdd 1.20} {load 5e-15}} {
             set c [expr {$c + [dict get $ic y]}]
             set label "D (+ inverter Y)"
         }
-        if {$key in $kit_clock} {
-            set rate $per_clock
-        } elseif {$key in $kit_data} {
-            set rate $per_data
-        } else {
-            set rate $per_input
-            set label "CLK (bits 1-7, from Y of the bit before)"
-        }
-        set q [expr {$c * $vdd * $rate * 1e15}]
+        lassign [row $key $label "CLK (bits 1-7, from Y of the bit before)" $c $kit_clock $kit_data \
+            [list $per_clock $per_data $per_input] $vdd] r q
+        lappend rows $r
         set total [expr {$total + $q}]
-        lappend rows [list $label [format %.4f [expr {$c * 1e15}]] [format %.5f $rate] [format %.4f $q]]
     }
     return [dict create total_fc $total vdd $vdd wiring "the extracted netlists' capacitors per net" rows $rows]
 }
 
 # The kit's hand figure against kit_charge_fc of the bench log LOG, band [0.7, 1.4].
 proc ::countcharge::kit_report {ff inv log {vdd 1.20}} {
-    variable band
-    set result [kit_hand $ff $inv $vdd]
-    set lines {}
-    lappend lines "Charge per count of the kit's 8-bit ripple counter (sg13g2_dfrbpq_1 + sg13g2_inv_1, benches/count.sp), by hand"
-    lappend lines "netlists: $ff, $inv (extracted); VDD [format %.2f $vdd] V; wiring: [dict get $result wiring]"
-    lappend lines ""
-    set header {net {C of one bit, fF} {rises per count, 8 bits} {charge per count, fC}}
-    lappend lines [::case::table $header [dict get $result rows]]
-    lappend lines ""
-    set hand [dict get $result total_fc]
-    lappend lines [format "hand: %.3f fC per count" $hand]
-    set bench [bench_figure $log kit_charge_fc]
-    lappend lines [format "bench: %.3f fC per count (kit_charge_fc of %s)" $bench $log]
-    lassign $band low high
-    if {[catch {compare $hand $bench $low $high} ratio]} {
-        lappend lines "FAIL: [string map {{bench } {bench kit_charge_fc }} $ratio]"
-        error [join $lines \n]
-    }
-    lappend lines [format "bench / hand = %.3f, band \[%g, %g\]: pass" $ratio $low $high]
-    return [join $lines \n]
+    return [judged [kit_hand $ff $inv $vdd] \
+        "Charge per count of the kit's 8-bit ripple counter (sg13g2_dfrbpq_1 + sg13g2_inv_1, benches/count.sp), by hand" \
+        "netlists: $ff, $inv (extracted)" $log kit_charge_fc]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

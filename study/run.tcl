@@ -165,58 +165,45 @@ proc scale_ckb {extracted out factor} {
     return $n
 }
 
-# The clock inverter of an extracted netlist PATH (the two devices with the gate on CLK and a
-# diffusion on ckb) at the length L (um), in place.
-proc set_ckinv_l {path l} {
+# The length of the devices of an extracted netlist PATH that MATCH (a lambda of the line's words)
+# picks, set to L (um) in place; there must be N of them, each at l=0.13u. WHAT names them in errors.
+proc set_devices_l {path l match n what} {
     set f [open $path]
     set lines [split [read $f] \n]
     close $f
-    set n 0
+    set found 0
     set result {}
     foreach line $lines {
         set w [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^x[0-9]+$} [lindex $w 0]] && [regexp {^CLK(__|$)} [lindex $w 2]] &&
-            ([regexp {^ckb(__|$)} [lindex $w 1]] || [regexp {^ckb(__|$)} [lindex $w 3]])} {
+        if {[regexp -nocase {^x[0-9]+$} [lindex $w 0]] && [apply $match $w]} {
             if {![regsub {(^|\s)l=0\.13u(\s|$)} $line "\\1l=${l}u\\2" line]} {
-                error "run: $path: the clock inverter's device has no l=0.13u: $line"
+                error "run: $path: a device of $what has no l=0.13u: $line"
             }
-            incr n
+            incr found
         }
         lappend result $line
     }
-    if {$n != 2} {
-        error "run: $path: found $n devices of the clock inverter, not 2"
+    if {$found != $n} {
+        error "run: $path: found $found devices of $what, not $n"
     }
     set f [open $path w]
     puts $f [join $result \n]
     close $f
 }
 
+# The clock inverter of an extracted netlist PATH (the two devices with the gate on CLK and a
+# diffusion on ckb) at the length L (um), in place.
+proc set_ckinv_l {path l} {
+    set_devices_l $path $l {{w} {expr {[regexp {^CLK(__|$)} [lindex $w 2]] &&
+        ([regexp {^ckb(__|$)} [lindex $w 1]] || [regexp {^ckb(__|$)} [lindex $w 3]])}}} 2 \
+        "the clock inverter"
+}
+
 # The NMOS of the slave input stack of an extracted netlist PATH (MN7 and MN8: the two devices
 # on the net n7) at the length L (um), in place.
 proc set_slave_l {path l} {
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set n 0
-    set result {}
-    foreach line $lines {
-        set w [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^x[0-9]+$} [lindex $w 0]] && [lindex $w 5] eq "sg13_lv_nmos" &&
-            ([lindex $w 1] eq "n7" || [lindex $w 3] eq "n7")} {
-            if {![regsub {(^|\s)l=0\.13u(\s|$)} $line "\\1l=${l}u\\2" line]} {
-                error "run: $path: a device of the slave input stack has no l=0.13u: $line"
-            }
-            incr n
-        }
-        lappend result $line
-    }
-    if {$n != 2} {
-        error "run: $path: found $n NMOS on n7, not 2"
-    }
-    set f [open $path w]
-    puts $f [join $result \n]
-    close $f
+    set_devices_l $path $l {{w} {expr {[lindex $w 5] eq "sg13_lv_nmos" &&
+        ([lindex $w 1] eq "n7" || [lindex $w 3] eq "n7")}}} 2 "the slave input stack's NMOS on n7"
 }
 
 # DIGITS / 100 as a number, read as a decimal integer: "050" is 0.5 (expr alone reads 050 as octal).

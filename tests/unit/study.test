@@ -97,7 +97,7 @@ test slave_l-1 {MN7 and MN8 only} -body {
 } -result "X12 n7 CLK Q VSS sg13_lv_nmos w=0.15u l=0.26u\nX25 VSSC m n7 VSS sg13_lv_nmos w=0.15u l=0.26u\nX7 VDDC m p7 VDD sg13_lv_pmos w=0.15u l=0.13u\n\n"
 test slave_l-three {three NMOS on n7 fail} -body {
     set_slave_l [write [file join $tmp sl3.spice] "X1 n7 a b VSS sg13_lv_nmos w=0.15u l=0.13u\nX2 n7 c d VSS sg13_lv_nmos w=0.15u l=0.13u\nX3 e f n7 VSS sg13_lv_nmos w=0.15u l=0.13u\n"] 0.26
-} -returnCodes error -match glob -result {*found 3 NMOS on n7, not 2}
+} -returnCodes error -match glob -result {*found 3 devices of the slave input stack's NMOS on n7, not 2}
 
 # nodecharge::table: the figures of docs/characterisation.md (ckb 13.6 of 43.9 fC by hand), the
 # CDL's total, and the failures of countcharge on a missing or garbled netlist.
