@@ -4,6 +4,9 @@
 #                                 make views extracted, and fails without it)
 package require tcltest
 namespace import ::tcltest::*
+# study/run.tcl is a script with global state (root, corners, names, probes); tests/unit/all.tcl
+# sources every test file at global level, so the globals this file makes are removed at its end.
+set ::study_test_globals [info globals]
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set here [file join $root study]
@@ -116,3 +119,9 @@ test nodecharge-garbled {an unparsed device parameter fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests
+foreach ::study_test_g [info globals] {
+    if {$::study_test_g ni $::study_test_globals && $::study_test_g ne "study_test_globals"} {
+        unset -nocomplain ::$::study_test_g
+    }
+}
+unset -nocomplain ::study_test_g ::study_test_globals
