@@ -413,6 +413,42 @@ proc verilog::ff_output {path line out function ff {kind ff}} {
     error $bad
 }
 
+# The rise_constraint and fall_constraint tables of the timing group body TB (AT names it; LINE
+# is its line): {key edge group first ...} for each that it has, edge posedge for the rise and
+# negedge for the fall, first its first point (verilog::first). It fails when TB has neither.
+proc verilog::constraint_tables {tb at path line} {
+    set out {}
+    foreach key {rise_constraint fall_constraint} edge {posedge negedge} {
+        set g [libread::unique_group $tb $key $at $path]
+        if {$g eq ""} {
+            continue
+        }
+        lappend out $key $edge $g [first $g "$key of $at" $path]
+    }
+    if {![llength $out]} {
+        error "verilog: $path line $line: $at has neither rise_constraint nor fall_constraint"
+    }
+    return $out
+}
+
+# The head of one timing group T (a libread group) of output OUT: its related pin, which must be an
+# input of CELL, its timing_type, when and timing_sense. Returns {body line related type when at d},
+# d the path's dict {from to type line sense} that the callers complete.
+proc verilog::arc_head {path cell out t pins} {
+    set tb [lindex $t 3]
+    set tl [lindex $t 4]
+    set related [libread::simple $tb related_pin "timing of $out" $path]
+    if {![dict exists $pins $related] || [lindex [dict get $pins $related] 0] ne "input"} {
+        error "verilog: $path line $tl: timing of $out: related_pin '$related' is not an\
+            input of $cell"
+    }
+    set type [libread::simple $tb timing_type "timing of $out" $path]
+    set when [libread::simple $tb when "timing of $out" $path]
+    set sense [libread::simple $tb timing_sense "timing of $out" $path]
+    set d [dict create from $related to $out type $type line $tl sense $sense]
+    return [list $tb $tl $related $type $when "timing of $out from $related" $d]
+}
+
 # The arcs to the outputs of an ff cell: a list of path dicts from, to, type, sense, edge, data
 # (Verilog), line, and cell_rise and cell_fall (verilog::delay; one of them for clear and preset).
 proc verilog::ff_paths {path cell ff outputs pins functions} {
@@ -424,21 +460,11 @@ proc verilog::ff_paths {path cell ff outputs pins functions} {
         set inverted [lindex [dict get $functions $out] 2]
         set from {}
         foreach t [libread::find [lindex $p 1] group timing] {
-            set tb [lindex $t 3]
-            set tl [lindex $t 4]
-            set related [libread::simple $tb related_pin "timing of $out" $path]
-            if {![dict exists $pins $related] || [lindex [dict get $pins $related] 0] ne "input"} {
-                error "verilog: $path line $tl: timing of $out: related_pin '$related' is not an\
-                    input of $cell"
-            }
+            lassign [arc_head $path $cell $out $t $pins] tb tl related type when at d
             if {[llength [libread::find $tb simple when]]} {
                 error "verilog: $path line $tl: timing of $out from $related has a 'when';\
                     state-dependent paths are not written"
             }
-            set type [libread::simple $tb timing_type "timing of $out" $path]
-            set at "timing of $out from $related"
-            set d [dict create from $related to $out type $type line $tl \
-                sense [libread::simple $tb timing_sense "timing of $out" $path]]
             switch -- $type {
                 rising_edge - falling_edge {
                     if {$related ne $clock} {
@@ -591,19 +617,8 @@ proc verilog::latch_paths {path cell latch outputs pins functions} {
         set inverted [lindex [dict get $functions $out] 2]
         set from {}
         foreach t [libread::find [lindex $p 1] group timing] {
-            set tb [lindex $t 3]
-            set tl [lindex $t 4]
-            set related [libread::simple $tb related_pin "timing of $out" $path]
-            if {![dict exists $pins $related] || [lindex [dict get $pins $related] 0] ne "input"} {
-                error "verilog: $path line $tl: timing of $out: related_pin '$related' is not an\
-                    input of $cell"
-            }
-            set type [libread::simple $tb timing_type "timing of $out" $path]
-            set when [libread::simple $tb when "timing of $out" $path]
-            set at "timing of $out from $related"
+            lassign [arc_head $path $cell $out $t $pins] tb tl related type when at d
             set role [ff_role $latch $related]
-            set d [dict create from $related to $out type $type line $tl \
-                sense [libread::simple $tb timing_sense "timing of $out" $path]]
             switch -- $type {
                 clear - preset {
                     if {$when ne ""} {
@@ -833,18 +848,8 @@ proc verilog::gated_paths {path cell latch outputs pins functions} {
         set inverted [lindex [dict get $functions $out] 2]
         set from {}
         foreach t [libread::find [lindex $p 1] group timing] {
-            set tb [lindex $t 3]
-            set tl [lindex $t 4]
-            set related [libread::simple $tb related_pin "timing of $out" $path]
-            if {![dict exists $pins $related] || [lindex [dict get $pins $related] 0] ne "input"} {
-                error "verilog: $path line $tl: timing of $out: related_pin '$related' is not an\
-                    input of $cell"
-            }
-            set type [libread::simple $tb timing_type "timing of $out" $path]
-            set when [libread::simple $tb when "timing of $out" $path]
-            set sense [libread::simple $tb timing_sense "timing of $out" $path]
-            set at "timing of $out from $related"
-            set d [dict create from $related to $out type $type line $tl sense $sense]
+            lassign [arc_head $path $cell $out $t $pins] tb tl related type when at d
+            set sense [dict get $d sense]
             set keys {}
             foreach key {cell_rise cell_fall} {
                 set g [libread::unique_group $tb $key $at $path]
@@ -981,14 +986,7 @@ proc verilog::ff_checks {path cell ff inputs pins} {
                         error "verilog: $path line $tl: $at is related to '$related'; a pulse\
                             width is written against its own pin"
                     }
-                    set n 0
-                    foreach key {rise_constraint fall_constraint} edge {posedge negedge} {
-                        set g [libread::unique_group $tb $key $at $path]
-                        if {$g eq ""} {
-                            continue
-                        }
-                        incr n
-                        set f [first $g "$key of $at" $path]
+                    foreach {key edge g f} [constraint_tables $tb $at $path $tl] {
                         if {[dict get $f value] <= 0} {
                             error "verilog: $path line [lindex $g 4]: $key of $at at its first\
                                 point is [dict get $f value], not above zero"
@@ -996,10 +994,6 @@ proc verilog::ff_checks {path cell ff inputs pins} {
                         dict set firsts "$key of $at" $f
                         lappend widths [dict create kind width pin $pin edge $edge \
                             value [dict get $f value] what "$type, $key"]
-                    }
-                    if {!$n} {
-                        error "verilog: $path line $tl: $at has neither rise_constraint nor\
-                            fall_constraint"
                     }
                 }
                 setup_* - hold_* {
@@ -1024,23 +1018,12 @@ proc verilog::ff_checks {path cell ff inputs pins} {
                         error "verilog: $path line $tl: $at, and the latch closes on the $csuffix\
                             edge of $related"
                     }
-                    set n 0
-                    foreach key {rise_constraint fall_constraint} edge {posedge negedge} {
-                        set g [libread::unique_group $tb $key $at $path]
-                        if {$g eq ""} {
-                            continue
-                        }
-                        incr n
-                        set f [first $g "$key of $at" $path]
+                    foreach {key edge g f} [constraint_tables $tb $at $path $tl] {
                         dict set firsts "$key of $at" $f
                         dict set setuphold "$pin $related $key" [lindex [split $type _] 0] [dict get $f value]
                         dict set setuphold "$pin $related $key" base [dict create kind setuphold \
                             pin $pin edge $edge clock $related cedge $close \
                             what "setup_$csuffix and hold_$csuffix, $key"]
-                    }
-                    if {!$n} {
-                        error "verilog: $path line $tl: $at has neither rise_constraint nor\
-                            fall_constraint"
                     }
                 }
                 recovery_* - removal_* {
